@@ -1,0 +1,77 @@
+* SAR logic smoke stimulus
+
+* supplies and clock
+xsupply vdd 0 supply_source level={vdd}
+xreference vref 0 reference_source level={vref}
+xclock clks 0 clock_source level={vdd} period=100n high=25n
+xreset rst_n 0 step_source level={vdd} delay=10n
+
+* comparator decisions
+* Conversion 1 decides 1011000000 (704) and conversion 2 decides its
+* complement 0100111111 (319), so every dout bit toggles at each load.
+* Conversion 3 decides only 101100 before clks rises, which must still
+* load 704 and pulse eoc.
+vdecision_p raw_p 0 pwl(0 0
++ 28n 0 28.1n {vdd} 29n {vdd} 29.1n 0
++ 36n 0 36.1n {vdd} 37n {vdd} 37.1n 0
++ 40n 0 40.1n {vdd} 41n {vdd} 41.1n 0
++ 132n 0 132.1n {vdd} 133n {vdd} 133.1n 0
++ 144n 0 144.1n {vdd} 145n {vdd} 145.1n 0
++ 148n 0 148.1n {vdd} 149n {vdd} 149.1n 0
++ 152n 0 152.1n {vdd} 153n {vdd} 153.1n 0
++ 156n 0 156.1n {vdd} 157n {vdd} 157.1n 0
++ 160n 0 160.1n {vdd} 161n {vdd} 161.1n 0
++ 164n 0 164.1n {vdd} 165n {vdd} 165.1n 0
++ 228n 0 228.1n {vdd} 229n {vdd} 229.1n 0
++ 236n 0 236.1n {vdd} 237n {vdd} 237.1n 0
++ 240n 0 240.1n {vdd} 241n {vdd} 241.1n 0
++ )
+vdecision_n raw_n 0 pwl(0 0
++ 32n 0 32.1n {vdd} 33n {vdd} 33.1n 0
++ 44n 0 44.1n {vdd} 45n {vdd} 45.1n 0
++ 48n 0 48.1n {vdd} 49n {vdd} 49.1n 0
++ 52n 0 52.1n {vdd} 53n {vdd} 53.1n 0
++ 56n 0 56.1n {vdd} 57n {vdd} 57.1n 0
++ 60n 0 60.1n {vdd} 61n {vdd} 61.1n 0
++ 64n 0 64.1n {vdd} 65n {vdd} 65.1n 0
++ 128n 0 128.1n {vdd} 129n {vdd} 129.1n 0
++ 136n 0 136.1n {vdd} 137n {vdd} 137.1n 0
++ 140n 0 140.1n {vdd} 141n {vdd} 141.1n 0
++ 232n 0 232.1n {vdd} 233n {vdd} 233.1n 0
++ 244n 0 244.1n {vdd} 245n {vdd} 245.1n 0
++ 248n 0 248.1n {vdd} 249n {vdd} 249.1n 0
++ )
+rdecision_p raw_p drive_p 50
+rdecision_n raw_n drive_n 50
+
+* comparator output inverters and ready NOR, as kit cells
+xoutput_p outp drive_p vdd 0 sg13g2_buf_2
+xoutput_n outn drive_n vdd 0 sg13g2_buf_2
+xready ready outp outn vdd 0 sg13g2_nor2_2
+
+* logic under test
+xlogic clks rst_n ready outp outn en
++ swp8 swp7 swp6 swp5 swp4 swp3 swp2 swp1 swp0
++ swn8 swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
++ eoc vdd 0 sar_logic
+
+* next stages: DAC drivers, compare_timer gate, core inputs
+xdac topp topn swp8 swp7 swp6 swp5 swp4 swp3 swp2 swp1 swp0
++ swn8 swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0 vref 0 sar_dac
+xtop topp topn 0 dc_input cm=0.45 difference=0
+xload_en load_en en vdd 0 sg13g2_buf_1
+xload_eoc load_eoc eoc vdd 0 sg13g2_buf_1
+xload_d9 load_d9 dout9 vdd 0 sg13g2_buf_1
+xload_d8 load_d8 dout8 vdd 0 sg13g2_buf_1
+xload_d7 load_d7 dout7 vdd 0 sg13g2_buf_1
+xload_d6 load_d6 dout6 vdd 0 sg13g2_buf_1
+xload_d5 load_d5 dout5 vdd 0 sg13g2_buf_1
+xload_d4 load_d4 dout4 vdd 0 sg13g2_buf_1
+xload_d3 load_d3 dout3 vdd 0 sg13g2_buf_1
+xload_d2 load_d2 dout2 vdd 0 sg13g2_buf_1
+xload_d1 load_d1 dout1 vdd 0 sg13g2_buf_1
+xload_d0 load_d0 dout0 vdd 0 sg13g2_buf_1
+
+.save v(vdd) v(clks) v(eoc) v(en) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5)
++ v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(swp8) v(swn8)

@@ -1,0 +1,54 @@
+Off-switch droop of a top plate near ground
+.include sources.spice
+.include ../circuits/clock_buffer.spice
+.include ../circuits/bootstrap_switch.spice
+.include ../circuits/sar_dac.spice
+.include ../circuits/comparator.spice
+.include ../circuits/vdd_decap.spice
+.include ../circuits/ref_decap.spice
+
+* sources
+* The clock starts high, so the operating point is found in track. The
+* second track phase charges both top plates to 0.02 V, then the input pins
+* step to 0.9 V 3 ns into a hold phase of 175 ns.
+xsupply vdd 0 supply_source level={vdd}
+xreference vref 0 reference_source level={vref}
+xclock clk 0 clock_source level={vdd} period=200n high=25n delay=-20n
+xlow lowp lown 0 dc_input cm=0.02 difference=0
+xstepp vinp lowp step_source level=0.88 delay=208n
+xstepn vinn lown step_source level=0.88 delay=208n
+
+* sampling network
+xbuffer clk clks clksb vdd 0 clock_buffer
+xswitchp vinp topp clks clksb vdd 0 bootstrap_switch
+xswitchn vinn topn clks clksb vdd 0 bootstrap_switch
+xdac topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref 0 sar_dac
+xcomparator topp topn 0 outp outn vdd 0 comparator
+xvdddecap vdd 0 vdd_decap
+xrefdecap vref 0 ref_decap
+
+* logic and wire loads, estimates
+clogicclks clks 0 30f
+clogicclksb clksb 0 10f
+cloadp outp 0 10f
+cloadn outn 0 10f
+
+.control
+save v(topp) v(topn) v(vinp) v(vinn)
+tran 0.1n 286n
+
+* held level and input after the step
+meas tran top_v find v(topp) at=210n
+meas tran input_v find v(vinp) at=210n
+
+* top-plate change over 75 ns, after the step has settled
+meas tran startp find v(topp) at=210n
+meas tran endp find v(topp) at=285n
+meas tran startn find v(topn) at=210n
+meas tran endn find v(topn) at=285n
+let droopp = abs(endp - startp) / 1.758m
+let droopn = abs(endn - startn) / 1.758m
+let droop_lsb = droopp + (droopn gt droopp) * (droopn - droopp)
+print droop_lsb
+.endc
+.end

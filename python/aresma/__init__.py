@@ -1,0 +1,1 @@
+"""ARESMA measurement code."""

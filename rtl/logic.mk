@@ -1,0 +1,46 @@
+# SAR logic views, reset test and flow
+
+LOGIC_RTL := rtl/sar_bit_clock.sv rtl/sar_logic.sv
+LOGIC_BUILD := build/logic
+LOGIC_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+.PHONY: logic logic-reset logic-flow
+
+logic: $(LOGIC_BUILD)/sar_logic_cosim.so $(LOGIC_BUILD)/sar_logic_cells.spice
+
+# Verilator library for d_cosim
+# vlnggen quits with status 0 on some failures, so the library is checked.
+$(LOGIC_BUILD)/sar_logic_cosim.so: rtl/sar_logic_cosim.v $(LOGIC_RTL)
+	@echo "building the d_cosim view"
+	rm -rf $(LOGIC_BUILD)/cosim $@
+	mkdir -p $(LOGIC_BUILD)/cosim
+	cd $(LOGIC_BUILD)/cosim && ngspice vlnggen -- -Wall $(abspath rtl/sar_logic_cosim.v $(LOGIC_RTL)) > vlnggen.log 2>&1 \
+	  || { tail -n 30 vlnggen.log; exit 1; }
+	test -f $(LOGIC_BUILD)/cosim/sar_logic_cosim.so || { tail -n 30 $(LOGIC_BUILD)/cosim/vlnggen.log; exit 1; }
+	mv $(LOGIC_BUILD)/cosim/sar_logic_cosim.so $@
+
+# Kit-cell netlist
+$(LOGIC_BUILD)/sar_logic_cells.v $(LOGIC_BUILD)/sar_logic_cells_bits.v &: rtl/sar_logic_synth.tcl $(LOGIC_RTL)
+	@echo "synthesising the kit-cell view"
+	mkdir -p $(LOGIC_BUILD)
+	yosys -q -l $(LOGIC_BUILD)/synth.log -c rtl/sar_logic_synth.tcl
+	cat $(LOGIC_BUILD)/sar_logic_cells.stat
+
+$(LOGIC_BUILD)/sar_logic_cells.spice: $(LOGIC_BUILD)/sar_logic_cells_bits.v rtl/sar_logic_spice.tcl
+	tclsh rtl/sar_logic_spice.tcl $< $(LOGIC_KIT)/spice/sg13g2_stdcell.spice $@
+
+# Reset test in Icarus, on the RTL and on the kit-cell netlist
+logic-reset: $(LOGIC_BUILD)/sar_logic_cells.v
+	@mkdir -p $(LOGIC_BUILD)/reset
+	@echo "reset test on the RTL"
+	@iverilog -g2012 -o $(LOGIC_BUILD)/reset/rtl.vvp benches/logic_reset_tb.sv $(LOGIC_RTL)
+	@vvp -n $(LOGIC_BUILD)/reset/rtl.vvp
+	@echo "reset test on the kit-cell netlist"
+	@iverilog -g2012 -gno-specify -o $(LOGIC_BUILD)/reset/cells.vvp benches/logic_reset_tb.sv \
+	  $(LOGIC_BUILD)/sar_logic_cells.v $(LOGIC_KIT)/verilog/sg13g2_udp.v $(LOGIC_KIT)/verilog/sg13g2_stdcell.v \
+	  2> $(LOGIC_BUILD)/reset/cells_compile.log || { cat $(LOGIC_BUILD)/reset/cells_compile.log; exit 1; }
+	@vvp -n $(LOGIC_BUILD)/reset/cells.vvp
+
+# Stock OpenROAD flow at the slow and fast corners
+logic-flow:
+	@tclsh rtl/sar_logic_flow.tcl

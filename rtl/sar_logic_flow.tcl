@@ -1,0 +1,78 @@
+#!/usr/bin/env tclsh
+# SAR logic through the stock OpenROAD flow
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $root build logic flow]
+set config [file join $root rtl flow config.mk]
+set flow_home $::env(FLOW_HOME)
+set ::env(LOGIC_ROOT) $root
+
+# Start from an empty work folder
+file delete -force $work
+file mkdir $work
+set log_path [file join $work flow.log]
+
+# Run each stage and report its time
+foreach stage {synth floorplan place cts route finish} {
+    puts "running $stage"
+    flush stdout
+    set start [clock milliseconds]
+    set status [catch {
+        exec make -C $flow_home DESIGN_CONFIG=$config WORK_HOME=$work \
+            NUM_CORES=2 $stage >>& $log_path
+    } message]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    if {$status} {
+        puts stderr "error: stage $stage failed after $seconds s, see $log_path"
+        puts stderr [exec tail -n 30 $log_path]
+        exit 1
+    }
+    puts [format "%s done in %.1f s" $stage $seconds]
+}
+
+# Read the route violations from the flow's metrics
+set logs [file join $work logs ihp-sg13g2 sar_logic base]
+set channel [open [file join $logs 5_2_route.json] r]
+set route_metrics [read $channel]
+close $channel
+if {![regexp {"detailedroute__route__drc_errors"\s*:\s*([0-9]+)} $route_metrics -> violations]} {
+    puts stderr "error: no route violation count in [file join $logs 5_2_route.json]"
+    exit 1
+}
+
+# Time the routed design at one corner at a time
+# Each corner gets its own session, so that no latency mixes the corners.
+set ::env(LOGIC_RESULTS) [file join $work results ihp-sg13g2 sar_logic base]
+set libraries [file join $flow_home platforms ihp-sg13g2 lib]
+set setup {}
+set hold {}
+foreach {corner liberty} {
+    slow sg13g2_stdcell_slow_1p08V_125C.lib
+    fast sg13g2_stdcell_fast_1p32V_m40C.lib
+} {
+    puts "timing the $corner corner"
+    flush stdout
+    set ::env(LOGIC_LIBERTY) [file join $libraries $liberty]
+    set report [file join $work sta_$corner.txt]
+    if {[catch {
+        exec openroad -exit -no_init [file join $root rtl flow sar_logic_sta.tcl] > $report 2>@1
+    } message]} {
+        puts stderr "error: timing at $corner failed, see $report"
+        exit 1
+    }
+    set channel [open $report r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {corner_setup_slack_ns = (\S+)} $text -> corner_setup] ||
+        ![regexp {corner_hold_slack_ns = (\S+)} $text -> corner_hold]} {
+        puts stderr "error: no slack in $report"
+        exit 1
+    }
+    puts "$corner: setup slack $corner_setup ns, hold slack $corner_hold ns"
+    lappend setup $corner_setup
+    lappend hold $corner_hold
+}
+
+puts "route_violations = $violations"
+puts "setup_slack_ns = [tcl::mathfunc::min {*}$setup]"
+puts "hold_slack_ns = [tcl::mathfunc::min {*}$hold]"
