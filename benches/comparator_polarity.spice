@@ -35,6 +35,7 @@ cflopn outn 0 10f $ flip-flop and wire, estimate
 .control
 * every reset clears the save list, so it follows each one
 let both = vector(2)
+let latch_both = vector(2)
 let index = 0
 
 * positive half LSB, outp must win
@@ -87,16 +88,21 @@ foreach level 0.45 0.02
   alterparam cm=$level
   alterparam difference=1u
   reset
-  save v(vdd) v(ready) v(clkc) v(outp) v(outn) v(topp) v(topn)
+  save v(vdd) v(ready) v(clkc) v(outp) v(outn) v(topp) v(topn) v(xcomparator.latp) v(xcomparator.latn)
   tran 10p 22n
   let lower = 0.5*(v(outp) + v(outn) - abs(v(outp) - v(outn)))
   meas tran lower_max max lower from=4.5n to=22n
+  let latch_lower = 0.5*(v(xcomparator.latp) + v(xcomparator.latn) - abs(v(xcomparator.latp) - v(xcomparator.latn)))
+  meas tran latch_lower_max max latch_lower from=4.5n to=22n
   let both[index] = lower_max
+  let latch_both[index] = latch_lower_max
   let index = index + 1
 end
 let both_high_045_v = both[0]
 let both_high_002_v = both[1]
 let both_high_v = vecmax(both)
-print both_high_045_v both_high_002_v both_high_v
+let latch_both_045_v = latch_both[0]
+let latch_both_002_v = latch_both[1]
+print both_high_045_v both_high_002_v both_high_v latch_both_045_v latch_both_002_v
 .endc
 .end

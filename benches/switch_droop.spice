@@ -7,7 +7,7 @@ Off-switch droop of a top plate near ground
 .include ../circuits/vdd_decap.spice
 .include ../circuits/ref_decap.spice
 
-* sources
+* Feed supplies, reference, clock and input
 * The clock starts high, so the operating point is found in track. The
 * second track phase charges both top plates to 0.02 V, then the input pins
 * step to 0.9 V 3 ns into a hold phase of 175 ns.
@@ -18,7 +18,7 @@ xlow lowp lown 0 dc_input cm=0.02 difference=0
 xstepp vinp lowp step_source level=0.88 delay=208n
 xstepn vinn lown step_source level=0.88 delay=208n
 
-* sampling network
+* Build the sampling network with its loads
 xbuffer clk clks clksb vdd 0 clock_buffer
 xswitchp vinp topp clks clksb vdd 0 bootstrap_switch
 xswitchn vinn topn clks clksb vdd 0 bootstrap_switch
@@ -27,7 +27,7 @@ xcomparator topp topn 0 outp outn vdd 0 comparator
 xvdddecap vdd 0 vdd_decap
 xrefdecap vref 0 ref_decap
 
-* logic and wire loads, estimates
+* Load the clocks and comparator outputs, estimates
 clogicclks clks 0 30f
 clogicclksb clksb 0 10f
 cloadp outp 0 10f
@@ -37,11 +37,11 @@ cloadn outn 0 10f
 save v(topp) v(topn) v(vinp) v(vinn)
 tran 0.1n 286n
 
-* held level and input after the step
+* Read the held level and the input after the step
 meas tran top_v find v(topp) at=210n
 meas tran input_v find v(vinp) at=210n
 
-* top-plate change over 75 ns, after the step has settled
+* Measure the top-plate change over 75 ns after the step has settled
 meas tran startp find v(topp) at=210n
 meas tran endp find v(topp) at=285n
 meas tran startn find v(topn) at=210n

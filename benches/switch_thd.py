@@ -23,7 +23,7 @@ print(f"reading {folder / 'samples.txt'}", file=sys.stderr)
 held = spectrum.read_record(folder / "samples.txt", expected=SAMPLES)
 first_edge = float((folder / "edge.txt").read_text().split()[0]) * 1e-9
 
-# Distortion
+# Measure the distortion
 print(f"thd_dbc = {spectrum.thd_dbc(held, CYCLES):.2f}")
 
 # Fit a sine at the input frequency to the sample instants. Its phase is the

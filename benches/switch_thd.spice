@@ -7,14 +7,14 @@ Bootstrapped switch distortion with the DAC load
 .include ../circuits/vdd_decap.spice
 .include ../circuits/ref_decap.spice
 
-* sources
+* Feed supplies, reference, clock and input
 * The clock starts high so that the operating point is found in track.
 xsupply vdd 0 supply_source level={vdd}
 xreference vref 0 reference_source level={vref}
 xclock clk 0 clock_source level={vdd} period=100n high=25n delay=-20n
 xinput vinp vinn 0 sine_input cm=0.45 amplitude=0.9 freq={61/128*10meg}
 
-* sampling network
+* Build the sampling network with its loads
 xbuffer clk clks clksb vdd 0 clock_buffer
 xswitchp vinp topp clks clksb vdd 0 bootstrap_switch
 xswitchn vinn topn clks clksb vdd 0 bootstrap_switch
@@ -23,7 +23,7 @@ xcomparator topp topn 0 outp outn vdd 0 comparator
 xvdddecap vdd 0 vdd_decap
 xrefdecap vref 0 ref_decap
 
-* logic and wire loads, estimates
+* Load the clocks and comparator outputs, estimates
 clogicclks clks 0 30f
 clogicclksb clksb 0 10f
 cloadp outp 0 10f
@@ -35,9 +35,9 @@ save v(clk) v(vinp) v(vinn) v(topp) v(topn) v(xinput.rawp) v(clks) v(clksb) v(vd
 + v(xswitchp.guard) v(xswitchp.holdmid) v(xswitchp.early) v(xswitchp.late) v(xswitchp.kickdrive)
 + v(xswitchn.gate) v(xswitchn.boost_top) v(xswitchn.boost_bottom) v(xswitchn.control) v(xswitchn.kick)
 + v(xswitchn.guard) v(xswitchn.holdmid) v(xswitchn.early) v(xswitchn.late) v(xswitchn.kickdrive)
-tran 0.1n 12.85u
+tran 0.1n 12.82u
 
-* on-resistance near full scale, from the source resistor current in one track phase
+* Measure Ron near full scale from the source resistor current in one track phase
 let switch_v = v(vinp) - v(topp)
 let source_v = v(xinput.rawp) - v(vinp)
 meas tran switch_drop avg switch_v from=490n to=500n
@@ -45,7 +45,7 @@ meas tran source_drop avg source_v from=490n to=500n
 let ron_ohm = 50 * switch_drop / source_drop
 print ron_ohm
 
-* device voltages over the whole run
+* Find the largest device voltages over the whole run
 define worst(old, new) old + (new gt old) * (new - old)
 let max_vgs_v = 0
 let max_vgd_v = 0
@@ -117,16 +117,20 @@ foreach side p n
   let max_vgd_v = worst(max_vgd_v, vecmax(abs(clksb - kickdrive)))
   let max_vds_v = worst(max_vds_v, vecmax(abs(supply - kickdrive)))
   let max_vds_v = worst(max_vds_v, vecmax(abs(kickdrive)))
+  let max_vgs_v = worst(max_vgs_v, vecmax(abs(clksb)))
   let max_vgs_v = worst(max_vgs_v, vecmax(abs(clksb - supply)))
   let max_vgd_v = worst(max_vgd_v, vecmax(abs(clksb - early)))
+  let max_vgs_v = worst(max_vgs_v, vecmax(abs(early)))
   let max_vgs_v = worst(max_vgs_v, vecmax(abs(early - supply)))
   let max_vgd_v = worst(max_vgd_v, vecmax(abs(early - late)))
+  let max_vds_v = worst(max_vds_v, vecmax(abs(early)))
+  let max_vds_v = worst(max_vds_v, vecmax(abs(late)))
   let max_vds_v = worst(max_vds_v, vecmax(abs(supply - early)))
   let max_vds_v = worst(max_vds_v, vecmax(abs(supply - late)))
 end
 print max_vgs_v max_vgd_v max_vds_v
 
-* buffer edges, 10 to 90 percent
+* Time the buffer edges, 10 to 90 percent
 let half = mean(v(vdd)) / 2
 let low = 0.2 * half
 let high = 1.8 * half
@@ -140,12 +144,13 @@ let clksb_rise_ps = clksb_rise * 1e12
 let clksb_fall_ps = clksb_fall * 1e12
 print clks_rise_ps clks_fall_ps clksb_rise_ps clksb_fall_ps
 
-* clk pin edge of the first recorded sample, for the aperture fit
+* Write the clk pin edge of the first sample for the aperture fit
 meas tran first_edge when v(clk)=$&half fall=2
 let edge_ns = first_edge * 1e9
 echo "$&edge_ns" > edge.txt
 
-* Write the held difference 40 ns into each hold phase, 128 samples.
+* Write the held difference 5 ns into each hold phase, 128 samples
+* Read early, before much of the input has fed through the off switch.
 linearize v(topp) v(topn)
 let held = v(topp) - v(topn)
 set run = $curplot
@@ -153,7 +158,7 @@ setplot new
 let samples = vector(128)
 let k = 0
 while k < 128
-  let samples[k] = {$run}.held[1450 + 1000 * k]
+  let samples[k] = {$run}.held[1100 + 1000 * k]
   let k = k + 1
 end
 wrdata samples.txt samples

@@ -6,8 +6,9 @@ xmd1 vss vdd vss vss sg13_lv_nmos w=400u l=2u ng=40 ad=80p as=80p pd=880u ps=880
 
 * Damped section, 140 pF behind about 4 ohm
 * The series resistor keeps Q below 1 against the 1 nH of the supply path. Without it the
-* macro's own capacitance rings with the bond wire.
-xresr vdd damped vss rsil w=10u l=5u $ about 4 ohm, so the 1 nH path peaks by 1.2 dB (Q near 0.85)
+* macro's own capacitance rings with the bond wire. It is rppd because the kit's rsil
+* model stopped whole-circuit transients at ff_cold with timestep too small.
+xresr vdd damped vss rppd w=45u l=0.5u $ about 4 ohm, so the 1 nH path peaks by about 1.2 dB (Q near 0.85)
 xms1 vss damped vss vss sg13_lv_nmos w=400u l=2u ng=40 ad=80p as=80p pd=880u ps=880u
 xms2 vss damped vss vss sg13_lv_nmos w=400u l=2u ng=40 ad=80p as=80p pd=880u ps=880u
 xms3 vss damped vss vss sg13_lv_nmos w=400u l=2u ng=40 ad=80p as=80p pd=880u ps=880u

@@ -109,9 +109,12 @@ module sar_logic (
   assign loaded = load_phase ^ sample_phase;
 
   // Raise eoc one register after the load
+  // The flag takes ~sample_phase, which equals load_phase after the load but
+  // was settled long before loaded rises. load_phase itself changes one XOR
+  // delay ahead of that edge, inside the flip-flop's setup window.
   always_ff @(posedge loaded or negedge rst_n) begin
     if (!rst_n) flag_phase <= 1'b0;
-    else        flag_phase <= load_phase;
+    else        flag_phase <= ~sample_phase;
   end
 
   assign eoc = flag_phase ^ sample_phase;

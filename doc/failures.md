@@ -13,3 +13,47 @@ Dropping the 256-unit bit from a 0.45 V top plate took the plate to -0.06 V, whe
 ## Operating point of the array bench failed in AC
 
 An AC analysis of the array with both bootstrapped switches attached had no valid operating point, because the boost capacitor's nodes and the top plates are set only by charge. The weights are now measured as top-plate steps in a transient that starts from a track phase.
+
+## Whole circuit found no operating point
+
+The first loop_time run stopped in gmin and source stepping (`signoff sim signoff/aresma.toml loop_time --corner tt`). The latches of the comparator and the logic, the floating top plates and the boost capacitors have no unique DC state. Every whole-circuit bench now powers up instead: supply and reference ramp from zero in 2 ns, the transient starts with `uic`, and the first conversion is a warm-up whose code is dropped, because its track phase finds the boost capacitors empty.
+
+## Every whole-circuit deck simulated twice
+
+ngspice in batch mode runs the netlist's `.tran` after the `.control` section, which had already run it with `run`, so each deck cost twice its time. The analysis now stands only in the `.control` section as a `tran` command.
+
+## Whole-circuit transients too slow for CI
+
+Two conversions took 2.5 minutes at tt with gear integration at reltol 1e-4, and device evaluation was 90 percent of it. Trapezoidal integration at reltol 1e-3 ran 2.5 times faster, and the held differential top-plate voltage at five times of a conversion moved by at most 24 uV (0.014 LSB) against the gear run at 1e-4 (hand-run comparison of the conversion deck cut to 60 ns at tt). The whole-circuit decks set these options for themselves. The block benches keep gear at 1e-4.
+
+## eoc rose one period late with the kit-cell logic
+
+In loop_time with the logic as kit cells, eoc rose at the falling clk after a conversion instead of right after its output register load (`signoff sim signoff/aresma.toml loop_time --corner tt`, row loop_codes missed with 2 codes lost). The eoc flag register took load_phase as data and loaded, the XOR of load_phase and sample_phase, as clock, so its data changed one XOR delay ahead of its own clock edge and inside the setup window. The zero-delay RTL hid the race. The flag now takes the inverse of sample_phase, which has the same value after the load and has been stable since the hold edge.
+
+## Comparator offset shift far above its limit
+
+comparator_offset with 20 samples at each corner gave a shift between 0.45 V and 0.02 V common mode of 2.2 to 4.3 mV rms, with a worst sample of 10.5 mV at ff_cold, against 1.0 mV (`signoff sim signoff/aresma.toml comparator_offset --corner ss_cold,tt,ss_hot,ff_cold --samples 20`). Shifting one device threshold at a time at ss_cold showed the cause. At 0.02 V common mode the input pair leaves saturation once the x nodes pass its gate voltage plus its threshold, which is where the series latch PMOS turn on, so the pair's gain ahead of the latch is only about 2. A millivolt of latch PMOS mismatch then moves the offset by 0.42 mV at 0.02 V against 0.06 mV at 0.45 V. NMOS capacitors on the x nodes, as in the reference report "100 MS/s SAR ADC in TSMC 65 nm GP Process", cut that sensitivity about threefold at some cost in speed. A weaker tail, longer or lower-threshold latch devices, body ties, larger latch area, a delayed latch release and latch bleeders did not help. No sizing of this StrongARM was found that reaches 1.0 mV, so the row stays open for an architecture change (a preamplifier stage or a switching scheme that keeps the common mode up).
+
+## Comparator and timer found no operating point at ss_cold
+
+The comparator with its timer failed its operating point from the all-zero guess at ss_cold. The block benches start the loop in reset with `.nodeset v(clkc)=0`.
+
+## Timer delay spread with an rhigh resistor
+
+An rhigh delay resistor gave 2.8 to 5.9 ns over the corners, because its negative temperature coefficient adds to the wcs corner at ss_cold. The timer now uses rppd into a thin-oxide NMOS capacitor, and a ratioed NMOS detector near the NMOS threshold, because a CMOS half-supply detector was starved at ss_cold and added 1 ns. A 6 um PMOS resets the timing node within the short ready-low pulse, which the first reset device did only to 81 to 85 percent.
+
+## Bootstrapped switch turn-off
+
+The first turn-off kick from clksb through a capacitor was too weak, the gate fell slowly and its charge went into vin. At ss_cold a slow control edge made the sampling instant depend on vin and THD was -66.9 dBc, and a larger boost capacitor made it worse (-65 dBc). A PMOS kick device of 8 um with a 6 by 6 um kick capacitor gives -75 dBc there. A 1 um pull-up held control high at ss_cold so track never started, and is now 0.3 um. The kick node rose 0.5 V above boost_top at track start and is now driven by a slow kick driver with a re-arm device. At ss_cold the bootstrap island rose 0.4 V at turn-off and put 1.61 V across the guard cascode, which a 200 fF capacitor on the bottom plate now absorbs. The bottom plate went below ground at track start until its ground was released on the delayed edge.
+
+## Switch leakage at 125 C with fast devices
+
+switch_droop reads 1.68 LSB over 75 ns at ff_cold moved to 125 C, against 0.1 LSB (`signoff sim signoff/aresma.toml switch_droop --corner ss_hot,ff_cold --at temp=125`). The 24 um sampling device leaks about 120 nA with its gate at 0 V, where the budget allows 7.6 nA. Sizing can't close it, because the budget allows only about 1.5 um of width and a longer channel leaks more in this kit. Holding the gate near -0.2 V in hold cuts the leakage about 60 times, which needs a pumped negative rail in each switch. It stays open.
+
+## Clock-edge overshoot at ff_cold
+
+switch_thd at ff_cold reads 1.40 V of gate-source and gate-drain voltage, above 1.32 V, because clks and clksb overshoot the supply to about 1.35 V behind the bench's 1 nH and the kick node reaches 1.43 V. The boosted nodes stay within one boost voltage and every other corner stays at or below 1.28 V.
+
+## Logic synthesis and flow
+
+Yosys left assign statements in the netlist without `splitnets -ports`, and $scopeinfo cells without `flatten -noscopeinfo`, so two netlists are written (one for Icarus, one for the SPICE converter). The clock tree and port buffers put four buffers between ready and the bit registers (-0.47 ns setup), fixed with `DONT_BUFFER_PORTS=1` and trees on clks and finish only. The fanout limit of 8 of the kit's driving cell made the flow buffer outp (-0.08 ns setup), fixed by giving outp and outn an input transition instead of a driving cell.
