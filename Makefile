@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/aresma.toml
 PYTHON ?= python3
 
-.PHONY: all build netlists logic spectrum plots test unit signoff clean
+.PHONY: all build netlists logic spectrum test unit signoff clean
 
 all: build spectrum
 
@@ -20,8 +20,8 @@ circuits/sar_dac.spice: circuits/generators/sar_dac.tcl
 
 # Main job: the whole circuit converting a sine at the typical corner
 spectrum: build
-	signoff sim $(CONFIG) spectrum --corner tt | tee build/spectrum_tt.log
-	$(PYTHON) scripts/plot_spectrum.py build/signoff/aresma.sim.spectrum/spec/spectrum/tt/record_codes.txt build/plots/spectrum_tt.png
+	set -o pipefail; signoff sim $(CONFIG) spectrum --corner tt | tee build/spectrum_tt.log
+	$(PYTHON) scripts/plot_spectrum.py build/signoff/aresma.sim.spectrum/spec/spectrum/tt/record_codes.txt build/plots/spectrum_tt.png 31 "Whole circuit, schematic, tt"
 
 # Tests and sign-off
 test: unit signoff

@@ -5,11 +5,11 @@ Array weights and top-plate parasitic, switches off
 .include ../circuits/comparator.spice
 .include ../circuits/clock_buffer.spice
 
-* Track with every bottom plate grounded, then raise one bit of each side to vref
+* Track through the operating point to 5 ns with every bottom plate grounded, then raise one bit of each side to vref
 * for 10 ns in every 20 ns, bit 8 first. Raising keeps the top plates above ground.
 xsupply vdd 0 supply_source level={vdd}
 xreference vref 0 reference_source level={vref}
-xclock clk 0 clock_source level={vdd} period=1u high=25n
+xclock clk 0 clock_source level={vdd} period=1u high=25n delay=-20n
 xinput vinp vinn 0 dc_input cm=0.45 difference=0
 xbuffer clk clks clksb vdd 0 clock_buffer
 xswitchp vinp topp clks clksb vdd 0 bootstrap_switch

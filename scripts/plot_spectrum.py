@@ -15,6 +15,7 @@ from aresma import spectrum  # noqa: E402
 
 source, target = Path(sys.argv[1]), Path(sys.argv[2])
 cycles = int(sys.argv[3]) if len(sys.argv) > 3 else 31
+label = sys.argv[4] if len(sys.argv) > 4 else "Spectrum"
 codes = spectrum.read_record(source)
 print(f"plotting {codes.size} codes from {source}")
 
@@ -28,7 +29,7 @@ axes.stem(frequency, decibels, bottom=-120, markerfmt=" ", basefmt=" ")
 axes.set_xlabel("Frequency (fraction of fs)")
 axes.set_ylabel("Power (dBc)")
 axes.set_ylim(-100, 5)
-axes.set_title(f"SNDR {spectrum.sndr_db(codes, cycles):.1f} dB, {codes.size} samples")
+axes.set_title(f"{label}: SNDR {spectrum.sndr_db(codes, cycles):.1f} dB, {codes.size} samples")
 axes.grid(alpha=0.3)
 figure.tight_layout()
 target.parent.mkdir(parents=True, exist_ok=True)

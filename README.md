@@ -20,7 +20,31 @@ ARESMA is a 10-bit, 10 MS/s differential SAR ADC macro for IHP SG13G2, built fro
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet, and the model is not built), taken from the CI rehearsal (`bash .ci/run` on a clean clone, which runs `signoff run signoff/aresma.toml`) unless the row says otherwise. The worst corner is given, and the datasheet in doc/datasheet.md has each corner.
+
+| Row | Limit | Result (worst corner) | Status |
+|---|---|---|---|
+| sndr_transistors, 64 samples at 31/64 of fs | at least 55 dB | 60.2 dB (tt) | met |
+| conversion_sinad, 32 samples at 15/32 of fs | at least 55 dB | 55.2 dB (ff_cold), 61.0 dB at tt | met |
+| conversion_time, ten decisions | at most 70 ns | 65.1 ns (ss_hot) | met, schematic DAC |
+| switch_thd, 1.8 Vpp at 61/128 of fs | at most -66 dBc | -75.1 dBc (ss_cold) | met |
+| supply_rejection, 40 mVpp at 1.7 MHz | at most 0.5 LSB | 0.35 LSB (ff_cold), 0 elsewhere | met |
+| power at 10 MS/s | at most 300 uW | 175 uW (tt): 146 uW supply, 29 uW reference | met |
+| offset_shift, 20 samples | at most 1.0 mV | 10.5 mV (ff_cold) | missed, pending |
+| dnl, inl, sndr on the model | 0.6 LSB, 1 LSB, 55 dB | not measured | model not built, pending |
+| model_agreement | at most 2 LSB | not measured | model not built, pending |
+| logic_reset | 0 unknown outputs | 0 | met |
+| logic_route, logic_setup, logic_hold | 0, at least 0 ns, at least 0 ns | 0 violations, 0.046 ns setup, 0.104 ns hold | met |
+| logic_bench | 0 failures | not measured | needs the model, pending |
+| loop_codes (project row) | 0 wrong codes | 2 (ff_cold) | missed, pending |
+| loop_data_lead (project row) | at least 0.3 ns | 0.228 ns (ff_cold) | missed, pending |
+| loop_eoc_lead (project row) | at least 0.2 ns | 0.254 ns (ff_cold) | met |
+| switch_droop (project row, 125 C) | at most 0.1 LSB | 1.68 LSB (ff_cold at 125 C) | missed, pending |
+| comparator_ready_reset (project row) | at least 0.97 V | 1.08 V (slow corners) | met |
+
+CI took 33 minutes on 8 cores for the rehearsal. Its last line was SIGNOFF OPEN. Only SIGNOFF PASS is signed off, and this release is not, because the rows above marked pending are open.
+
+![Spectrum at tt](doc/spectrum_tt.png)
 
 ## Ports
 

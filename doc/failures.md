@@ -57,3 +57,11 @@ switch_thd at ff_cold reads 1.40 V of gate-source and gate-drain voltage, above 
 ## Logic synthesis and flow
 
 Yosys left assign statements in the netlist without `splitnets -ports`, and $scopeinfo cells without `flatten -noscopeinfo`, so two netlists are written (one for Icarus, one for the SPICE converter). The clock tree and port buffers put four buffers between ready and the bit registers (-0.47 ns setup), fixed with `DONT_BUFFER_PORTS=1` and trees on clks and finish only. The fanout limit of 8 of the kit's driving cell made the flow buffer outp (-0.08 ns setup), fixed by giving outp and outn an input transition instead of a driving cell.
+
+## Whole-circuit transients stopped at ff_cold
+
+loop_time and supply_ripple stopped at ff_cold with timestep too small, blamed on the supply node behind the bench's 0.5 ohm (first full `signoff run signoff/aresma.toml`). Trapezoidal and gear integration, a 10 pF board capacitor on that node, rshunt and looser tolerances did not help. A plain 4 ohm resistor in place of the kit's rsil in vdd_decap let the run finish, so the rsil model was the cause. The damping resistor is now an rppd of 45 by 0.5 um (about 4 ohm), and the supply path still peaks by only 1.1 dB.
+
+## Weights bench found no operating point at ff_cold
+
+The weights bench started converting at time zero, and its operating point failed at ff_cold with both switches off. The clock now starts 20 ns early, so the operating point is found in track.
