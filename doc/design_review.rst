@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported faults that they could show. A second review of the plan added four cases (R2-1 to R2-4). This table keeps each finding, its fix and the run that covers it. A result names its run and whether it comes from the schematic, the model or an extracted layout. "Not run yet" means exactly that.
+The plan went through four independent reviews before design work, each reading only the requirements and the plan. The reviews worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported only faults that they could show. A second review of the plan added four cases (R2-1 to R2-4). This table keeps each finding, its fix and the run that covers it. A result names its run and whether it comes from the schematic, the model or an extracted layout. "Not run yet" means exactly that.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A conversion unfinished at clk rise gave no eoc and kept the previous code.
      - major
      - sar_logic loads the bits decided so far and pulses eoc at clk rise.
-     - The logic smoke decks at tt with both views raise clk after six decisions and read the bits decided so far (code 704) with an eoc pulse (schematic, benches/logic_smoke_cosim.spice and benches/logic_smoke_cells.spice, run by hand).
+     - The logic smoke decks at tt with both views raise clk after six decisions and read the bits decided so far (code 704) with an eoc pulse (schematic, benches/logic_smoke_cosim.spice and benches/logic_smoke_cells.spice, run in plain ngspice outside signoff).
    * - DR-14
      - The error budget's root-sum-square, the unit count and the CPU figures were wrong.
      - minor

@@ -24,7 +24,7 @@ ngspice in batch mode runs the netlist's `.tran` after the `.control` section, w
 
 ## Whole-circuit transients too slow for CI
 
-Two conversions took 2.5 minutes at tt with gear integration at reltol 1e-4, and device evaluation was 90 percent of it. Trapezoidal integration at reltol 1e-3 ran 2.5 times faster, and the held differential top-plate voltage at five times of a conversion moved by at most 24 uV (0.014 LSB) against the gear run at 1e-4 (hand-run comparison of the conversion deck cut to 60 ns at tt). The whole-circuit decks set these options for themselves. The block benches keep gear at 1e-4.
+Two conversions took 2.5 minutes at tt with gear integration at reltol 1e-4, and device evaluation was 90 percent of it. Trapezoidal integration at reltol 1e-3 ran 2.5 times faster, and the held differential top-plate voltage at five times of a conversion moved by at most 24 uV (0.014 LSB) against the gear run at 1e-4 (plain ngspice runs of the conversion deck cut to 60 ns at tt). The whole-circuit decks set these options for themselves. The block benches keep gear at 1e-4.
 
 ## eoc rose one period late with the kit-cell logic
 
@@ -60,7 +60,7 @@ Yosys left assign statements in the netlist without `splitnets -ports`, and $sco
 
 ## Whole-circuit transients stopped at ff_cold
 
-loop_time and supply_ripple stopped at ff_cold with timestep too small, blamed on the supply node behind the bench's 0.5 ohm (first full `signoff run signoff/aresma.toml`). Trapezoidal and gear integration, a 10 pF board capacitor on that node, rshunt and looser tolerances did not help. A plain 4 ohm resistor in place of the kit's rsil in vdd_decap let the run finish, so the rsil model was the cause. The damping resistor is now an rppd of 45 by 0.5 um (about 4 ohm), and the supply path still peaks by only 1.1 dB.
+loop_time and supply_ripple stopped at ff_cold with timestep too small, blamed on the supply node behind the bench's 0.5 ohm (a first full `signoff run signoff/aresma.toml`). Trapezoidal and gear integration, a 10 pF board capacitor on that node, rshunt and looser tolerances did not help. A plain 4 ohm resistor in place of the kit's rsil in vdd_decap let the run finish, so the rsil model was the cause. The damping resistor is now an rppd of 45 by 0.5 um (about 4 ohm), and the supply path still peaks by only 1.1 dB.
 
 ## Weights bench found no operating point at ff_cold
 
