@@ -77,4 +77,4 @@ You need the tools of this machine's image (ngspice 45 with OSDI and d_cosim, Ve
 | python/aresma/ | Measurement code: coherent SNDR, SFDR and THD, sine-fit SINAD, histogram DNL and INL, record decoding |
 | signoff/ | The locked limits (an equal copy), the configuration, one bench file per block and the pending list |
 | tests/ | Unit tests of the measurement code, with their inputs in tests/cases/ |
-| doc/ | Design review table, design failures, plots |
+| doc/ | Datasheet, design review table, design failures, spectrum plot |
