@@ -13,7 +13,7 @@ build: netlists logic
 # Netlists typed out by generators
 netlists: circuits/sar_dac.spice
 
-circuits/sar_dac.spice: circuits/generators/sar_dac.tcl
+circuits/sar_dac.spice: circuits/generators/sar_dac.tcl circuits/generators/sar_dac_sizes.tcl
 	tclsh $< $@
 
 -include rtl/logic.mk
