@@ -34,7 +34,7 @@ cloadeoc eoc 0 10f
 
 .control
 save v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vdd) v(vref)
-tran 0.1n 3.33u uic
+tran 0.1n 3.33u 0 20p uic
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

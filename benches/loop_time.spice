@@ -35,7 +35,7 @@ save v(clk) v(eoc) v(xadc.ready) v(xadc.clkc) v(xadc.outp) v(xadc.outn) v(xadc.t
 + v(xadc.swp8) v(xadc.swp7) v(xadc.swp6) v(xadc.swp5) v(xadc.swp4) v(xadc.swp3) v(xadc.swp2) v(xadc.swp1) v(xadc.swp0)
 + v(xadc.swn8) v(xadc.swn7) v(xadc.swn6) v(xadc.swn5) v(xadc.swn4) v(xadc.swn3) v(xadc.swn2) v(xadc.swn1) v(xadc.swn0)
 + v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vdd)
-tran 0.1n 420n uic
+tran 0.1n 420n 0 20p uic
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(clk) v(eoc) v(xadc.ready) v(xadc.clkc) v(xadc.outp) v(xadc.outn) v(xadc.topp) v(xadc.topn)

@@ -29,7 +29,7 @@ cload0 dout0 0 10f
 cloadeoc eoc 0 10f
 
 * four periods after the first
-.tran 0.1n 500n uic
+.tran 0.1n 500n 0 20p uic
 .meas tran supply_ua avg par('(v(xsupply.raw)-v(xsupply.mid))/0.5*1e6') from=100n to=500n
 .meas tran reference_ua avg par('(v(xreference.raw)-v(xreference.mid))/10*1e6') from=100n to=500n
 .meas tran supply_uw param='supply_ua*vdd'

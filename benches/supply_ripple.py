@@ -62,7 +62,7 @@ cloadeoc eoc 0 10f
 .meas tran vdd_max max v(vdd) from=100n to={stop}
 .control
 save v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vdd)
-tran 0.1n {stop} uic
+tran 0.1n {stop} 0 20p uic
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
