@@ -65,6 +65,30 @@ def test_non_coprime_record_fails():
         spectrum.sndr_db(sine(64, 30.5), 30.5)
 
 
+# The specification's record: 1952 cycles in 4096 points, accepted only by the option
+@pytest.mark.parametrize("phase", [0.0, 0.7, 2.1])
+@pytest.mark.parametrize("amplitude", [0.99999, 0.944])
+def test_locked_record_of_ideal_quantizer(phase, amplitude):
+    codes = quantize(sine(4096, 1952, amplitude, phase))
+    sndr = spectrum.sndr_db(codes, 1952, locked_record=True)
+    print(f"locked record, amplitude {amplitude}, phase {phase}: {sndr:.2f} dB")
+    assert sndr == pytest.approx(IDEAL_SNDR_DB + 20 * math.log10(amplitude), abs=1.0)
+
+
+def test_locked_record_needs_the_option():
+    codes = quantize(sine(4096, 1952, 0.99))
+    with pytest.raises(ValueError, match="coprime"):
+        spectrum.sndr_db(codes, 1952)
+
+
+def test_locked_option_still_refuses_other_shared_factors():
+    codes = quantize(sine(4096, 1950, 0.99))
+    with pytest.raises(ValueError, match="coprime"):
+        spectrum.sndr_db(codes, 1950, locked_record=True)
+    with pytest.raises(ValueError, match="coprime"):
+        spectrum.sndr_db(quantize(sine(2048, 976, 0.99)), 976, locked_record=True)
+
+
 def test_sine_fit_of_ideal_quantizer():
     codes = quantize(sine(4096, 1951, 0.99999))
     assert spectrum.sine_fit_sinad_db(codes, 1951) == pytest.approx(IDEAL_SNDR_DB, abs=0.3)

@@ -7,6 +7,9 @@ import numpy as np
 RESOLUTION_BITS = 10
 CODE_COUNT = 1 << RESOLUTION_BITS
 
+# 61/128 of fs in 4096 points, the specification's SNDR record
+LOCKED_RECORD = (4096, 1952)
+
 
 def _record(samples, minimum=8):
     values = np.asarray(samples, dtype=float)
@@ -17,9 +20,11 @@ def _record(samples, minimum=8):
     return values
 
 
-def _check_coherent(length, cycles):
+def _check_coherent(length, cycles, locked_record=False):
     if int(cycles) != cycles or not 0 < cycles < length / 2:
         raise ValueError(f"{cycles} cycles in {length} samples is not a coherent record")
+    if locked_record and (length, int(cycles)) == LOCKED_RECORD:
+        return
     if math.gcd(int(cycles), length) != 1:
         raise ValueError(f"{cycles} cycles in {length} samples are not coprime, so the record repeats its phases")
 
@@ -29,18 +34,22 @@ def _alias(harmonic_bin, length):
     return min(folded, length - folded)
 
 
-def power_spectrum(samples, cycles):
-    """One-sided power per bin of a coherent record, rectangular window, DC removed."""
+def power_spectrum(samples, cycles, locked_record=False):
+    """One-sided power per bin of a coherent record, rectangular window, DC removed.
+
+    locked_record accepts 1952 cycles in 4096 points, whose 32 repeated phases
+    would otherwise be refused like any record that is not coprime.
+    """
     values = _record(samples)
-    _check_coherent(values.size, cycles)
+    _check_coherent(values.size, cycles, locked_record)
     spectrum = np.fft.rfft(values - values.mean())
     power = np.abs(spectrum) ** 2
     power[0] = 0.0
     return power
 
 
-def _parts(samples, cycles, harmonics):
-    power = power_spectrum(samples, cycles)
+def _parts(samples, cycles, harmonics, locked_record=False):
+    power = power_spectrum(samples, cycles, locked_record)
     length = len(samples)
     signal = power[int(cycles)]
     if signal <= 0:
@@ -51,21 +60,21 @@ def _parts(samples, cycles, harmonics):
     return signal, rest, harmonic_bins
 
 
-def sndr_db(samples, cycles):
-    signal, rest, _ = _parts(samples, cycles, 5)
+def sndr_db(samples, cycles, locked_record=False):
+    signal, rest, _ = _parts(samples, cycles, 5, locked_record)
     noise = rest.sum()
     return math.inf if noise == 0 else 10 * math.log10(signal / noise)
 
 
-def sfdr_db(samples, cycles):
-    signal, rest, _ = _parts(samples, cycles, 5)
+def sfdr_db(samples, cycles, locked_record=False):
+    signal, rest, _ = _parts(samples, cycles, 5, locked_record)
     spur = rest.max()
     return math.inf if spur == 0 else 10 * math.log10(signal / spur)
 
 
-def thd_dbc(samples, cycles, harmonics=5):
+def thd_dbc(samples, cycles, harmonics=5, locked_record=False):
     """Harmonics 2 to harmonics + 1, folded into the first Nyquist zone."""
-    signal, rest, harmonic_bins = _parts(samples, cycles, harmonics)
+    signal, rest, harmonic_bins = _parts(samples, cycles, harmonics, locked_record)
     distortion = sum(rest[index] for index in harmonic_bins)
     return -math.inf if distortion == 0 else 10 * math.log10(distortion / signal)
 
@@ -74,10 +83,10 @@ def enob(sndr):
     return (sndr - 1.76) / 6.02
 
 
-def sine_fit_sinad_db(samples, cycles):
+def sine_fit_sinad_db(samples, cycles, locked_record=False):
     """Three-parameter least-squares fit at the known tone frequency."""
     values = _record(samples)
-    _check_coherent(values.size, cycles)
+    _check_coherent(values.size, cycles, locked_record)
     phase = 2 * math.pi * cycles * np.arange(values.size) / values.size
     basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(values.size)])
     coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
