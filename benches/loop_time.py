@@ -81,6 +81,21 @@ for rise in eoc_rises[1:len(EXPECTED_CODES) + 1]:
     if changes:
         eoc_leads.append(rise - max(changes))
 
+# Lowest top plate after the warm-up conversion
+after = time > holds[1]
+top_min = min(columns["v(xadc.topp)"][after].min(), columns["v(xadc.topn)"][after].min())
+
+# ready edges for the logic constraints
+ready = columns["v(xadc.ready)"]
+ready_rises = edges("v(xadc.ready)", "rise")
+ready_lows = [records.first_after(ready_rises, fall) - fall for fall in ready_falls
+              if fall > holds[1] and records.first_after(ready_rises, fall) is not None]
+# The fast corners give ready a runt low pulse, so its 20 to 80 percent
+# transition is taken as twice the time from 80 to 50 percent.
+upper = records.crossings(time, ready, 0.8 * vdd, "fall")
+ready_transitions = [2 * (records.first_after(ready_falls, start) - start) for start in upper
+                     if start > holds[1] and records.first_after(ready_falls, start, start + 2e-9) is not None]
+
 print(f"conversion_ns = {max(conversion_times) * 1e9:.3f}")
 print(f"code_errors = {errors}")
 for number, code in enumerate(codes):
@@ -89,3 +104,7 @@ print(f"settle_min_ns = {min(settle_times) * 1e9:.3f}" if settle_times else "set
 print(f"top_error_max_lsb = {max(top_errors):.4f}" if top_errors else "top_error_max_lsb = nan")
 print(f"data_lead_min_ns = {min(data_leads) * 1e9:.3f}" if data_leads else "data_lead_min_ns = nan")
 print(f"eoc_lead_ns = {min(eoc_leads) * 1e9:.3f}" if eoc_leads else "eoc_lead_ns = nan")
+print(f"top_min_mv = {top_min * 1e3:.2f}")
+print(f"ready_low_min_ns = {min(ready_lows) * 1e9:.3f}" if ready_lows else "ready_low_min_ns = nan")
+print(f"ready_low_level_v = {ready[after].min():.3f}")
+print(f"ready_fall_max_ns = {max(ready_transitions) * 1e9:.3f}" if ready_transitions else "ready_fall_max_ns = nan")

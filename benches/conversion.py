@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+"""Whole-circuit conversion of a 32-sample sine"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+from aresma import records, spectrum  # noqa: E402
+
+LSB = 1.8 / 1024
+PERIOD = 100e-9
+HOLD = 25e-9
+
+# Read the held difference 0.5 ns after the clk pin has fallen, ahead of the first DAC step
+HELD = 1.0e-9
+SAMPLES = 32
+CYCLES = 15
+FREQUENCY = CYCLES / SAMPLES / PERIOD
+AMPLITUDE = 0.85
+BITS = 9
+
+# Conversion that lands near mid-scale, and the one half a period of the tone later
+MID_SAMPLE = 1
+MID_TARGET = 0.25 * LSB
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open", re.I | re.M)
+
+folder = Path(os.environ["SIGNOFF_DIR"])
+header = Path(os.environ["SIGNOFF_HEADER"])
+netlist = Path(os.environ["SIGNOFF_NETLIST"])
+vdd = float(os.environ["SIGNOFF_VDD"])
+vref = float(os.environ.get("SIGNOFF_VREF", "0.9"))
+kit_cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+INCLUDES = f""".include "{header}"
+.include "{netlist}"
+.include "{kit_cells}"
+.include "{ROOT}/benches/sources.spice"
+"""
+
+FRONT_END = """* sampling front end, aperture run
+{includes}
+xsupply vdd 0 supply_source level={vdd} ramp=2n
+xreference vref 0 reference_source level={vref} ramp=2n
+xclock clk 0 clock_source level={vdd} period=100n high=25n
+xinput vinp vinn 0 sine_input cm=0.45 amplitude={amplitude} freq={frequency} phase={phase}
+xbuffer clk clks clksb vdd 0 clock_buffer
+xswitchp vinp topp clks clksb vdd 0 bootstrap_switch
+xswitchn vinn topn clks clksb vdd 0 bootstrap_switch
+xdac topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref 0 sar_dac
+xcomparator topp topn 0 outp outn vdd 0 comparator
+cloadp outp 0 10f
+cloadn outn 0 10f
+.option method=trap reltol=1e-3
+.control
+save v(topp) v(topn)
+tran 0.1n {stop} 0 20p uic
+meas tran held find par('v(topp)-v(topn)') at={held_at}
+.endc
+.end
+"""
+
+LOGIC = """* sar_logic loop delays, {view} view
+{includes}
+.include "{logic}"
+.include "{root}/benches/logic_smoke_stimulus.spice"
+.control
+save v(ready) {switches}
+tran 20p 170n
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(ready) {switches}
+.endc
+.end
+"""
+
+CONVERSION = """* whole circuit, {samples} samples at {cycles}/{samples} of fs
+{includes}
+.include "{root}/circuits/sar_adc.spice"
+.include "sar_logic_cosim.spice"
+.option method=trap reltol=1e-3
+
+xsupply vdd 0 supply_source level={vdd} ramp=2n
+xreference vref 0 reference_source level={vref} ramp=2n
+xclock clk 0 clock_source level={vdd} period=100n high=25n
+xreset rst_n 0 step_source level={vdd} delay=5n
+xinput vinp vinn 0 sine_input cm=0.45 amplitude={amplitude} freq={frequency} phase={phase}
+
+xadc vinp vinn vref clk rst_n dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc vdd 0 sar_adc
+cload9 dout9 0 10f
+cload8 dout8 0 10f
+cload7 dout7 0 10f
+cload6 dout6 0 10f
+cload5 dout5 0 10f
+cload4 dout4 0 10f
+cload3 dout3 0 10f
+cload2 dout2 0 10f
+cload1 dout1 0 10f
+cload0 dout0 0 10f
+cloadeoc eoc 0 10f
+
+.control
+save v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vdd) v(vref)
++ v(xadc.topp) v(xadc.topn)
+tran 0.1n {stop} 0 20p uic
+meas tran vdd_pp pp v(vdd) from=125n to=195n
+meas tran vref_pp pp v(vref) from=125n to=195n
+meas tran topp_min min v(xadc.topp) from=100n to={stop}
+meas tran topn_min min v(xadc.topn) from=100n to={stop}
+meas tran mid_held find par('v(xadc.topp)-v(xadc.topn)') at={mid_held_at}
+meas tran opposite_held find par('v(xadc.topp)-v(xadc.topn)') at={opposite_held_at}
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+.endc
+.end
+"""
+
+
+def simulate(name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    print(f"run {name}", file=sys.stderr)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or ERROR.search(log):
+        sys.exit(f"ngspice failed in run {name}; see {folder / (name + '.log')}")
+    return log
+
+
+def measure(log, name):
+    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    if not match:
+        sys.exit(f"the measure {name} is missing")
+    return float(match[1])
+
+
+def hold_time(conversion):
+    return conversion * PERIOD + HOLD
+
+
+def phase_for(conversion, aperture):
+    """Sine phase in degrees that puts the sample of this conversion at the zero crossing."""
+    return (-360.0 * FREQUENCY * (hold_time(conversion) + aperture)) % 360.0
+
+
+def driver_delays(view, logic):
+    """Falling ready to the rising driver input that it starts, worst bit."""
+    switches = " ".join(f"v(sw{side}{bit})" for side in "pn" for bit in range(BITS))
+    simulate(f"logic_{view}", LOGIC.format(view=view, includes=INCLUDES, logic=logic, root=ROOT, switches=switches,
+                                           name=f"logic_{view}"))
+    columns = records.read_wrdata(folder / f"logic_{view}.txt")
+    time = columns["time"]
+    falls = records.crossings(time, columns["v(ready)"], vdd / 2, "fall")
+    delays = []
+    for side in "pn":
+        for bit in range(BITS):
+            for rise in records.crossings(time, columns[f"v(sw{side}{bit})"], vdd / 2, "rise"):
+                before = falls[falls < rise]
+                if before.size and rise - before[-1] < 5e-9:
+                    delays.append(rise - before[-1])
+    if len(delays) < 4:
+        sys.exit(f"only {len(delays)} driver edges in the {view} logic run")
+    return max(delays)
+
+
+# Match the d_cosim loop delay to the kit cells at this corner
+cells_delay = driver_delays("cells", ROOT / "build/logic/sar_logic_cells.spice")
+cosim_text = (ROOT / "rtl/sar_logic_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+(folder / "sar_logic_cosim.spice").write_text(cosim_text)
+cosim_delay = driver_delays("cosim", folder / "sar_logic_cosim.spice")
+added = max(cells_delay - cosim_delay, 0.0)
+core_delay = re.search(r"d_cosim\s.*\bdelay=(\d+)p", cosim_text)
+if not core_delay:
+    sys.exit("the d_cosim model has no delay to lengthen")
+delay_ps = int(core_delay[1]) + round(added * 1e12)
+cosim_text = re.sub(r"(d_cosim\s.*\bdelay=)\d+p", rf"\g<1>{delay_ps}p", cosim_text)
+(folder / "sar_logic_cosim.spice").write_text(cosim_text)
+print(f"ready to driver: kit cells {cells_delay * 1e9:.3f} ns, d_cosim {cosim_delay * 1e9:.3f} ns, core delay {delay_ps} ps",
+      file=sys.stderr)
+
+# Find the aperture, then place one sample just above mid-scale
+nominal_aperture = -0.3e-9
+trial = phase_for(MID_SAMPLE, nominal_aperture)
+log = simulate("aperture", FRONT_END.format(includes=INCLUDES, vdd=vdd, vref=vref, amplitude=AMPLITUDE,
+                                            frequency=FREQUENCY, phase=trial, stop=hold_time(MID_SAMPLE) + 3e-9,
+                                            held_at=hold_time(MID_SAMPLE) + HELD))
+held = measure(log, "held")
+slope = 2 * np.pi * FREQUENCY * AMPLITUDE
+aperture = nominal_aperture + held / slope
+phase = (phase_for(MID_SAMPLE, aperture) + np.degrees(MID_TARGET / AMPLITUDE)) % 360.0
+print(f"aperture {aperture * 1e9:.3f} ns from the start of the clk pin's fall, phase {phase:.4f} degrees", file=sys.stderr)
+
+# Convert
+opposite = MID_SAMPLE + SAMPLES // 2
+stop = (SAMPLES + 1) * PERIOD + 30e-9
+log = simulate("conversion", CONVERSION.format(samples=SAMPLES, cycles=CYCLES, includes=INCLUDES, root=ROOT, vdd=vdd,
+                                               vref=vref, amplitude=AMPLITUDE, frequency=FREQUENCY, phase=phase,
+                                               stop=stop, mid_held_at=hold_time(MID_SAMPLE) + HELD,
+                                               opposite_held_at=hold_time(opposite) + HELD))
+codes = records.codes_at_eoc(records.read_wrdata(folder / "codes.txt"), vdd / 2)
+
+# Drop the warm-up conversion, whose track phase found the boost capacitors empty
+if codes.size < SAMPLES + 1:
+    sys.exit(f"only {codes.size} conversions ended, {SAMPLES + 1} are needed")
+record = codes[1:SAMPLES + 1]
+(folder / "record_codes.txt").write_text("".join(f"{code}\n" for code in record))
+
+# Weak codes near mid-scale
+mismatches = 0
+for name, conversion in (("mid", MID_SAMPLE), ("opposite", opposite)):
+    held = measure(log, f"{name}_held")
+    expected = 512 + int(np.floor(held / LSB))
+    code = int(codes[conversion])
+    mismatches += abs(code - expected)
+    print(f"{name}_scale_held_lsb = {held / LSB:.4f}")
+    print(f"{name}_scale_code = {code}")
+    print(f"{name}_scale_expected = {expected}")
+print(f"mid_scale_code_error = {mismatches}")
+
+# Report
+sndr = spectrum.sndr_db(record, CYCLES)
+print(f"sndr_db = {sndr:.3f}")
+print(f"sinad_db = {spectrum.sine_fit_sinad_db(record, CYCLES):.3f}")
+print(f"sfdr_db = {spectrum.sfdr_db(record, CYCLES):.3f}")
+print(f"enob_bits = {spectrum.enob(sndr):.3f}")
+print(f"codes_at_zero = {int((record == 0).sum())}")
+print(f"codes_at_full_scale = {int((record == 1023).sum())}")
+print(f"code_min = {record.min()}")
+print(f"code_max = {record.max()}")
+print(f"top_min_mv = {1e3 * min(measure(log, 'topp_min'), measure(log, 'topn_min')):.2f}")
+print(f"vdd_pp_mv = {1e3 * measure(log, 'vdd_pp'):.2f}")
+print(f"vref_pp_mv = {1e3 * measure(log, 'vref_pp'):.2f}")
+print(f"aperture_ns = {aperture * 1e9:.3f}")
+print(f"cells_driver_delay_ns = {cells_delay * 1e9:.3f}")
+print(f"cosim_core_delay_ps = {delay_ps}")
