@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/aresma.toml
 PYTHON ?= python3
 
-.PHONY: all build netlists logic spectrum test unit signoff clean
+.PHONY: all build netlists logic spectrum test unit signoff crossings clean
 
 all: build spectrum
 
@@ -22,6 +22,20 @@ circuits/sar_dac.spice: circuits/generators/sar_dac.tcl circuits/generators/sar_
 spectrum: build
 	set -o pipefail; signoff sim $(CONFIG) spectrum --corner tt | tee build/spectrum_tt.log
 	$(PYTHON) scripts/plot_spectrum.py build/signoff/aresma.sim.spectrum/spec/spectrum/tt/record_codes.txt build/plots/spectrum_tt.png 31 "Whole circuit, schematic, tt"
+
+# Shortest bench of each block at the crossings of the ranges, outside CI
+# Every run's figures, failures too, are kept in build/crossings/ for doc/crossings.md.
+CROSSINGS := crossings/aresma_crossings.toml
+CROSSING_CORNERS := ff_hot_low,ss_cold_high,ss_hot_bcs,ff_cold_wcs
+CROSSING_BENCHES := comparator_polarity switch_leakage weights loop_time
+JOBS ?= 4
+
+crossings: build
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) -j $(JOBS) 2>&1 | tee build/crossings/$$bench.log; \
+	done
+	signoff sim $(CROSSINGS) conversion --corner ff_hot_low 2>&1 | tee build/crossings/conversion.log
 
 # Tests and sign-off
 test: unit signoff

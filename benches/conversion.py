@@ -59,7 +59,8 @@ cloadn outn 0 10f
 .control
 save v(topp) v(topn)
 tran 0.1n {stop} 0 20p uic
-meas tran held find par('v(topp)-v(topn)') at={held_at}
+let difference = v(topp) - v(topn)
+meas tran held find difference at={held_at}
 .endc
 .end
 """
@@ -68,9 +69,10 @@ LOGIC = """* sar_logic loop delays, {view} view
 {includes}
 .include "{logic}"
 .include "{root}/benches/logic_smoke_stimulus.spice"
+.option method=trap reltol=1e-3 klu
 .control
 save v(ready) {switches}
-tran 20p 170n
+tran 50p 70n
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt v(ready) {switches}
@@ -111,8 +113,9 @@ meas tran vdd_pp pp v(vdd) from=125n to=195n
 meas tran vref_pp pp v(vref) from=125n to=195n
 meas tran topp_min min v(xadc.topp) from=100n to={stop}
 meas tran topn_min min v(xadc.topn) from=100n to={stop}
-meas tran mid_held find par('v(xadc.topp)-v(xadc.topn)') at={mid_held_at}
-meas tran opposite_held find par('v(xadc.topp)-v(xadc.topn)') at={opposite_held_at}
+let difference = v(xadc.topp) - v(xadc.topn)
+meas tran mid_held find difference at={mid_held_at}
+meas tran opposite_held find difference at={opposite_held_at}
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
