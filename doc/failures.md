@@ -22,9 +22,9 @@ The first loop_time run stopped in gmin and source stepping (`signoff sim signof
 
 ngspice in batch mode runs the netlist's `.tran` after the `.control` section, which had already run it with `run`, so each deck cost twice its time. The analysis now stands only in the `.control` section as a `tran` command.
 
-## Whole-circuit transients too slow for CI
+## Whole-circuit transients too slow for CI, then wrong at ff_cold
 
-Two conversions took 2.5 minutes at tt with gear integration at reltol 1e-4, and device evaluation was 90 percent of it. Trapezoidal integration at reltol 1e-3 ran 2.5 times faster, and the held differential top-plate voltage at five times of a conversion moved by at most 24 uV (0.014 LSB) against the gear run at 1e-4 (plain ngspice runs of the conversion deck cut to 60 ns at tt). The whole-circuit decks set these options for themselves. The block benches keep gear at 1e-4.
+Two conversions took 2.5 minutes at tt with gear integration at reltol 1e-4, and device evaluation was 90 percent of it. Trapezoidal integration at reltol 1e-3 ran 2.5 times faster, and the held differential top-plate voltage at five times of a conversion moved by at most 24 uV against the gear run. That check compared top-plate voltages at tt only, and it did not look at a regenerating latch. With the default maximum step of 100 ps, 6 of 30 decisions at ff_cold reversed inside one step, where the latch time constant is near 40 ps, and loop_time gave the codes 518 and 507 for 512 and 511. Every whole-circuit transient now caps its step at 20 ps (the fourth argument of `tran`). loop_time at ff_cold then converts 512, 511 and 514 exactly (`signoff sim signoff/aresma.toml loop_time --corner ff_cold`, 10.9 minutes on one core, schematic), and the earlier pending rows that blamed the flip-flop setup time for the wrong codes were wrong.
 
 ## eoc rose one period late with the kit-cell logic
 
@@ -65,3 +65,11 @@ loop_time and supply_ripple stopped at ff_cold with timestep too small, blamed o
 ## Weights bench found no operating point at ff_cold
 
 The weights bench started converting at time zero, and its operating point failed at ff_cold with both switches off. The clock now starts 20 ns early, so the operating point is found in track.
+
+## Top plate dipped to -0.27 V after the MSB drop
+
+loop_time at ff_cold read a lowest top plate of -273.6 mV (`signoff sim signoff/aresma.toml loop_time --corner ff_cold`, schematic). A plain ngspice run of the array behind both switches, with bit 8 dropped by two kit inverters, showed the cause at ff_cold and ss_cold: the 8 um NMOS of bit 8 pulled its bottom plate down faster than the 4 um PMOS of bit 7 held its own plate at vref, so that plate fell to 0.25 V and took the top plate 0.27 V below its final value. The PMOS drivers are now three to six times the NMOS width (24 and 4 um for bit 8). dac_step then reads no dip below the final value at tt, ss_cold, ss_hot and ff_cold, and the error 3 ns after the driver edge fell from 4 LSB to 0.02 LSB at ss_cold, because the stronger PMOS also restore the undropped plates sooner (`signoff sim signoff/aresma.toml dac_step --corner tt,ss_cold`, schematic).
+
+## Conversion bench met its step without the kit-cell delay
+
+The conversion bench runs the d_cosim view of sar_logic, whose falling ready to driver input took 0.197 ns at tt against 0.421 ns for the kit cells (both measured by the bench on the logic stimulus), so every step had about 0.22 ns more settling than the real loop. The bench now measures both views at its corner first and lengthens the d_cosim delay by the difference. It also measures the aperture of the front end and sets the sine phase so that one sample is held 0.3 LSB above mid-scale and another 0.3 LSB below, which converts the codes 512 and 511 where the loop is weakest (`signoff sim signoff/aresma.toml conversion --corner tt`, schematic).
