@@ -40,8 +40,8 @@ let dip_limit_mv = dip_limit_v * 1e3
 print dip_budget_na dip_limit_mv
 
 * Convert the off current at +14 mV to droop over 75 ns
-let droop_lsb = off_current_na_14mv * 1e-9 * 75n / 3.24p / 1.758m
-print droop_lsb
+let droop_75ns_lsb = off_current_na_14mv * 1e-9 * 75n / 3.24p / 1.758m
+print droop_75ns_lsb
 
 * Measure the top-plate capacitance of the switch in hold
 op
