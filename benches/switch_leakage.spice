@@ -22,7 +22,6 @@ xswitch vin top clks clksb vdd 0 bootstrap_switch
 * Sweep the top plate down from +14 mV
 dc v.xplate.vreference 0.014 -0.4 -0.002
 let off_na = -i(l.xplate.lreference) * 1e9
-let plate_mv = v(top) * 1e3
 meas dc off_current_na_14mv find off_na at=0.014
 meas dc off_current_na_minus_50mv find off_na at=-0.05
 
