@@ -48,11 +48,19 @@ The first turn-off kick from clksb through a capacitor was too weak, the gate fe
 
 ## Switch leakage at 125 C with fast devices
 
-switch_droop reads 1.68 LSB over 75 ns at ff_cold moved to 125 C, against 0.1 LSB (`signoff sim signoff/aresma.toml switch_droop --corner ss_hot,ff_cold --at temp=125`). The 24 um sampling device leaks about 120 nA with its gate at 0 V, where the budget allows 7.6 nA. Sizing can't close it, because the budget allows only about 1.5 um of width and a longer channel leaks more in this kit. Holding the gate near -0.2 V in hold cuts the leakage about 60 times, which needs a pumped negative rail in each switch. It stays open.
+switch_droop reads 1.68 LSB over 75 ns at ff_cold moved to 125 C, against 0.1 LSB (`signoff sim signoff/aresma.toml switch_droop --corner ss_hot,ff_cold --at temp=125`). switch_leakage measures the held switch there at 114 nA with the top plate at +14 mV and 566 nA at -50 mV, where the droop budget allows 7.6 nA. On the 24 um sampling device alone (fast devices, 125 C, 0.875 V across) the leakage is 114 nA with the gate at 0 V, 14.4 nA at -0.1 V and 1.9 nA at -0.2 V, so the gate must sit near -0.13 V or lower in hold. A longer channel leaks more in this kit (490 nA at 0.26 um).
 
-## Clock-edge overshoot at ff_cold
+Three attempts are recorded, and none meets the row.
 
-switch_thd at ff_cold reads 1.40 V of gate-source and gate-drain voltage, above 1.32 V, because clks and clksb overshoot the supply to about 1.35 V behind the bench's 1 nH and the kick node reaches 1.43 V. The boosted nodes stay within one boost voltage and every other corner stays at or below 1.28 V.
+1. Sizing alone. The budget allows only about 1.5 um of sampling width, far below the Ron that switch_thd needs at ss_cold.
+2. A sampling gate split from the bootstrap gate by a 6 um PMOS, with a cap_cmim kick below ground in hold (scratch copies of the switch_droop deck at fast devices, 125 C, 1.32 V). The PMOS pulls the gate down only to its own threshold (about 0.19 V), and the floating gate then follows the input step through the overlap capacitance, so droop read 29.6 to 30.9 LSB. A 12 um driver with a 5 by 5 um kick capacitor took the gate to -0.14 V only 45 ns after turn-off, and the held plate moved by about 20 LSB. A negative gate also puts 1.52 V across xmcharge, xmpullup and xmrearm, whose gates are on the gate node, so a working version needs its own level-shifted release and hold path.
+3. A T-switch of two 48 um devices with the middle node grounded in hold. It leaked 33 nA at +14 mV (0.43 LSB over 75 ns) and doubled the hold capacitance to 36 fF, which lowers the boost and the Ron margin at ss_cold.
+
+The row stays open with its best figure, 1.68 LSB. The same measurement sets the lowest allowed top plate: at -34 mV the held switch passes 380 nA, which loses 0.1 LSB in a 1.5 ns dip, so the whole-circuit rows hold every top plate at or above -34 mV.
+
+## Gate stress at ff_cold
+
+switch_thd at ff_cold reads 1.395 V gate-source and 1.398 V gate-drain, above 1.32 V. A scratch copy of switch_thd at ff_cold that printed every device showed that most of it comes from nodes dipping below ground, not from clock overshoot. control dips to -79 mV at the turn-off edge when vin is near 0 V, as the falling clks couples through xmstart and the falling kick through xmkick's gate-drain capacitance, which puts 1.396 V across xmguard. boost_bottom dips to -39 mV at track start (xmground, 1.362 V), and the kick node bumps to 1.336 V (xmkick and xmarm, 1.36 V). clksb reaches 1.348 V and clks 1.333 V, which are Miller bumps of the buffer inverters. A 3 by 3 um capacitor from control to boost_bottom only lowered xmguard to 1.377 V. Because vdd is exactly 1.32 V at ff_cold, any coupling bump breaks the rule, and it stays listed.
 
 ## Logic synthesis and flow
 
