@@ -55,7 +55,7 @@ xdac topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref 0 sar_dac
 xcomparator topp topn 0 outp outn vdd 0 comparator
 cloadp outp 0 10f
 cloadn outn 0 10f
-.option method=trap reltol=1e-3
+.option method=trap reltol=1e-3 klu
 .control
 save v(topp) v(topn)
 tran 0.1n {stop} 0 20p uic
@@ -84,7 +84,7 @@ CONVERSION = """* whole circuit, {samples} samples at {cycles}/{samples} of fs
 {includes}
 .include "{root}/circuits/sar_adc.spice"
 .include "sar_logic_cosim.spice"
-.option method=trap reltol=1e-3
+.option method=trap reltol=1e-3 klu
 
 xsupply vdd 0 supply_source level={vdd} ramp=2n
 xreference vref 0 reference_source level={vref} ramp=2n

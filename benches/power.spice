@@ -4,8 +4,10 @@ Supply and reference power at 10 MS/s, logic as kit cells
 .include ../build/logic/sar_logic_cells.spice
 
 * Trapezoidal steps at reltol 1e-3 run 2.5 times faster than gear at 1e-4, and
-* moved the held top-plate difference by less than 0.02 LSB at tt.
-.option method=trap reltol=1e-3
+* moved the held top-plate difference by less than 0.02 LSB at tt. The step is
+* capped at 20 ps in tran, because the latch regenerates in about 40 ps at
+* ff_cold. KLU took loop_time at tt from 12.2 to 11.1 minutes with equal codes.
+.option method=trap reltol=1e-3 klu
 
 * sources
 xsupply vdd 0 supply_source level={vdd} ramp=2n

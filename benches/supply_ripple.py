@@ -38,7 +38,7 @@ DECK = """* supply ripple run {name}
 .include "{root}/benches/sources.spice"
 .include "{root}/circuits/sar_adc.spice"
 .include "sar_logic_cosim.spice"
-.option method=trap reltol=1e-3
+.option method=trap reltol=1e-3 klu
 
 xsupply vdd 0 rippled_supply level={mean} ripple={ripple} freq=1.7meg ramp=2n
 xreference vref 0 reference_source level={vref} ramp=2n
