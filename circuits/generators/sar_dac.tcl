@@ -3,6 +3,7 @@
 
 set bits 9
 set sides {p n}
+set ring_units [expr {4 * (32 + 1)}]
 
 source [file join [file dirname [info script]] sar_dac_sizes.tcl]
 
@@ -49,13 +50,14 @@ foreach side $sides {
     }
     puts $file "xc${side}_dummy top$side vref cap_cmim w=2u l=2u"
 
-    puts $file ""
-    puts $file "* $side wire estimates"
-    puts $file "cw${side}_top top$side vss ${top_wire}f"
-    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
-        set wire [expr {$bottom_wire_per_unit * (1 << $bit) + 0.5}]
-        puts $file "cw$side${bit} bot$side$bit vss [format %.4g $wire]f"
-    }
+}
+
+# Ring of dummy units around both arrays
+# Both plates of every ring unit are tied to vss, as drawn, so the ring adds
+# nothing to either top plate.
+puts $file "* ring of dummy units around the 32 by 32 grid, both plates on vss"
+for {set unit 0} {$unit < $ring_units} {incr unit} {
+    puts $file "xcring_$unit vss vss cap_cmim w=2u l=2u"
 }
 
 puts $file ".ends sar_dac"

@@ -8,7 +8,3 @@ set nmos_width {8 4 2 1 0.5 0.5 0.5 0.5 0.5}
 set nmos_fingers {8 4 2 1 1 1 1 1 1}
 set pmos_width {8 4 2 1 0.5 0.5 0.5 0.5 0.5}
 set pmos_fingers {8 4 2 1 1 1 1 1 1}
-
-# bottom-plate wire estimate in fF per unit, top-plate strap estimate in fF per side
-set bottom_wire_per_unit 0.15
-set top_wire 25
