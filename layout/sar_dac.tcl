@@ -53,30 +53,43 @@ proc place_unit {column row} {
 }
 
 # Assign columns
-# Column pairs mirror about the centre, so every bit of both sides shares the
-# array's centroid. The sides change every second pair to halve the length
-# over which a strap of one side runs beside a strap of the other, which
-# couples the two top plates. Bits 8, 7 and 6 take whole columns; the
-# innermost pair of each side holds bits 5 to 0 and the side's dummy, with the
-# small bits near the middle rows.
-set pair_bits {8 7 8 7 8 8 8 8 6 8 6 8 7 mixed 7 mixed}
-for {set pair 0} {$pair < $columns / 2} {incr pair} {
-    set side [expr {$pair / 2 % 2 == 0 ? "p" : "n"}]
-    set kind [lindex $pair_bits $pair]
-    set left $pair
-    set right [expr {$columns - 1 - $pair}]
-    set column_side($left) $side
-    set column_side($right) $side
-    set column_kind($left) $kind
-    set column_kind($right) $kind
-    set column_last($left) 0
-    set column_last($right) dummy
+# The p array fills the upper 16 rows and the n array the lower 16, so no
+# strap of one side runs beside a strap of the other. In each half, column
+# pairs mirror about the centre line, so every bit shares its half's centroid.
+# Bits 8 to 5 take whole columns; one pair a side holds bits 4 to 0 and the
+# side's dummy, with the small bits in the middle rows of the half. The n
+# side's mixed pair sits one pair further out than the p side's, so no column
+# carries more than six tracks.
+set half_rows [expr {$rows / 2}]
+set pair_kinds(p) {8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 mixed}
+set pair_kinds(n) {8 7 8 6 8 7 8 5 8 7 8 6 8 7 mixed 8}
+foreach side {p n} {
+    for {set pair 0} {$pair < $columns / 2} {incr pair} {
+        set kind [lindex $pair_kinds($side) $pair]
+        set left $pair
+        set right [expr {$columns - 1 - $pair}]
+        set column_kind($left,$side) $kind
+        set column_kind($right,$side) $kind
+        set column_last($left,$side) 0
+        set column_last($right,$side) dummy
+    }
 }
 
-# mixed column rows, bottom first: name and count
-set mixed_groups {5 8 4 4 3 2 2 1 last 1 1 1 2 1 3 2 4 4 5 8}
-# track offset from the column centre for each bit of a mixed column
-array set track_offset {5 -1.4 4 -0.84 3 -0.28 2 0.28 1 0.84 last 1.4}
+# Row of a half's own row count from the centre line outwards
+proc half_row {side offset} {
+    global half_rows
+    if {$side eq "p"} {
+        return [expr {$half_rows + $offset}]
+    }
+    return [expr {$half_rows - 1 - $offset}]
+}
+
+# mixed column groups from the centre line outwards: bit and count
+set mixed_groups {4 4 3 2 2 1 1 1 last 1 2 1 3 2 4 4}
+# track offset from the column centre
+array set mixed_offset {4 -1.4 3 -0.84 2 -0.28 1 0.28 last 0.84}
+set beside_mixed_offset 1.4
+array set full_offset {p -0.9 n 0.9}
 set track_width 0.26
 set full_track_width 0.6
 
@@ -90,7 +103,7 @@ for {set column -1} {$column <= $columns} {incr column} {
 # Bottom plates and their tracks
 # Each column's bottom plates merge on Metal5 per group of one bit, drop to a
 # Metal4 track with Via4 in the plate margin (away from the MIM), and the
-# tracks run down under the ring to the bus channel.
+# tracks run down under the units and the ring to the bus channel.
 set channel_top [expr {-$pitch - 1.6 - 1.0}]
 set channel_pitch 1.2
 set bus_width 0.6
@@ -109,49 +122,59 @@ foreach net $nets {
 set channel_bottom [expr {$bus_y(botn0) - $bus_width / 2.0}]
 set vref_rail_top [expr {$channel_bottom - 1.3}]
 set vref_rail_bottom [expr {$vref_rail_top - 2.0}]
-set dummy_tracks {}
 
 proc track {x width top_y net} {
-    global bus_y bus_xs track_ends
+    global track_ends
     lappend track_ends [list $x $width $top_y $net]
 }
 set track_ends {}
 
+# Paint a group's plates and its Via4, and return the track's upper end
+proc group {cx first count x} {
+    global pitch
+    rect m5 [expr {$cx - 1.6}] [expr {$first * $pitch - 1.6}] [expr {$cx + 1.6}] [expr {($first + $count - 1) * $pitch + 1.6}]
+    via via4 $x [expr {$first * $pitch - 1.3}]
+    return [expr {$first * $pitch - 1.15}]
+}
+
 for {set column 0} {$column < $columns} {incr column} {
     set cx [expr {$column * $pitch}]
-    set side $column_side($column)
-    if {$column_kind($column) ne "mixed"} {
-        set net bot$side$column_kind($column)
-        rect m5 [expr {$cx - 1.6}] -1.6 [expr {$cx + 1.6}] [expr {($rows - 1) * $pitch + 1.6}]
-        rect via4 [expr {$cx - 0.3}] -1.4 [expr {$cx + 0.3}] -1.2
-        track $cx $full_track_width -1.15 $net
-        continue
-    }
-    set row 0
-    array unset top_of
-    foreach {bit count} $mixed_groups {
-        set y1 [expr {$row * $pitch - 1.6}]
-        set y2 [expr {($row + $count - 1) * $pitch + 1.6}]
-        rect m5 [expr {$cx - 1.6}] $y1 [expr {$cx + 1.6}] $y2
-        set x [expr {$cx + $track_offset($bit)}]
-        via via4 $x [expr {$row * $pitch - 1.3}]
-        set top_of($bit) [expr {$row * $pitch - 1.15}]
-        incr row $count
-    }
-    foreach bit [array names top_of] {
-        set x [expr {$cx + $track_offset($bit)}]
-        if {$bit eq "last"} {
-            if {$column_last($column) eq "dummy"} {
-                lappend dummy_tracks $x
+    foreach side {p n} other {n p} {
+        set kind $column_kind($column,$side)
+        if {$kind ne "mixed"} {
+            if {$column_kind($column,$other) eq "mixed"} {
+                set x [expr {$cx + $beside_mixed_offset}]
+                set width $track_width
+            } else {
+                set x [expr {$cx + $full_offset($side)}]
+                set width $full_track_width
+            }
+            set first [expr {min([half_row $side 0], [half_row $side [expr {$half_rows - 1}]])}]
+            track $x $width [group $cx $first $half_rows $x] bot$side$kind
+            continue
+        }
+        set offset 0
+        array unset top_of
+        foreach {bit count} $mixed_groups {
+            set first [expr {min([half_row $side $offset], [half_row $side [expr {$offset + $count - 1}]])}]
+            set x [expr {$cx + $mixed_offset($bit)}]
+            set top [group $cx $first $count $x]
+            if {![info exists top_of($bit)] || $top > $top_of($bit)} {
+                set top_of($bit) $top
+            }
+            incr offset $count
+        }
+        foreach bit [array names top_of] {
+            set x [expr {$cx + $mixed_offset($bit)}]
+            if {$bit eq "last" && $column_last($column,$side) eq "dummy"} {
+                # the side's dummy bottom plate goes straight to the vref rail
                 rect m4 [expr {$x - $track_width / 2}] [expr {$vref_rail_bottom + 0.3}] [expr {$x + $track_width / 2}] $top_of($bit)
                 via via3 $x [expr {$vref_rail_bottom + 0.55}]
                 continue
             }
-            set net bot${side}0
-        } else {
-            set net bot$side$bit
+            set net bot$side[expr {$bit eq "last" ? 0 : $bit}]
+            track $x $track_width $top_of($bit) $net
         }
-        track $x $track_width $top_of($bit) $net
     }
 }
 
@@ -198,31 +221,27 @@ for {set y [expr {$low}]} {$y < $high_y} {set y [expr {$y + 2.0}]} {
 }
 
 # Top-plate straps
-# TopMetal1 runs over the units of each column only. At the end of the column
-# TopVia2 lifts the plate to a TopMetal2 stub and bus above the ring row,
-# whose grounded plates shield the bottom-plate tracks below.
+# TopMetal1 runs over the units of each column and half only. TopVia2 lifts
+# every strap at the outer row of its half to a TopMetal2 bus over that row,
+# so no top-plate wire crosses the ring or any other net.
+set top_row(p) [expr {$rows - 1}]
+set top_row(n) 0
 for {set column 0} {$column < $columns} {incr column} {
     set cx [expr {$column * $pitch}]
-    rect m6 [expr {$cx - 0.82}] -0.82 [expr {$cx + 0.82}] [expr {($rows - 1) * $pitch + 0.82}]
-    set reach 1.0
-    if {$column + 1 < $columns && $column_side([expr {$column + 1}]) eq $column_side($column)} {
-        set reach [expr {$pitch + 1.0}]
-    }
-    if {$column_side($column) eq "p"} {
-        set y [expr {($rows - 1) * $pitch}]
-        via via6 $cx $y 1.9
-        rect m7 [expr {$cx - 1.0}] [expr {$y - 1.0}] [expr {$cx + $reach}] $high_y
-    } else {
-        via via6 $cx 0 1.9
-        rect m7 [expr {$cx - 1.0}] $low [expr {$cx + $reach}] 1.0
+    foreach side {p n} {
+        set first [expr {min([half_row $side 0], [half_row $side [expr {$half_rows - 1}]])}]
+        set last [expr {$first + $half_rows - 1}]
+        rect m6 [expr {$cx - 0.82}] [expr {$first * $pitch - 0.82}] [expr {$cx + 0.82}] [expr {$last * $pitch + 0.82}]
+        via via6 $cx [expr {$top_row($side) * $pitch}] 1.9
     }
 }
 set bus_left -1.0
 set bus_right [expr {($columns - 1) * $pitch + 1.0}]
-rect m7 $bus_left [expr {$high_y - 1.0}] $bus_right [expr {$high_y + 1.0}]
-rect m7 $bus_left [expr {$low - 1.0}] $bus_right [expr {$low + 1.0}]
-pin topp m7 $bus_left [expr {$high_y - 1.0}] $bus_right [expr {$high_y + 1.0}] 1
-pin topn m7 $bus_left [expr {$low - 1.0}] $bus_right [expr {$low + 1.0}] 2
+foreach side {p n} {
+    set y [expr {$top_row($side) * $pitch}]
+    rect m7 $bus_left [expr {$y - 1.0}] $bus_right [expr {$y + 1.0}]
+    pin top$side m7 $bus_left [expr {$y - 1.0}] $bus_right [expr {$y + 1.0}] [expr {$side eq "p" ? 1 : 2}]
+}
 
 # Drivers
 # One slot a bit and side, bit 8 of the p side first. Each slot holds the
