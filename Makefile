@@ -4,11 +4,14 @@ SHELL := /bin/bash
 CONFIG := signoff/aresma.toml
 PYTHON ?= python3
 
-.PHONY: all build netlists logic spectrum test unit signoff clean
+.PHONY: all build netlists logic layout spectrum test unit signoff clean
 
 all: build spectrum
 
 build: netlists logic
+
+# The models configuration simulates the extracted sar_dac, so every build draws it
+build: layout
 
 # Netlists typed out by generators
 netlists: circuits/sar_dac.spice
@@ -17,6 +20,23 @@ circuits/sar_dac.spice: circuits/generators/sar_dac.tcl circuits/generators/sar_
 	tclsh $< $@
 
 -include rtl/logic.mk
+
+# Drawn layout, written by Magic from the kit's device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/sar_dac.gds
+
+build/layout/sar_dac.gds: layout/sar_dac.tcl circuits/generators/sar_dac_sizes.tcl
+	mkdir -p build/layout
+	rm -f $@
+	SAR_DAC_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/sar_dac.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	grep "^sar_dac:" build/layout/magic.log
+	$(PYTHON) layout/kit_rules.py $@
+
+# Layout picture for the documentation
+doc/sar_dac_layout.png: build/layout/sar_dac.gds scripts/plot_layout.py
+	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd png=$@
 
 # Main job: the whole circuit converting a sine at the typical corner
 spectrum: build

@@ -21,8 +21,8 @@ xdac topp topn sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw vref 0 sar_
 .meas tran charge_p_step integ par('(v(xinput.rawp)-v(topp))/50') from=40n to=58n
 .meas tran charge_n_step integ par('(v(xinput.rawn)-v(topn))/50') from=40n to=58n
 .meas tran reference find v(vref) at=59n
-.meas tran charge_p_switch integ par('(v(topp)-v(xinput.rawp))/50') from=59n to=99n
-.meas tran charge_n_switch integ par('(v(topn)-v(xinput.rawn))/50') from=59n to=99n
+.meas tran charge_p_switch integ par('(v(xinput.rawp)-v(topp))/50') from=59n to=99n
+.meas tran charge_n_switch integ par('(v(xinput.rawn)-v(topn))/50') from=59n to=99n
 .meas tran total_p_pf param='charge_p_step/(top_p_after-top_p_before)*1e12'
 .meas tran total_n_pf param='charge_n_step/(top_n_after-top_n_before)*1e12'
 .meas tran array_p_pf param='charge_p_switch/reference*512/511*1e12'
