@@ -14,10 +14,26 @@ set bits 9
 set pitch 3.8
 set columns 32
 set rows 32
+set half_rows [expr {$rows / 2}]
+
+# The n side is drawn as it lies, below the array's centre line. The p side
+# is drawn in the same local coordinates and mirrored about that line.
+set axis [expr {($rows - 1) * $pitch}]
+set flip 0
+
+proc y_of {y} {
+    if {$::flip} {
+        return [expr {$::axis - $y}]
+    }
+    return $y
+}
 
 # Paint one rectangle, coordinates in um
 proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    set y1 [y_of $y1]
+    set y2 [y_of $y2]
+    box values [format %.3fum $x1] [format %.3fum [expr {min($y1, $y2)}]] \
+        [format %.3fum $x2] [format %.3fum [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -29,7 +45,10 @@ proc via {layer x y {size 0.2}} {
 
 # Label a port on a rectangle
 proc pin {name layer x1 y1 x2 y2 index} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    set y1 [y_of $y1]
+    set y2 [y_of $y2]
+    box values [format %.3fum $x1] [format %.3fum [expr {min($y1, $y2)}]] \
+        [format %.3fum $x2] [format %.3fum [expr {max($y1, $y2)}]]
     label $name c $layer
     port make $index
 }
@@ -45,89 +64,45 @@ set unit [instance list celldef unit_template]
 select cell unit_template
 delete
 
-proc place_unit {column row} {
-    global unit pitch
-    set x [format %.3fum [expr {$column * $pitch}]]
-    set y [format %.3fum [expr {$row * $pitch}]]
-    getcell $unit child 0 0 parent $x $y
+# Place the array and the ring of dummies
+for {set column -1} {$column <= $columns} {incr column} {
+    for {set row -1} {$row <= $rows} {incr row} {
+        set x [format %.3fum [expr {$column * $pitch}]]
+        set y [format %.3fum [expr {$row * $pitch}]]
+        getcell $unit child 0 0 parent $x $y
+    }
 }
 
-# Assign columns
+# Column assignment
 # The p array fills the upper 16 rows and the n array the lower 16, so no
-# strap of one side runs beside a strap of the other. In each half, column
-# pairs mirror about the centre line, so every bit shares its half's centroid.
-# Bits 8 to 5 take whole columns; one pair a side holds bits 4 to 0 and the
-# side's dummy, with the small bits in the middle rows of the half. The n
-# side's mixed pair sits one pair further out than the p side's, so no column
-# carries more than six tracks.
-set half_rows [expr {$rows / 2}]
-set pair_kinds(p) {8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 mixed}
-set pair_kinds(n) {8 7 8 6 8 7 8 5 8 7 8 6 8 7 mixed 8}
-foreach side {p n} {
-    for {set pair 0} {$pair < $columns / 2} {incr pair} {
-        set kind [lindex $pair_kinds($side) $pair]
-        set left $pair
-        set right [expr {$columns - 1 - $pair}]
-        set column_kind($left,$side) $kind
-        set column_kind($right,$side) $kind
-        set column_last($left,$side) 0
-        set column_last($right,$side) dummy
-    }
-}
-
-# Row of a half's own row count from the centre line outwards
-proc half_row {side offset} {
-    global half_rows
-    if {$side eq "p"} {
-        return [expr {$half_rows + $offset}]
-    }
-    return [expr {$half_rows - 1 - $offset}]
+# strap of one side runs beside a strap of the other, and each side's tracks,
+# buses and drivers lie on its own edge. In each half, column pairs mirror
+# about the array's vertical centre line, so every bit shares its half's
+# centroid. Bits 8 to 5 take whole columns; the innermost pair holds bits 4
+# to 0 and the side's dummy, with the small bits in the middle rows.
+set pair_kinds {8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 mixed}
+for {set pair 0} {$pair < $columns / 2} {incr pair} {
+    set kind [lindex $pair_kinds $pair]
+    set left $pair
+    set right [expr {$columns - 1 - $pair}]
+    set column_kind($left) $kind
+    set column_kind($right) $kind
+    set column_last($left) 0
+    set column_last($right) dummy
 }
 
 # mixed column groups from the centre line outwards: bit and count
 set mixed_groups {4 4 3 2 2 1 1 1 last 1 2 1 3 2 4 4}
 # track offset from the column centre
 array set mixed_offset {4 -1.4 3 -0.84 2 -0.28 1 0.28 last 0.84}
-set beside_mixed_offset 1.4
-array set full_offset {p -0.9 n 0.9}
 set track_width 0.26
 set full_track_width 0.6
 
-# Place the array and the ring of dummies
-for {set column -1} {$column <= $columns} {incr column} {
-    for {set row -1} {$row <= $rows} {incr row} {
-        place_unit $column $row
-    }
+# Local row of a group that starts at an offset from the centre line
+proc first_row {offset count} {
+    global half_rows
+    return [expr {$half_rows - $offset - $count}]
 }
-
-# Bottom plates and their tracks
-# Each column's bottom plates merge on Metal5 per group of one bit, drop to a
-# Metal4 track with Via4 in the plate margin (away from the MIM), and the
-# tracks run down under the units and the ring to the bus channel.
-set channel_top [expr {-$pitch - 1.6 - 1.0}]
-set channel_pitch 1.2
-set bus_width 0.6
-set nets {}
-foreach side {p n} {
-    for {set bit 8} {$bit >= 0} {incr bit -1} {
-        lappend nets bot$side$bit
-    }
-}
-set index 0
-foreach net $nets {
-    set bus_y($net) [expr {$channel_top - 0.6 - $index * $channel_pitch}]
-    set bus_xs($net) {}
-    incr index
-}
-set channel_bottom [expr {$bus_y(botn0) - $bus_width / 2.0}]
-set vref_rail_top [expr {$channel_bottom - 1.3}]
-set vref_rail_bottom [expr {$vref_rail_top - 2.0}]
-
-proc track {x width top_y net} {
-    global track_ends
-    lappend track_ends [list $x $width $top_y $net]
-}
-set track_ends {}
 
 # Paint a group's plates and its Via4, and return the track's upper end
 proc group {cx first count x} {
@@ -137,121 +112,17 @@ proc group {cx first count x} {
     return [expr {$first * $pitch - 1.15}]
 }
 
-for {set column 0} {$column < $columns} {incr column} {
-    set cx [expr {$column * $pitch}]
-    foreach side {p n} other {n p} {
-        set kind $column_kind($column,$side)
-        if {$kind ne "mixed"} {
-            if {$column_kind($column,$other) eq "mixed"} {
-                set x [expr {$cx + $beside_mixed_offset}]
-                set width $track_width
-            } else {
-                set x [expr {$cx + $full_offset($side)}]
-                set width $full_track_width
-            }
-            set first [expr {min([half_row $side 0], [half_row $side [expr {$half_rows - 1}]])}]
-            track $x $width [group $cx $first $half_rows $x] bot$side$kind
-            continue
-        }
-        set offset 0
-        array unset top_of
-        foreach {bit count} $mixed_groups {
-            set first [expr {min([half_row $side $offset], [half_row $side [expr {$offset + $count - 1}]])}]
-            set x [expr {$cx + $mixed_offset($bit)}]
-            set top [group $cx $first $count $x]
-            if {![info exists top_of($bit)] || $top > $top_of($bit)} {
-                set top_of($bit) $top
-            }
-            incr offset $count
-        }
-        foreach bit [array names top_of] {
-            set x [expr {$cx + $mixed_offset($bit)}]
-            if {$bit eq "last" && $column_last($column,$side) eq "dummy"} {
-                # the side's dummy bottom plate goes straight to the vref rail
-                rect m4 [expr {$x - $track_width / 2}] [expr {$vref_rail_bottom + 0.3}] [expr {$x + $track_width / 2}] $top_of($bit)
-                via via3 $x [expr {$vref_rail_bottom + 0.55}]
-                continue
-            }
-            set net bot$side[expr {$bit eq "last" ? 0 : $bit}]
-            track $x $track_width $top_of($bit) $net
-        }
-    }
-}
-
-# Run every track down to its bus
-foreach end $track_ends {
-    lassign $end x width top net
-    set y $bus_y($net)
-    rect m4 [expr {$x - $width / 2}] [expr {$y - 0.25}] [expr {$x + $width / 2}] $top
-    via via3 $x $y
-    lappend bus_xs($net) $x
-}
-
-# Ring of dummies
-# Both plates of every ring unit sit at vss. The ring's Metal5 plates merge
-# into one loop, and its top plates join on TopMetal1.
+# Ring edges, in local coordinates
 set low [expr {-$pitch}]
 set high_x [expr {$columns * $pitch}]
-set high_y [expr {$rows * $pitch}]
-rect m5 [expr {$low - 1.6}] [expr {$low - 1.6}] [expr {$high_x + 1.6}] [expr {$low + 1.6}]
-rect m5 [expr {$low - 1.6}] [expr {$high_y - 1.6}] [expr {$high_x + 1.6}] [expr {$high_y + 1.6}]
-rect m5 [expr {$low - 1.6}] [expr {$low - 1.6}] [expr {$low + 1.6}] [expr {$high_y + 1.6}]
-rect m5 [expr {$high_x - 1.6}] [expr {$low - 1.6}] [expr {$high_x + 1.6}] [expr {$high_y + 1.6}]
-rect m6 [expr {$low - 0.82}] [expr {$low - 0.82}] [expr {$high_x + 0.82}] [expr {$low + 0.82}]
-rect m6 [expr {$low - 0.82}] [expr {$high_y - 0.82}] [expr {$high_x + 0.82}] [expr {$high_y + 0.82}]
-rect m6 [expr {$low - 0.82}] [expr {$low - 0.82}] [expr {$low + 0.82}] [expr {$high_y + 0.82}]
-rect m6 [expr {$high_x - 0.82}] [expr {$low - 0.82}] [expr {$high_x + 0.82}] [expr {$high_y + 0.82}]
 
-# Tie the ring to vss at a band on its left
-# TopMetal1 must keep 0.6 um from any MIM it does not lie over, so the ring's
-# top plates reach the band on TopMetal2 and come down there to Metal5.
-set band_right [expr {$low - 2.6}]
-set band_left [expr {$band_right - 3.0}]
-rect m5 $band_left [expr {$low - 1.6}] [expr {$low - 1.6}] [expr {$high_y + 1.6}]
-rect m6 $band_left [expr {$low - 1.6}] $band_right [expr {$high_y + 1.6}]
-foreach row {4 12 20 28} {
-    set y [expr {$row * $pitch}]
-    via via6 $low $y 1.9
-    via via6 [expr {($band_left + $band_right) / 2.0}] $y 1.9
-    rect m7 [expr {$band_left + 0.5}] [expr {$y - 1.0}] [expr {$low + 1.0}] [expr {$y + 1.0}]
-}
-for {set y [expr {$low}]} {$y < $high_y} {set y [expr {$y + 2.0}]} {
-    rect via5 [expr {$band_left + 0.5}] $y [expr {$band_left + 1.12}] [expr {$y + 0.62}]
-    rect via5 [expr {$band_left + 1.8}] $y [expr {$band_left + 2.42}] [expr {$y + 0.62}]
-}
-
-# Top-plate straps
-# TopMetal1 runs over the units of each column and half only. TopVia2 lifts
-# every strap at the outer row of its half to a TopMetal2 bus over that row,
-# so no top-plate wire crosses the ring or any other net.
-set top_row(p) [expr {$rows - 1}]
-set top_row(n) 0
-for {set column 0} {$column < $columns} {incr column} {
-    set cx [expr {$column * $pitch}]
-    foreach side {p n} {
-        set first [expr {min([half_row $side 0], [half_row $side [expr {$half_rows - 1}]])}]
-        set last [expr {$first + $half_rows - 1}]
-        rect m6 [expr {$cx - 0.82}] [expr {$first * $pitch - 0.82}] [expr {$cx + 0.82}] [expr {$last * $pitch + 0.82}]
-        via via6 $cx [expr {$top_row($side) * $pitch}] 1.9
-    }
-}
-set bus_left -1.0
-set bus_right [expr {($columns - 1) * $pitch + 1.0}]
-foreach side {p n} {
-    set y [expr {$top_row($side) * $pitch}]
-    rect m7 $bus_left [expr {$y - 1.0}] $bus_right [expr {$y + 1.0}]
-    pin top$side m7 $bus_left [expr {$y - 1.0}] $bus_right [expr {$y + 1.0}] [expr {$side eq "p" ? 1 : 2}]
-}
-
-# Drivers
-# One slot a bit and side, bit 8 of the p side first. Each slot holds the
-# PMOS (source to vref) and the NMOS (source to vss) with their own guard
-# rings, the bottom-plate line between them on Metal2.
-set finger_pitch 0.51
+# Driver geometry
+set channel_top [expr {$low - 1.6 - 1.0}]
+set channel_pitch 1.2
+set bus_width 0.6
 proc ring_half {width fingers} {
     return [list [expr {$fingers * 0.255 + 0.59}] [expr {$width / 2.0 + 0.67}]]
 }
-
 set tallest 0
 foreach widths [list $nmos_width $pmos_width] fingers [list $nmos_fingers $pmos_fingers] {
     foreach width $widths count $fingers {
@@ -260,6 +131,9 @@ foreach widths [list $nmos_width $pmos_width] fingers [list $nmos_fingers $pmos_
         if {$half > $tallest} {set tallest $half}
     }
 }
+set channel_bottom [expr {$channel_top - 0.3 - $bits * $channel_pitch}]
+set vref_rail_top [expr {$channel_bottom - 1.3}]
+set vref_rail_bottom [expr {$vref_rail_top - 2.0}]
 set gate_y [expr {$vref_rail_bottom - 0.8}]
 set device_y [expr {$gate_y - 0.9 - $tallest - 0.4}]
 set vss_rail_top [expr {$device_y - $tallest - 0.9}]
@@ -267,7 +141,9 @@ set vss_rail_bottom [expr {$vss_rail_top - 2.0}]
 
 # Place one device and connect its fingers
 # Strips of diffusion alternate; the even ones join on one Metal2 strap and
-# the odd ones on another, each strap leaving the ring on the given side.
+# the odd ones on another, each strap leaving the ring on the given side. The
+# generated devices are symmetric about their centre, so a mirrored side
+# places them unchanged.
 proc device {type name x_left finger count even_exit odd_exit} {
     global device_y
     lassign [ring_half $finger $count] rx ry
@@ -279,7 +155,7 @@ proc device {type name x_left finger count even_exit odd_exit} {
     set cell [instance list celldef $name]
     select cell $name
     delete
-    getcell $cell child 0 0 parent [format %.3fum $cx] [format %.3fum $cy]
+    getcell $cell child 0 0 parent [format %.3fum $cx] [format %.3fum [y_of $cy]]
     set strip_half [expr {$finger / 2.0 - 0.07}]
     if {$count == 1} {
         set even_y 0.0
@@ -314,6 +190,7 @@ proc device {type name x_left finger count even_exit odd_exit} {
         rect m2 [expr {$x1 - $end}] [expr {$y - $half}] [expr {$x2 + $end}] [expr {$y + $half}]
         lappend result $y
     }
+
     # gate pickup on the top gate pad; both pads widened to hold Via1 and meet the Metal1 area
     set pad_y [expr {$cy + $finger / 2.0 + 0.22}]
     set pad_half [expr {max($count * 0.255, 0.255)}]
@@ -325,12 +202,82 @@ proc device {type name x_left finger count even_exit odd_exit} {
     return $result
 }
 
-set slot_x 0.0
-set slot_gap 1.2
-set vertical_width 0.26
-set slot_index 0
+# Draw one side
 set port_index 3
+set rail_right [expr {$high_x + 6.0}]
 foreach side {p n} {
+    set flip [expr {$side eq "p"}]
+
+    # Bus of each bit in the channel below the ring
+    set nets {}
+    for {set bit 8} {$bit >= 0} {incr bit -1} {
+        set net bot$side$bit
+        lappend nets $net
+        set bus_y($net) [expr {$channel_top - 0.6 - (8 - $bit) * $channel_pitch}]
+        set bus_xs($net) {}
+    }
+
+    # Bottom plates and their tracks
+    # Each column's bottom plates merge on Metal5 per group of one bit, drop to
+    # a Metal4 track with Via4 in the plate margin (away from the MIM), and
+    # the tracks run under the units and the ring to the bus channel.
+    set track_ends {}
+    for {set column 0} {$column < $columns} {incr column} {
+        set cx [expr {$column * $pitch}]
+        set kind $column_kind($column)
+        if {$kind ne "mixed"} {
+            set top [group $cx 0 $half_rows $cx]
+            lappend track_ends [list $cx $full_track_width $top bot$side$kind]
+            continue
+        }
+        set offset 0
+        array unset top_of
+        foreach {bit count} $mixed_groups {
+            set x [expr {$cx + $mixed_offset($bit)}]
+            set top [group $cx [first_row $offset $count] $count $x]
+            if {![info exists top_of($bit)] || $top > $top_of($bit)} {
+                set top_of($bit) $top
+            }
+            incr offset $count
+        }
+        foreach bit [array names top_of] {
+            set x [expr {$cx + $mixed_offset($bit)}]
+            if {$bit eq "last" && $column_last($column) eq "dummy"} {
+                # the dummy's bottom plate goes straight to the vref rail
+                rect m4 [expr {$x - $track_width / 2}] [expr {$vref_rail_bottom + 0.3}] [expr {$x + $track_width / 2}] $top_of($bit)
+                via via3 $x [expr {$vref_rail_bottom + 0.55}]
+                continue
+            }
+            set net bot$side[expr {$bit eq "last" ? 0 : $bit}]
+            lappend track_ends [list $x $track_width $top_of($bit) $net]
+        }
+    }
+    foreach end $track_ends {
+        lassign $end x width top net
+        set y $bus_y($net)
+        rect m4 [expr {$x - $width / 2}] [expr {$y - 0.25}] [expr {$x + $width / 2}] $top
+        via via3 $x $y
+        lappend bus_xs($net) $x
+    }
+
+    # Top-plate straps
+    # TopMetal1 runs over the units of each column of the half only. TopVia2
+    # lifts every strap at the half's outer row to a TopMetal2 bus over that
+    # row, so no top-plate wire crosses the ring or any other net.
+    for {set column 0} {$column < $columns} {incr column} {
+        set cx [expr {$column * $pitch}]
+        rect m6 [expr {$cx - 0.82}] -0.82 [expr {$cx + 0.82}] [expr {($half_rows - 1) * $pitch + 0.82}]
+        via via6 $cx 0 1.9
+    }
+    set bus_right [expr {($columns - 1) * $pitch + 1.0}]
+    rect m7 -1.0 -1.0 $bus_right 1.0
+    pin top$side m7 -1.0 -1.0 $bus_right 1.0 [expr {$side eq "p" ? 1 : 2}]
+
+    # Drivers
+    # One slot a bit, bit 8 first. Each slot holds the PMOS (source to vref)
+    # and the NMOS (source to vss) in their own guard rings, with the
+    # bottom-plate line between them on Metal2.
+    set slot_x 0.0
     for {set index 0} {$index < $bits} {incr index} {
         set bit [expr {$bits - 1 - $index}]
         set nf [lindex $nmos_fingers $index]
@@ -344,8 +291,8 @@ foreach side {p n} {
         set source_x [expr {$slot_x + 0.3}]
         set pmos_left [expr {$slot_x + 0.9}]
         set pmos_right [expr {$pmos_left + 2 * ($prx + 0.38)}]
-        set line_x [expr {$pmos_right + 0.8}]
-        set nmos_left [expr {$line_x + 0.8}]
+        set line_x [expr {$pmos_right + 0.7}]
+        set nmos_left [expr {$line_x + 0.7}]
         set nmos_right [expr {$nmos_left + 2 * ($nrx + 0.1)}]
         set sink_x [expr {$nmos_right + 0.45}]
 
@@ -357,6 +304,8 @@ foreach side {p n} {
         rect m2 [expr {$gate_x - 0.15}] [expr {$gate_pad_y - 0.1}] [expr {$gate_x + 0.15}] [expr {$gate_y + 0.15}]
         via via2 $gate_x $gate_y
         set pgate_x $gate_x
+        set pmos_drain_y $drain_y
+
         # PMOS ring to vref at its top right corner
         set corner_x [expr {$pcx + $prx + 0.04}]
         set corner_y [expr {$pcy + $pry + 0.04}]
@@ -364,7 +313,6 @@ foreach side {p n} {
         via via1 $corner_x $corner_y
         rect m2 [expr {$corner_x - 0.15}] [expr {$corner_y - 0.1}] [expr {$corner_x + 0.15}] [expr {$vref_rail_bottom + 0.4}]
         via via2 $corner_x [expr {$vref_rail_bottom + 0.25}]
-        set pmos_drain_y $drain_y
 
         # NMOS, drains to the line, sources to the right and down to vss
         lassign [device nmos mn$side$bit $nmos_left $nfinger $nf $line_x $sink_x] \
@@ -373,6 +321,7 @@ foreach side {p n} {
         via via2 $sink_x [expr {$vss_rail_top - 0.25}]
         rect m2 [expr {$gate_x - 0.15}] [expr {$gate_pad_y - 0.1}] [expr {$gate_x + 0.15}] [expr {$gate_y + 0.15}]
         via via2 $gate_x $gate_y
+
         # NMOS ring to vss at its bottom left corner
         set corner_x [expr {$ncx - $nrx - 0.04}]
         set corner_y [expr {$ncy - $nry - 0.04}]
@@ -393,33 +342,69 @@ foreach side {p n} {
         pin sw$side$bit m3 [expr {$pgate_x - 0.2}] [expr {$gate_y - 0.2}] [expr {$gate_x + 0.2}] [expr {$gate_y + 0.2}] $port_index
         incr port_index
 
-        set slot_x [expr {$sink_x + 0.13 + $slot_gap}]
+        set slot_x [expr {$sink_x + 0.13 + 0.6}]
+    }
+    if {$slot_x > $rail_right} {
+        set rail_right $slot_x
+    }
+
+    # Buses of the channel
+    foreach net $nets {
+        set x1 [expr {[tcl::mathfunc::min {*}$bus_xs($net)] - 0.4}]
+        set x2 [expr {[tcl::mathfunc::max {*}$bus_xs($net)] + 0.4}]
+        rect m3 $x1 [expr {$bus_y($net) - $bus_width / 2}] $x2 [expr {$bus_y($net) + $bus_width / 2}]
     }
 }
+set flip 0
 
-# Buses of the channel
-foreach net $nets {
-    set x1 [expr {[tcl::mathfunc::min {*}$bus_xs($net)] - 0.4}]
-    set x2 [expr {[tcl::mathfunc::max {*}$bus_xs($net)] + 0.4}]
-    rect m3 $x1 [expr {$bus_y($net) - $bus_width / 2}] $x2 [expr {$bus_y($net) + $bus_width / 2}]
+# Ring of dummies
+# Both plates of every ring unit sit at vss. The ring's Metal5 plates merge
+# into one loop, and its top plates join on TopMetal1.
+set high_y [expr {$rows * $pitch}]
+rect m5 [expr {$low - 1.6}] [expr {$low - 1.6}] [expr {$high_x + 1.6}] [expr {$low + 1.6}]
+rect m5 [expr {$low - 1.6}] [expr {$high_y - 1.6}] [expr {$high_x + 1.6}] [expr {$high_y + 1.6}]
+rect m5 [expr {$low - 1.6}] [expr {$low - 1.6}] [expr {$low + 1.6}] [expr {$high_y + 1.6}]
+rect m5 [expr {$high_x - 1.6}] [expr {$low - 1.6}] [expr {$high_x + 1.6}] [expr {$high_y + 1.6}]
+rect m6 [expr {$low - 0.82}] [expr {$low - 0.82}] [expr {$high_x + 0.82}] [expr {$low + 0.82}]
+rect m6 [expr {$low - 0.82}] [expr {$high_y - 0.82}] [expr {$high_x + 0.82}] [expr {$high_y + 0.82}]
+rect m6 [expr {$low - 0.82}] [expr {$low - 0.82}] [expr {$low + 0.82}] [expr {$high_y + 0.82}]
+rect m6 [expr {$high_x - 0.82}] [expr {$low - 0.82}] [expr {$high_x + 0.82}] [expr {$high_y + 0.82}]
+
+# Tie the ring to vss at a band on its left
+# TopMetal1 must keep 0.6 um from any MIM it does not lie over, so the ring's
+# top plates reach the band on TopMetal2 and come down there to Metal5.
+set band_right [expr {$low - 2.6}]
+set band_left [expr {$band_right - 3.0}]
+rect m5 $band_left [expr {$low - 1.6}] [expr {$low - 1.6}] [expr {$high_y + 1.6}]
+rect m6 $band_left [expr {$low - 1.6}] $band_right [expr {$high_y + 1.6}]
+foreach row {4 12 19 27} {
+    set y [expr {$row * $pitch}]
+    via via6 $low $y 1.9
+    via via6 [expr {($band_left + $band_right) / 2.0}] $y 1.9
+    rect m7 [expr {$band_left + 0.5}] [expr {$y - 1.0}] [expr {$low + 1.0}] [expr {$y + 1.0}]
+}
+for {set y [expr {$low}]} {$y < $high_y} {set y [expr {$y + 2.0}]} {
+    rect via5 [expr {$band_left + 0.5}] $y [expr {$band_left + 1.12}] [expr {$y + 0.62}]
+    rect via5 [expr {$band_left + 1.8}] $y [expr {$band_left + 2.42}] [expr {$y + 0.62}]
 }
 
-# Rails
-set rail_left [expr {$band_left}]
-set rail_right [expr {max($slot_x, $high_x + 1.6)}]
-rect m3 $rail_left $vref_rail_bottom $rail_right $vref_rail_top
-rect m3 $rail_left $vss_rail_bottom $rail_right $vss_rail_top
-
-# Ring band down to the vss rail on Metal4
-rect m4 [expr {$band_left + 0.5}] [expr {$vss_rail_bottom + 0.2}] [expr {$band_right - 0.5}] [expr {$low - 1.0}]
-rect via4 [expr {$band_left + 0.5}] [expr {$low - 1.4}] [expr {$band_right - 0.5}] [expr {$low - 1.0}]
-rect via3 [expr {$band_left + 0.5}] [expr {$vss_rail_bottom + 0.4}] [expr {$band_right - 0.5}] [expr {$vss_rail_top - 0.4}]
-
-pin vref m3 $rail_left $vref_rail_bottom [expr {$rail_left + 2.0}] $vref_rail_top 21
-pin vss m3 $rail_left $vss_rail_bottom [expr {$rail_left + 2.0}] $vss_rail_top 22
+# Rails of both sides, the band down to each vss rail, and one vref strap
+# joining the two vref rails beyond the ring's right edge
+foreach side {p n} {
+    set flip [expr {$side eq "p"}]
+    rect m3 $band_left $vref_rail_bottom $rail_right $vref_rail_top
+    rect m3 $band_left $vss_rail_bottom $rail_right $vss_rail_top
+    rect m4 [expr {$band_left + 0.5}] [expr {$vss_rail_bottom + 0.2}] [expr {$band_right - 0.5}] [expr {$low - 1.0}]
+    rect via4 [expr {$band_left + 0.5}] [expr {$low - 1.4}] [expr {$band_right - 0.5}] [expr {$low - 1.0}]
+    rect via3 [expr {$band_left + 0.5}] [expr {$vss_rail_bottom + 0.4}] [expr {$band_right - 0.5}] [expr {$vss_rail_top - 0.4}]
+    rect via3 [expr {$rail_right - 2.0}] [expr {$vref_rail_bottom + 0.4}] [expr {$rail_right - 0.5}] [expr {$vref_rail_top - 0.4}]
+}
+set flip 0
+rect m4 [expr {$rail_right - 2.0}] [expr {$vref_rail_bottom + 0.2}] [expr {$rail_right - 0.5}] [expr {$axis - $vref_rail_bottom - 0.2}]
+pin vref m3 $band_left $vref_rail_bottom [expr {$band_left + 2.0}] $vref_rail_top 21
+pin vss m3 $band_left $vss_rail_bottom [expr {$band_left + 2.0}] $vss_rail_top 22
 
 select top cell
 puts "sar_dac: [box values] um"
-puts "rails: vref $vref_rail_bottom to $vref_rail_top, vss $vss_rail_bottom to $vss_rail_top"
 gds write $output
 quit -noprompt
