@@ -3,6 +3,7 @@
 
 set bits 9
 set sides {p n}
+# units in the ring around the layout's 32 by 32 grid
 set ring_units [expr {4 * (32 + 1)}]
 
 source [file join [file dirname [info script]] sar_dac_sizes.tcl]
@@ -49,12 +50,11 @@ foreach side $sides {
         }
     }
     puts $file "xc${side}_dummy top$side vref cap_cmim w=2u l=2u"
-
 }
 
 # Ring of dummy units around both arrays
-# Both plates of every ring unit are tied to vss, as drawn, so the ring adds
-# nothing to either top plate.
+# Both plates of every ring unit are tied to vss, as the layout draws them, so
+# the ring gives every array unit at the edge a neighbour like the inner ones.
 puts $file "* ring of dummy units around the 32 by 32 grid, both plates on vss"
 for {set unit 0} {$unit < $ring_units} {incr unit} {
     puts $file "xcring_$unit vss vss cap_cmim w=2u l=2u"
