@@ -26,13 +26,15 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/sar_dac.gds
 
-build/layout/sar_dac.gds: layout/sar_dac.tcl circuits/generators/sar_dac_sizes.tcl
+# The GDS takes its name only after the kit-rule script passes it.
+build/layout/sar_dac.gds: layout/sar_dac.tcl layout/kit_rules.py circuits/generators/sar_dac_sizes.tcl
 	mkdir -p build/layout
-	rm -f $@
-	SAR_DAC_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/sar_dac.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	rm -f $@ $@.new
+	SAR_DAC_GDS=$@.new magic -dnull -noconsole -rcfile $(MAGICRC) layout/sar_dac.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@.new || { tail -20 build/layout/magic.log; exit 1; }
 	grep "^sar_dac:" build/layout/magic.log
-	$(PYTHON) layout/kit_rules.py $@
+	$(PYTHON) layout/kit_rules.py $@.new
+	mv $@.new $@
 
 # Layout picture for the documentation
 doc/sar_dac_layout.png: build/layout/sar_dac.gds scripts/plot_layout.py
