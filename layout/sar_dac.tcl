@@ -1,9 +1,6 @@
 # SAR DAC layout
-#
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sar_dac.tcl
-# The GDS goes to $SAR_DAC_GDS, or build/layout/sar_dac.gds.
 
+# Sizes and output, from the project's root
 source circuits/generators/sar_dac_sizes.tcl
 set output build/layout/sar_dac.gds
 if {[info exists ::env(SAR_DAC_GDS)]} {

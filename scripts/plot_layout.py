@@ -1,8 +1,8 @@
 # Layout picture
-# Run with: klayout -zz -r scripts/plot_layout.py -rd gds=FILE -rd png=FILE [-rd box=x1,y1,x2,y2] [-rd width=PIXELS]
 import os
 import pya
 
+# Options from klayout -rd: gds, png, box (x1,y1,x2,y2 in um) and width (pixels)
 gds = globals().get("gds") or "build/layout/sar_dac.gds"
 png = globals().get("png") or "doc/sar_dac_layout.png"
 width = int(globals().get("width") or 800)
@@ -24,7 +24,6 @@ if window:
     view.zoom_box(pya.DBox(x1, y1, x2, y2))
 else:
     view.zoom_fit()
-    x1, y1, x2, y2 = 0, 0, 1, 1
 box = view.box()
 height = int(width * box.height() / box.width())
 print(f"writing {png}, {width} by {height} pixels")
