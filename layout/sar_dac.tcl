@@ -61,23 +61,15 @@ set unit [instance list celldef unit_template]
 select cell unit_template
 delete
 
-# Place the array and the ring of dummies
-for {set column -1} {$column <= $columns} {incr column} {
-    for {set row -1} {$row <= $rows} {incr row} {
-        set x [format %.3fum [expr {$column * $pitch}]]
-        set y [format %.3fum [expr {$row * $pitch}]]
-        getcell $unit child 0 0 parent $x $y
-    }
-}
-
 # Column assignment
 # The p array fills the upper 16 rows and the n array the lower 16, so no
 # strap of one side runs beside a strap of the other, and each side's tracks,
 # buses and drivers lie on its own edge. In each half, column pairs mirror
 # about the array's vertical centre line, so every bit shares its half's
-# centroid. Bits 8 to 5 take whole columns; the innermost pair holds bits 4
-# to 0 and the side's dummy, with the small bits in the middle rows.
-set pair_kinds {8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 mixed}
+# centroid. Bits 8 to 5 take whole columns, and columns of one bit stand two
+# by two to keep columns of different bits apart. The innermost pair holds
+# bits 4 to 0 and the side's dummy, with the small bits in the middle rows.
+set pair_kinds {8 8 7 7 8 8 6 6 8 8 7 7 8 8 5 mixed}
 for {set pair 0} {$pair < $columns / 2} {incr pair} {
     set kind [lindex $pair_kinds $pair]
     set left $pair
@@ -86,6 +78,31 @@ for {set pair 0} {$pair < $columns / 2} {incr pair} {
     set column_kind($right) $kind
     set column_last($left) 0
     set column_last($right) dummy
+}
+
+# Column positions
+# Where two columns of different bits meet, the gap between their bottom
+# plates doubles. A switching bit kicks its neighbour's plates across that
+# gap, and the neighbour's small driver restores them slowly: in a single MSB
+# step on the extracted array, the coupling raised the error left 3.5 ns after
+# the driver edge from 0.17 to 0.65 LSB.
+set bit_gap 0.6
+set column_x(-1) [expr {-$pitch}]
+for {set column 0} {$column <= $columns} {incr column} {
+    set x [expr {$column_x([expr {$column - 1}]) + $pitch}]
+    if {$column > 0 && $column < $columns && $column_kind($column) ne $column_kind([expr {$column - 1}])} {
+        set x [expr {$x + $bit_gap}]
+    }
+    set column_x($column) $x
+}
+
+# Place the array and the ring of dummies
+for {set column -1} {$column <= $columns} {incr column} {
+    for {set row -1} {$row <= $rows} {incr row} {
+        set x [format %.3fum $column_x($column)]
+        set y [format %.3fum [expr {$row * $pitch}]]
+        getcell $unit child 0 0 parent $x $y
+    }
 }
 
 # mixed column groups from the centre line outwards: bit and count
@@ -111,7 +128,7 @@ proc group {cx first count x} {
 
 # Ring edges, in local coordinates
 set low [expr {-$pitch}]
-set high_x [expr {$columns * $pitch}]
+set high_x $column_x($columns)
 
 # Driver geometry
 set channel_top [expr {$low - 1.6 - 1.0}]
@@ -220,7 +237,7 @@ foreach side {p n} {
     # the tracks run under the units and the ring to the bus channel.
     set track_ends {}
     for {set column 0} {$column < $columns} {incr column} {
-        set cx [expr {$column * $pitch}]
+        set cx $column_x($column)
         set kind $column_kind($column)
         if {$kind ne "mixed"} {
             set top [group $cx 0 $half_rows $cx]
@@ -262,11 +279,11 @@ foreach side {p n} {
     # lifts every strap at the half's outer row to a TopMetal2 bus over that
     # row, so no top-plate wire crosses the ring or any other net.
     for {set column 0} {$column < $columns} {incr column} {
-        set cx [expr {$column * $pitch}]
+        set cx $column_x($column)
         rect m6 [expr {$cx - 0.82}] -0.82 [expr {$cx + 0.82}] [expr {($half_rows - 1) * $pitch + 0.82}]
         via via6 $cx 0 1.9
     }
-    set bus_right [expr {($columns - 1) * $pitch + 1.0}]
+    set bus_right [expr {$column_x([expr {$columns - 1}]) + 1.0}]
     rect m7 -1.0 -1.0 $bus_right 1.0
     pin top$side m7 -1.0 -1.0 $bus_right 1.0 [expr {$side eq "p" ? 1 : 2}]
 
