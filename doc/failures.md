@@ -81,3 +81,27 @@ loop_time at ff_cold read a lowest top plate of -273.6 mV (`signoff sim signoff/
 ## Conversion bench met its step without the kit-cell delay
 
 The conversion bench runs the d_cosim view of sar_logic, whose falling ready to driver input took 0.197 ns at tt against 0.421 ns for the kit cells (both measured by the bench on the logic stimulus), so every step had about 0.22 ns more settling than the real loop. The bench now measures both views at its corner first and lengthens the d_cosim delay by the difference. It also measures the aperture of the front end and sets the sine phase so that one sample is held 0.3 LSB above mid-scale and another 0.3 LSB below, which converts the codes 512 and 511 where the loop is weakest (`signoff sim signoff/aresma.toml conversion --corner tt`, schematic).
+
+## sar_dac layout: LVS shorts from the device generator
+
+The first drawn array failed LVS with vref shorted to vss and drains shorted to sources, because Magic's MOS generator puts Metal2 over every source and drain strip by default and the script's own Metal2 straps joined them. The devices are now generated with `viasrc 0 viadrn 0 viagate 0`, and the script draws its own vias. The gates of the multi-finger drivers were also shorted, because `gencell` placed each device by its bounding box, which is larger than the device, so the devices sat off-centre from the vias. They are placed with `getcell ... child 0 0 parent x y` (`signoff run signoff/sar_dac.toml`, lvs).
+
+## sar_dac layout: first DRC
+
+The first KLayout DRC of the array failed seven rules: M1.d on 0.16 um gate pads without the generator's vias, the Via1 enclosure rules V1.c, V1.c1 and M2.c1, MIM.e where TopMetal1 bridges between ring units came too close to the capacitors, and TM2.a and TM2.b on 1.9 um TopMetal2 stubs. The pads and straps are wider, the ring is tied through TopMetal2, and TopMetal2 buses replace the stubs. Drivers of 0.3 um width failed M1.d, V1.b and V1.c again at their gate contacts, so the smallest NMOS stay at 0.5 um.
+
+## sar_dac layout: top plates coupled with interleaved sides
+
+With the p and n units interleaved on one grid, extraction gave 110 fF between the two top plates and 42.6 and 24.4 fF to vss, about 7.7 percent of the array by calculation from the extracted capacitors (the Cp/Ct bench was not run on that version). Each side now takes its own half of the grid and is common-centroid about its own half. The top plates then couple by 3.4 fF, and dac_parasitic reads Cp/Ct of 1.10 to 1.33 percent over tt, ss_hot and ff_cold (`signoff run signoff/sar_dac.toml`, extracted layout).
+
+## sar_dac layout: settling slower on the extracted array
+
+loop_time at tt with the extracted array left 0.297 LSB of extrapolated top-plate error at the compare, against 0.085 LSB on the schematic array (first drivers, 8 um NMOS and PMOS on bit 8). A single MSB step of the DAC alone showed that bottom-plate wiring and the coupling between bottom plates of neighbouring bits cause it (0.65 LSB 3.5 ns after the edge on the first drawn array, 0.17 LSB with the bottom-to-bottom coupling removed from the extraction). Columns of the same bit now stand in pairs with a doubled gap where two bits meet (0.29 LSB), and the resized drivers (6 um NMOS and 32 um PMOS on bit 8) bring dac_step on the extracted array to 0.02 LSB at ss_hot and 0.04 LSB at ff_cold 3 ns after the edge (`signoff sim signoff/aresma.toml dac_step --corner ss_hot,ff_cold,ss_cold`).
+
+## Cp/Ct bench printed -201 percent
+
+The first dac_parasitic deck integrated the switched charge with the wrong sign. It was found by its impossible figure and fixed before the row was judged.
+
+## Kit-rule script missed an odd limit
+
+The wide-line spacing script did not catch a width limit changed to 0.305 um, because of rounding to the 5 nm grid. The tests that change each limit in turn showed it. The script now works on the shapes scaled by two.
