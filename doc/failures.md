@@ -32,7 +32,7 @@ In loop_time with the logic as kit cells, eoc rose at the falling clk after a co
 
 ## Comparator offset shift far above its limit
 
-comparator_offset with 20 samples at each corner gave a shift between 0.45 V and 0.02 V common mode of 2.2 to 4.3 mV rms, with a worst sample of 10.5 mV at ff_cold, against 1.0 mV (`signoff sim signoff/aresma.toml comparator_offset --corner ss_cold,tt,ss_hot,ff_cold --samples 20`). Shifting one device threshold at a time at ss_cold showed the cause. At 0.02 V common mode the input pair leaves saturation once the x nodes pass its gate voltage plus its threshold, which is where the series latch PMOS turn on, so the pair's gain ahead of the latch is only about 2. A millivolt of latch PMOS mismatch then moves the offset by 0.42 mV at 0.02 V against 0.06 mV at 0.45 V. NMOS capacitors on the x nodes, as in the reference report "100 MS/s SAR ADC in TSMC 65 nm GP Process", cut that sensitivity about threefold at some cost in speed. A weaker tail, longer or lower-threshold latch devices, body ties, larger latch area, a delayed latch release and latch bleeders did not help. No sizing of this StrongARM was found that reaches 1.0 mV, so the row stays open for an architecture change (a preamplifier stage or a switching scheme that keeps the common mode up).
+comparator_offset with 20 samples at each corner gave a shift between 0.45 V and 0.02 V common mode of 2.2 to 4.3 mV rms, with a worst sample of 10.5 mV at ff_cold, against 1.0 mV (`signoff sim signoff/aresma.toml comparator_offset --corner ss_cold,tt,ss_hot,ff_cold --samples 20`). Shifting one device threshold at a time at ss_cold showed the cause. At 0.02 V common mode the input pair leaves saturation once the x nodes pass its gate voltage plus its threshold, which is where the series latch PMOS turn on, so the pair's gain ahead of the latch is only about 2. A millivolt of latch PMOS mismatch then moves the offset by 0.42 mV at 0.02 V against 0.06 mV at 0.45 V. NMOS capacitors on the x nodes, as in the comparator section of the reference report "100 MS/s SAR ADC", cut that sensitivity about threefold at some cost in speed. A weaker tail, longer or lower-threshold latch devices, body ties, larger latch area, a delayed latch release and latch bleeders did not help. No sizing of this StrongARM was found that reaches 1.0 mV, so the row stays open for an architecture change (a preamplifier stage or a switching scheme that keeps the common mode up).
 
 ## Comparator and timer found no operating point at ss_cold
 
