@@ -39,24 +39,26 @@ meas tran top_final find v(topp) at=39n
 meas tran bottom7_min min v(xdac.botp7) from=15n to=25n
 meas tran vref_min min v(vref) from=15n to=25n
 meas tran edge when v(sw8)=0.6 rise=1
-let at2 = edge + 2n
-let at3 = edge + 3n
-let at4 = edge + 4n
-meas tran top2 find v(topp) at=$&at2
-meas tran top3 find v(topp) at=$&at3
-meas tran top4 find v(topp) at=$&at4
+foreach lag 15 20 25 30 40
+  let at = edge + $lag * 0.1n
+  meas tran top$lag find v(topp) at=$&at
+end
 
 * report, errors in LSB of 1.758 mV
 let dip_mv = 1000 * (top_lowest - top_final)
 let top_lowest_mv = 1000 * top_lowest
-let error_2ns_lsb = abs(top2 - top_final) / 1.758m
-let error_3ns_lsb = abs(top3 - top_final) / 1.758m
-let error_4ns_lsb = abs(top4 - top_final) / 1.758m
+let error_1p5ns_lsb = abs(top15 - top_final) / 1.758m
+let error_2ns_lsb = abs(top20 - top_final) / 1.758m
+let error_2p5ns_lsb = abs(top25 - top_final) / 1.758m
+let error_3ns_lsb = abs(top30 - top_final) / 1.758m
+let error_4ns_lsb = abs(top40 - top_final) / 1.758m
 echo "top_lowest_mv = $&top_lowest_mv"
 echo "dip_below_final_mv = $&dip_mv"
 echo "bottom7_min_v = $&bottom7_min"
 echo "vref_min_v = $&vref_min"
+echo "error_1p5ns_lsb = $&error_1p5ns_lsb"
 echo "error_2ns_lsb = $&error_2ns_lsb"
+echo "error_2p5ns_lsb = $&error_2p5ns_lsb"
 echo "error_3ns_lsb = $&error_3ns_lsb"
 echo "error_4ns_lsb = $&error_4ns_lsb"
 .endc
