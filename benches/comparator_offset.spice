@@ -28,27 +28,31 @@ cflopn outn 0 10f $ flip-flop and wire, estimate
 * every reset clears the save list, so it follows each one
 let results = vector(2)
 let index = 0
+let window = 100m
+let steps = 12
+let resolution = 2*window/2^steps
 
 * bisect the differential input at each common mode
 foreach level 0.45 0.02
   alterparam cm=$level
-  let low = -20m
-  let high = 20m
+  let low = -window
+  let high = window
   let step = 0
-  while step < 12
+  while step < steps
     let middle = (low + high)/2
     alterparam difference=$&middle
     reset
     save v(vdd) v(clkc) v(outp) v(outn) v(xcomparator.latp) v(xcomparator.latn)
-    tran 20p 16n
+    tran 20p 8n 0 20p
 
-    * judge the second decision, which follows a full reset
+    * Judge the first decision. The operating point holds the comparator
+    * in full reset, and 8 ns covers a near-zero decision at ss_cold.
     let half = 0.5*mean(v(vdd))
-    meas tran second when v(clkc)=$&half rise=2
+    meas tran first when v(clkc)=$&half rise=1
     let balance = v(outp) - v(outn)
-    let latch = v(xcomparator.latn) - v(xcomparator.latp)
-    meas tran area integ balance from=$&second to=16n
-    meas tran final find latch at=16n
+    let latch = v(xcomparator.latp) - v(xcomparator.latn)
+    meas tran area integ balance from=$&first to=8n
+    meas tran final find latch at=8n
     let score = area + 1e-10*final
     if score > 0
       let high = middle
@@ -59,6 +63,18 @@ foreach level 0.45 0.02
   end
   let results[index] = (low + high)/2
   let index = index + 1
+end
+
+* A result at the window edge means the search never bracketed the
+* offset, so stop without figures and with an error.
+let margin = window - 2*resolution
+if abs(results[0]) > margin
+  echo "offset at 0.45 V outside the search window"
+  quit 1
+end
+if abs(results[1]) > margin
+  echo "offset at 0.02 V outside the search window"
+  quit 1
 end
 
 * report in millivolts

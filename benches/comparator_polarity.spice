@@ -35,14 +35,14 @@ cflopn outn 0 10f $ flip-flop and wire, estimate
 .control
 * every reset clears the save list, so it follows each one
 let both = vector(2)
-let latch_both = vector(2)
+let latch_dip = vector(2)
 let index = 0
 
 * positive half LSB, outp must win
 alterparam difference=0.879m
 reset
 save v(vdd) v(ready) v(clkc) v(outp) v(outn) v(topp) v(topn)
-tran 10p 22n
+tran 10p 22n 0 20p
 let half = 0.5*mean(v(vdd))
 meas tran ready_reset_v find v(ready) at=4n
 meas tran clock_first when v(clkc)=$&half rise=1
@@ -76,7 +76,7 @@ print kickback_lsb kickback_peak_lsb
 alterparam difference=-0.879m
 reset
 save v(vdd) v(ready) v(clkc) v(outp) v(outn) v(topp) v(topn)
-tran 10p 12n
+tran 10p 12n 0 20p
 let half = 0.5*mean(v(vdd))
 meas tran clock_first when v(clkc)=$&half rise=1
 meas tran clock_low when v(clkc)=$&half fall=1
@@ -89,20 +89,20 @@ foreach level 0.45 0.02
   alterparam difference=1u
   reset
   save v(vdd) v(ready) v(clkc) v(outp) v(outn) v(topp) v(topn) v(xcomparator.latp) v(xcomparator.latn)
-  tran 10p 22n
+  tran 10p 22n 0 20p
   let lower = 0.5*(v(outp) + v(outn) - abs(v(outp) - v(outn)))
   meas tran lower_max max lower from=4.5n to=22n
-  let latch_lower = 0.5*(v(xcomparator.latp) + v(xcomparator.latn) - abs(v(xcomparator.latp) - v(xcomparator.latn)))
-  meas tran latch_lower_max max latch_lower from=4.5n to=22n
+  let latch_upper = 0.5*(v(xcomparator.latp) + v(xcomparator.latn) + abs(v(xcomparator.latp) - v(xcomparator.latn)))
+  meas tran latch_upper_min min latch_upper from=4.5n to=22n
   let both[index] = lower_max
-  let latch_both[index] = latch_lower_max
+  let latch_dip[index] = latch_upper_min
   let index = index + 1
 end
 let both_high_045_v = both[0]
 let both_high_002_v = both[1]
 let both_high_v = vecmax(both)
-let latch_both_045_v = latch_both[0]
-let latch_both_002_v = latch_both[1]
-print both_high_045_v both_high_002_v both_high_v latch_both_045_v latch_both_002_v
+let latch_dip_045_v = latch_dip[0]
+let latch_dip_002_v = latch_dip[1]
+print both_high_045_v both_high_002_v both_high_v latch_dip_045_v latch_dip_002_v
 .endc
 .end
