@@ -32,7 +32,23 @@ In loop_time with the logic as kit cells, eoc rose at the falling clk after a co
 
 ## Comparator offset shift far above its limit
 
-comparator_offset with 20 samples at each corner gave a shift between 0.45 V and 0.02 V common mode of 2.2 to 4.3 mV rms, with a worst sample of 10.5 mV at ff_cold, against 1.0 mV (`signoff sim signoff/aresma.toml comparator_offset --corner ss_cold,tt,ss_hot,ff_cold --samples 20`). Shifting one device threshold at a time at ss_cold showed the cause. At 0.02 V common mode the input pair leaves saturation once the x nodes pass its gate voltage plus its threshold, which is where the series latch PMOS turn on, so the pair's gain ahead of the latch is only about 2. A millivolt of latch PMOS mismatch then moves the offset by 0.42 mV at 0.02 V against 0.06 mV at 0.45 V. NMOS capacitors on the x nodes, as in the comparator section of the reference report "100 MS/s SAR ADC", cut that sensitivity about threefold at some cost in speed. A weaker tail, longer or lower-threshold latch devices, body ties, larger latch area, a delayed latch release and latch bleeders did not help. No sizing of this StrongARM was found that reaches 1.0 mV, so the row stays open for an architecture change (a preamplifier stage or a switching scheme that keeps the common mode up).
+comparator_offset with 20 samples at each corner gave a shift between 0.45 V and 0.02 V common mode of 2.2 to 4.3 mV rms, with a worst sample of 10.5 mV at ff_cold, against 1.0 mV (`signoff sim signoff/aresma.toml comparator_offset --corner ss_cold,tt,ss_hot,ff_cold --samples 20`). Shifting one device threshold at a time at ss_cold showed the cause. At 0.02 V common mode the input pair leaves saturation once the x nodes pass its gate voltage plus its threshold, which is where the series latch PMOS turn on, so the pair's gain ahead of the latch is only about 2. A millivolt of latch PMOS mismatch then moves the offset by 0.42 mV at 0.02 V against 0.06 mV at 0.45 V. NMOS capacitors on the x nodes, as in the comparator section of the reference report "100 MS/s SAR ADC", cut that sensitivity about threefold at some cost in speed. A weaker tail, longer or lower-threshold latch devices, body ties, larger latch area, a delayed latch release and latch bleeders did not help. No sizing of this StrongARM was found that reaches 1.0 mV, so the row stays open for an architecture change (a preamplifier stage or a switching scheme that keeps the common mode up). The two-stage comparator below replaced it.
+
+## Two-stage comparator: offset terms and the sigma target
+
+The two-stage comparator meets offset_shift on all 20 samples at every corner, with a worst shift of 0.73 mV at ff_cold, but the plan's sigma target of 0.3 mV is met only at ss_hot and ss_cold (sigma 0.351 mV at ff_cold, 0.306 mV at tt, 0.282 mV at ss_hot, 0.263 mV at ss_cold; `signoff sim signoff/aresma.toml comparator_offset --corner ff_cold --samples 20`, then the other corners). Perturbing one device group at a time at ff_cold (alter on delvto, factuo and l in scratch decks) found the terms that the first cut had left unattributed: length mismatch, which the kit gives as an absolute 2 nm and not scaled by area, on the short latch devices. At 0.13 um the latch PMOS took 0.082 mV a side, as much as the latch NMOS threshold, and latch input length and latch NMOS length took about 0.094 mV each. Every latch term shares the factor 1/G45 - 1/G02, and at 0.02 V the pair enters triode once its drain nodes pass about |Vtp| + 0.02 V, which caps G02. Three attempts are recorded: latch inputs of 2 by 6/0.5 um (rms 0.43 mV over 6 samples at ff_cold), inputs of 4 by 4/0.5 um (sigma 0.363 mV, but loop_time at ss_hot took 71.05 ns), and the final cut with 0.2 um latch PMOS, a 1.2 um tail and a faster reset (sigma 0.351 mV, loop_time 68.3 ns). The remaining terms at ff_cold are the latch input threshold (about 0.14 mV a side), latch NMOS threshold (0.08 mV), pair current factor (0.06 mV), latch input length and latch PMOS length (0.05 mV each). Twice the latch input area would halve the largest term, but the decision at 0.45 V then passed 2.0 ns at ss_hot. A narrower tail (0.8 um) also took 2.03 ns, and a wider tail or a wider pair made the offset worse.
+
+## Both comparator outputs high at ff_cold
+
+In the two-stage comparator both latch nodes dip together to 0.46 to 0.56 V before the latch regenerates. A first inverter with a lowered threshold still tripped on that dip at ff_cold (both outputs near 1.34 V, comparator_polarity) and at ss_cold near zero input. Each first inverter now takes its pull-up supply from the other latch node, so it can rise only after the winning node has recovered. comparator_polarity then reads at most 31 mV on the losing output at every corner, and the row comparator_outputs_exclusive holds it. The timing measured before this fix was optimistic, because those outputs fired on the dip.
+
+## Two-stage comparator too slow for the conversion time
+
+The first two-stage cuts took more than 2 ns from latch to output at ss_hot with long latch devices, and then 71.05 ns for ten decisions in loop_time at ss_hot, because the reset took 0.75 to 0.99 ns while the precharge fought latch inputs that stayed on. Shorter cross-coupled devices (NMOS 0.3 um, PMOS 0.2 um), a 1 um drain reset, 2 by 1 um precharge and a 1 um first-inverter NMOS brought the reset to 0.54 to 0.67 ns, and a 1.2 um tail brought the decision to 1.87 ns and the conversion to 68.3 ns (`signoff sim signoff/aresma.toml loop_time --corner ss_hot`, schematic array).
+
+## Comparator noise bench saved no data
+
+The first comparator_noise deck printed no noise figure, because a transient's save list was still active when `.noise` ran. The deck now resets before the noise analysis.
 
 ## Comparator and timer found no operating point at ss_cold
 
