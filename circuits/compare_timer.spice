@@ -4,8 +4,8 @@
 * ready detector
 xmrp1 readymid outp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ stacked pull-up, ready rise ends the reset
 xmrp2 ready outn readymid vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches xmrp1
-xmrn1 ready outp vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.88u ps=1.88u $ falling ready is the timed edge into the logic
-xmrn2 ready outn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.88u ps=1.88u $ matches xmrn1
+xmrn1 ready outp vss vss sg13_lv_nmos w=0.4u l=0.15u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ weak, so outp leads the falling ready by 0.3 ns at ff_cold
+xmrn2 ready outn vss vss sg13_lv_nmos w=0.4u l=0.15u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ matches xmrn1
 
 * inverted ready and enable
 xmibp readyb ready vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=6.68u $ fast rise starts the falling clock
@@ -19,7 +19,7 @@ xmien enb en vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.14p as=0.14p pd=1.48u
 * supply, so the sensed level moves against the slower resistor and gates.
 xmdp timing ready vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u $ recharges 150 fF to 99% within the 0.25 ns ready-low pulse at ff_cold
 xmdn sink ready vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ small beside the resistor
-xrdelay timing sink vss rppd w=0.5u l=44u $ about 23 kohm, 3.0 to 3.9 ns over the corners
+xrdelay timing sink vss rppd w=0.5u l=36u $ about 19 kohm, 2.5 ns at ss_cold leaves 3 ns of settling after the driver edge
 xmcap vss timing vss vss sg13_lv_nmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ about 150 fF, thin oxide at ff offsets the low rppd
 
 * timing detector, ratioed near the NMOS threshold
