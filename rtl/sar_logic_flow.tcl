@@ -53,6 +53,8 @@ foreach {corner liberty} {
     puts "timing the $corner corner"
     flush stdout
     set ::env(LOGIC_LIBERTY) [file join $libraries $liberty]
+    set ::env(LOGIC_CORNER) $corner
+    set ::env(LOGIC_SDC) [file join $root rtl flow sar_logic.sdc]
     set report [file join $work sta_$corner.txt]
     if {[catch {
         exec openroad -exit -no_init [file join $root rtl flow sar_logic_sta.tcl] > $report 2>@1

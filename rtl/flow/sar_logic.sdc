@@ -7,9 +7,10 @@ create_clock -name clks -period 100 -waveform {0 20} [get_ports clks]
 
 # Comparator loop
 # ready falls after each decision and rises once the comparator has reset.
-# The period and low time are those of the fastest loop, at the fast corner.
+# The period is below the fastest loop's, and the low time is the shortest
+# that loop_time measured (0.58 ns at ff_cold).
 set ready_period 3.0
-set ready_low 0.4
+set ready_low 0.58
 create_clock -name ready -period $ready_period \
   -waveform [list 0 [expr {$ready_period - $ready_low}]] [get_ports ready]
 
@@ -36,35 +37,58 @@ set_sense -type clock -stop_propagation -clocks [get_clocks clks] \
 # Asynchronous reset, released by the system while clks is high
 set_false_path -from [get_ports rst_n]
 
+# Loop edges measured by loop_time, at ss_hot for the slow corner and at
+# ff_cold for the fast one. The flow's own sessions time both corners at
+# once, so they take the slow ready edge with the fast comparator reset.
+set corner [expr {[info exists ::env(LOGIC_CORNER)] ? $::env(LOGIC_CORNER) : "both"}]
+switch $corner {
+  slow {
+    set ready_transition 0.81
+    set reset_min 0.92
+  }
+  fast {
+    set ready_transition 0.37
+    set reset_min 0.31
+  }
+  default {
+    set ready_transition 0.81
+    set reset_min 0.31
+  }
+}
+
 # Comparator outputs
 # outp or outn rises ahead of falling ready by the ready NOR of compare_timer
-# (ready_lead), and falls no sooner than the comparator reset after it
-# (reset_min). Both are fast-corner estimates.
+# (ready_lead, at least 0.3 ns in loop_time, taken as 0.1 ns), and falls no
+# sooner than the comparator reset after it (reset_min).
 set ready_lead 0.10
-set reset_min 0.25
 set_input_delay -clock ready -clock_fall -max [expr {$ready_period - $ready_lead}] [get_ports {outp outn}]
 set_input_delay -clock ready -clock_fall -min $reset_min [get_ports {outp outn}]
 
 # DAC driver inputs and en within the loop budget after falling ready
-set driver_budget 0.70
+# loop_time leaves at least 3.8 ns from the driver edge to the next compare at
+# ss_hot, where dac_step settles to 0.02 LSB in 3 ns, so a driver input up to
+# 1.0 ns after falling ready still settles in time.
+set driver_budget 1.0
 set_output_delay -clock ready -clock_fall [expr {$ready_period - $driver_budget}] \
   [get_ports {swp[*] swn[*] en}]
 
 # Drivers and loads of the neighbouring blocks
-# ready carries 20 loads, so compare_timer must drive it as strongly as a
-# sg13g2_buf_8. outp and outn come from the comparator's own output
+# ready comes from the NOR of compare_timer, which is deliberately weak, so
+# it is given by its falling edge in loop_time (20 to 80 percent). outp and outn come from the comparator's own output
 # inverters, which are given by their edge. A fanout buffer on them would eat
 # the lead of data over the bit clock, which is only two NOR delays.
 # The swp and swn loads are estimated from the sar_dac driver gate widths.
 # dout and eoc go to the digital core, and their order is checked on the
 # transistor view, not here.
-set_driving_cell -lib_cell sg13g2_buf_8 -pin X [get_ports ready]
+set_input_transition $ready_transition [get_ports ready]
 set_input_transition 0.08 [get_ports {outp outn}]
 set_driving_cell -lib_cell sg13g2_buf_8 -pin X [get_ports clks]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports rst_n]
-set_load 0.015 [get_ports {swp[8] swn[8]}]
-set_load 0.008 [get_ports {swp[7] swn[7]}]
-set_load 0.004 [get_ports {swp[6] swn[6] swp[5] swn[5] swp[4] swn[4] swp[3] swn[3] swp[2] swn[2] swp[1] swn[1] swp[0] swn[0]}]
+set_load 0.036 [get_ports {swp[8] swn[8]}]
+set_load 0.018 [get_ports {swp[7] swn[7]}]
+set_load 0.009 [get_ports {swp[6] swn[6]}]
+set_load 0.005 [get_ports {swp[5] swn[5]}]
+set_load 0.004 [get_ports {swp[4] swn[4] swp[3] swn[3] swp[2] swn[2] swp[1] swn[1] swp[0] swn[0]}]
 set_load 0.004 [get_ports en]
 set_load 0.010 [get_ports {dout[*] eoc}]
 
