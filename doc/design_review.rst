@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through four independent reviews before design work, each reading only the requirements and the plan. The reviews worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported only faults that they could show. A second review of the plan added four cases (R2-1 to R2-4). This table keeps each finding, its fix and the run that covers it. A result names its run and whether it comes from the schematic, the model or an extracted layout. "Not run yet" means exactly that.
+The plan went through four independent reviews before design work, each reading only the requirements and the plan. The reviews worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported only faults that they could show. A second review of the plan added four cases (R2-1 to R2-4). The first whole circuit was then reviewed from its netlists, benches and waveforms (DR-16 to DR-24), and the revised plan once more (DR-25 to DR-29). This table keeps each finding, its fix and the run that covers it. A result names its run and whether it comes from the schematic, the model or an extracted layout. "Not run yet" means exactly that.
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +15,13 @@ The plan went through four independent reviews before design work, each reading 
    * - DR-1
      - A PMOS StrongARM resets its latch nodes to ground. Behind one inversion both outputs are high in reset, ready never rises and no conversion starts.
      - critical
-     - outp and outn are taken from the latch nodes through two inversions, so both are low in reset and one rises on a decision. clkc high means compare.
-     - comparator_polarity at tt. ready sits at the supply in reset and below 24 mV after a decision, outp reaches the supply within 30 mV for +0.5 LSB and the losing output stays below 7 mV, at all four corners (schematic, `signoff sim signoff/aresma.toml comparator_polarity --corner tt,ss_hot,ff_cold,ss_cold`). The project row comparator_ready_reset holds ready in reset at every corner, and the planted fault tests/faults/comparator_single_inversion.patch, which takes the outputs through one inversion, must fail it.
+     - outp and outn are taken from the latch nodes through three inversions in the two-stage comparator, whose latch nodes precharge high, so both outputs are low in reset and one rises on a decision. clkc high means compare.
+     - comparator_polarity at every corner: ready sits at the supply in reset (1.2, 1.08, 1.32 and 1.08 V at tt, ss_hot, ff_cold and ss_cold), and the losing output stays at or below 31 mV (schematic, `signoff sim signoff/aresma.toml comparator_polarity --corner tt,ss_hot,ff_cold,ss_cold`). The row comparator_ready_reset holds ready in reset, and the planted fault tests/faults/comparator_single_inversion.patch, which drops the output inverters, fails it (faults check of the CI run).
    * - DR-2
      - At ss_cold and 0.45 V common mode a tail current source has no headroom, so the pair current and the offset change with common mode.
      - critical
      - One clocked PMOS tail switch, no current source, the pair in its own n-well on its source, sized at ss_cold.
-     - comparator_headroom at ss_cold, then comparator_offset at ss_cold with 20 samples. At ss_cold the tail Vsd is 55.7 mV at 0.45 V and 368.5 mV at 0.02 V, with pair currents of 42.7 and 180.4 uA (schematic, comparator_headroom). comparator_offset misses its row, with a worst shift of 5.05 mV at ss_cold and 10.5 mV at ff_cold over 20 samples (CI rehearsal, schematic). The row is open.
+     - comparator_headroom at every corner prints a tail Vsd of 69 to 310 mV at 0.45 V and 403 to 667 mV at 0.02 V common mode and an input capacitance of 13.4 to 15.4 fF. comparator_offset with 20 samples meets offset_shift at every corner, worst 0.73 mV at ff_cold, 0.64 mV at tt, 0.59 mV at ss_hot and 0.54 mV at ss_cold (schematic, `signoff sim signoff/aresma.toml comparator_offset --corner CORNER --samples 20`, and the CI run).
    * - DR-3
      - The transistors hold about 0.9 ns after the clk edge at ss_hot, so a model that samples at the edge disagrees by many LSB on a fast sine.
      - critical
@@ -31,7 +31,7 @@ The plan went through four independent reviews before design work, each reading 
      - Top-plate parasitic of 8 to 10 percent makes a -0.5 dBFS tone clip.
      - critical
      - Top-plate parasitic at most 3 percent of the array, straps over their own side, shield only at crossings.
-     - weights at every corner prints cp_over_ct_pct, and spectrum and conversion print the codes at 0 and 1023. Cp/Ct is 1.56 % (tt), 1.43 % (ss_hot), 1.72 % (ff_cold) and 1.43 % (ss_cold) with both switches off and the comparator attached (schematic with estimated wire loads, `signoff sim signoff/aresma.toml weights --corner tt,ss_hot,ff_cold,ss_cold`). spectrum at tt and conversion at every corner read no code 0 or 1023 (CI rehearsal, schematic).
+     - dac_parasitic on the extracted array prints Cp/Ct of 1.21 % (tt), 1.10 % (ss_hot) and 1.33 % (ff_cold) (`signoff run signoff/sar_dac.toml`, extracted layout). weights with both switches off and the comparator attached reads 1.73 % at tt on the extracted array. The conversion bench prints the counts of codes 0 and 1023, which are 0 (CI run).
    * - DR-5
      - An offset shift at its 1.0 mV limit alone takes 0.57 LSB of DNL at mid-scale, and settling adds to it.
      - critical
@@ -46,12 +46,12 @@ The plan went through four independent reviews before design work, each reading 
      - The settling wait started at rising ready while the driver moves 0.9 ns after falling ready, and the flip-flop data led its clock by only two NOR delays.
      - major
      - The rising delay covers the logic path and settling from the driver edge at every corner. Data leads clock by at least 0.3 ns at ss_hot.
-     - loop_time prints settle_min_ns (driver edge to next clkc), top_error_max_lsb (the settling tail extrapolated from three points ahead of the compare) and data_lead_min_ns (comparator output to falling ready, the input of the bit clock NOR). Driver edge to next clkc is at least 3.66 ns (tt), 4.09 ns (ss_hot), 3.06 ns (ff_cold) and 3.32 ns (ss_cold). The extrapolated settling error at the compare is 0.10, 0.47, 0.13 and 2.10 LSB, above the 0.05 LSB target at every corner. The data lead is 0.33, 0.52, 0.23 and 0.47 ns, so ff_cold misses 0.3 ns (CI rehearsal, schematic, logic as kit cells). Both stay open. loop_time compares its codes with the expected ones, not with the d_cosim view.
+     - loop_time prints settle_min_ns, top_error_max_lsb and data_lead_min_ns. On the extracted array, with the shorter timer delay, the driver edge leads the next compare by at least 3.33 ns (tt), 3.82 ns (ss_hot), 3.11 ns (ff_cold) and 3.04 ns (ss_cold), the extrapolated top-plate error at the compare is at most 0.031 LSB, and the data leads the falling ready by at least 0.30 ns (ff_cold) to 0.70 ns (ss_hot) (`signoff sim signoff/aresma.toml loop_time --corner tt,ss_hot,ff_cold,ss_cold`, and the CI run).
    * - DR-8
      - Weights measured without the switches miss their off capacitance, 2 to 3 LSB near full scale.
      - major
      - Weights and the total top-plate capacitance are measured with both switches off and the comparator attached.
-     - weights holds both switches and the comparator. The bit weights are measured that way, for example 504.6 LSB for bit 8 at tt. The model and the code-difference print of conversion are not built yet.
+     - weights holds both switches off and the comparator, and prints weights in differential LSB (bit 8 at 251.7 LSB on the extracted array at tt). The switch's hold capacitance is 21 fF (switch_leakage), not the 10 to 15 fF of the review. The model and the code-difference print of conversion are not built yet.
    * - DR-9
      - A ripple centred on the corner supply leaves the supply range, and a noise-free DC input makes the deviation depend on its place inside an LSB.
      - major
@@ -66,7 +66,7 @@ The plan went through four independent reviews before design work, each reading 
      - The kit's cap_cmim draws nothing below 2.0 by 2.0 um, so a 5 fF unit fails LVS and every load budget was low.
      - major
      - Unit 2.0 by 2.0 um, 6.3 fF at tt, 3.24 pF a side.
-     - weights prints unit_ff and array_pf. The unit is 6.32 fF (tt), 6.92 fF (ss_hot and ss_cold) and 5.72 fF (ff_cold), and the array 3.24, 3.54, 2.93 and 3.54 pF a side (same run). LVS waits for the layout.
+     - weights prints unit_ff and array_pf (6.32 fF and 3.24 pF at tt). sar_dac is drawn with 2.0 by 2.0 um units and matches its schematic in LVS (`signoff run signoff/sar_dac.toml`, extracted layout).
    * - DR-12
      - Behind 1 nH the macro's own 1 to 2 pF on vdd rings near 4 GHz with Q near 50.
      - major
@@ -90,20 +90,90 @@ The plan went through four independent reviews before design work, each reading 
    * - R2-1
      - At near-zero input both latch nodes dwell near mid-supply. If the first output inverters trip there, outp and outn are both high, ready falls early and both capacitors of the bit drop.
      - major
-     - The first inverters after the latch have a raised threshold (a weak stacked pull-down).
-     - comparator_polarity prints both_high_v, the largest of the lower of outp and outn, at near-zero input at 0.45 V and 0.02 V common mode. both_high_v is at most 31 mV at every corner at 0.45 V and 0.02 V common mode, against at least 540 mV for half the supply (schematic, comparator_polarity at the four corners).
+     - Each first inverter behind the latch takes its pull-up supply from the other latch node, so it can rise only after the winning node has recovered. A raised threshold alone still tripped on the common-mode dip of the two-stage latch at ff_cold.
+     - comparator_polarity prints both_high_v at near-zero input at 0.45 V and 0.02 V common mode: at most 31 mV at every corner, held by the row comparator_outputs_exclusive (schematic, CI run).
    * - R2-2
      - No row checks a code made by the kit-cell logic, so a flip-flop that misses its setup passes sign-off.
      - major
      - loop_time checks its three codes against the expected ones and prints the data lead ahead of the bit clock.
-     - loop_time prints code_errors and data_lead_min_ns, held by the project rows loop_codes and loop_data_lead. The three codes are exact at tt, ss_hot and ss_cold. At ff_cold two codes are off (518 and 507 for 512 and 511) and the data lead is 0.23 ns (CI rehearsal, schematic). Both rows are open.
+     - loop_time prints code_errors and data_lead_min_ns, held by loop_codes and loop_data_lead. With the 20 ps step cap all three codes are exact at every corner, and the data lead is at least 0.304 ns at ff_cold after the ready NOR was made weaker (extracted array, `signoff sim signoff/aresma.toml loop_time --corner tt,ss_hot,ff_cold,ss_cold`, and the CI run).
    * - R2-3
      - dout changes on the edge that raises eoc, so a capture register clocked by eoc can take a mixture of codes.
      - major
      - eoc rises one register after the output register load in both completion cases.
-     - loop_time prints eoc_lead_ns, the time from the last dout change to the rising eoc. The last dout change leads the rising eoc by 0.43 ns (tt), 0.68 ns (ss_hot), 0.25 ns (ff_cold) and 0.71 ns (ss_cold), and the row loop_eoc_lead holds at least 0.2 ns (CI rehearsal, schematic).
+     - loop_time prints eoc_lead_ns: 0.39 ns (tt), 0.62 ns (ss_hot), 0.26 ns (ff_cold) and 0.62 ns (ss_cold), held by loop_eoc_lead at 0.2 ns (extracted array, same runs).
    * - R2-4
      - Switch leakage has a target but no bench, and the only 125 C corner uses slow devices, which leak ten times less than fast ones.
      - major
      - A droop bench with the top plate at 0.02 V and the input at 0.9 V, run with fast devices at 125 C.
-     - switch_droop, project row switch_droop at ss_hot and ff_cold, both at 125 C. 0.042 LSB at ss_hot and 1.68 LSB at ff_cold, both at 125 C (schematic, `signoff sim signoff/aresma.toml switch_droop --corner ss_hot,ff_cold --at temp=125`). The row is open, and the model has no leakage term yet.
+     - switch_droop at ss_hot and ff_cold, both at 125 C: 0.042 and 1.68 LSB (schematic, `signoff sim signoff/aresma.toml switch_droop --corner ss_hot,ff_cold --at temp=125`). Three recorded attempts did not reach 0.1 LSB (doc/failures.md), and the row stays open with its best figure.
+   * - DR-16
+     - In the single-stage PMOS StrongARM the pair is in triode at 0.02 V once the latch PMOS conduct, so the latch mismatch reaches the input: worst shift 10.5 mV against 1.0 mV.
+     - critical
+     - Two dynamic stages: the PMOS pair integrates on its drain nodes, which drive the NMOS inputs of a StrongARM latch.
+     - comparator_offset with 20 samples at every corner meets offset_shift, worst 0.73 mV at ff_cold; comparator_polarity and loop_time as in DR-1 and DR-26 (schematic comparator, CI run).
+   * - DR-17
+     - Whole-circuit decks ran trapezoidal steps up to 100 ps, so at ff_cold 6 of 30 decisions reversed inside a step and codes 518 and 507 came out.
+     - critical
+     - Every whole-circuit transient caps its step at 20 ps, and the failure note that justified the coarse step is corrected.
+     - loop_codes is met at every corner (codes 512, 511 and 514 exactly), and supply_ripple's ripple-free run prints 0 at ff_cold (`signoff sim signoff/aresma.toml supply_ripple --corner ff_cold`, schematic array, and the CI run at every corner).
+   * - DR-18
+     - After the MSB drop the top plate dipped to about -275 mV for 1.5 ns, because the bit 8 NMOS outran the bit 7 PMOS.
+     - major
+     - PMOS drivers three to five times the NMOS width, sized on the extracted array. The lowest allowed top plate is -34 mV, derived from switch_leakage (380 nA at ff and 125 C, 0.1 LSB in 1.5 ns).
+     - dac_step shows no dip below the final value at any corner. loop_time reads a lowest top plate of -5.5 mV (ff_cold), held by loop_top_plate, and conversion prints top_min_mv, held by conversion_top_plate (extracted array, CI run).
+   * - DR-19
+     - No sample of the 15/32 or 31/64 record landed near mid-scale, and the d_cosim logic answered 0.7 ns faster than the kit cells.
+     - major
+     - The conversion bench measures the aperture at its corner and places one sample 0.3 LSB above mid-scale and one 0.3 LSB below. It measures falling ready to driver input on both logic views at its corner and lengthens the d_cosim delay by the difference (0.22 ns at tt).
+     - conversion prints the held differences and codes of both samples, held by conversion_mid_scale. At tt they hold +0.30 and -0.31 LSB and convert to 512 and 511 (`signoff sim signoff/aresma.toml conversion --corner tt`), and the CI run repeats it at every corner.
+   * - DR-20
+     - The offset search window of plus and minus 20 mV ended both searches at one rail for a large offset and printed a shift of 0.
+     - major
+     - The window is plus and minus 100 mV, and the deck exits with an error when a result lies within two steps of an edge.
+     - A copy with the window narrowed to 2 mV exits with an error and no figure. The planted copy tests/faults/comparator_pair_unit_removed.patch shifts by 2.88 to 3.17 mV over 3 samples at tt, which fails offset_shift (run once on a copy, not a [[fault]], because it reruns 80 offset samples).
+   * - DR-21
+     - The weights bench printed each weight at twice its LSB value.
+     - major
+     - Weights in differential LSB of 1.8 V/1024.
+     - weights reads bit 8 at 252.1 LSB and Cp/Ct 1.56 % at tt on the schematic array, and 251.7 LSB on the extracted one (`signoff sim signoff/aresma.toml weights --corner tt`).
+   * - DR-22
+     - 61/128 of fs in 4096 points is 1952 cycles, which the spectrum code refused.
+     - major
+     - The record is accepted by the explicit option locked_record, and every other record that shares a factor with its length is still refused.
+     - Unit tests: an ideal 10-bit quantizer at 1952 of 4096 within 1 dB of 61.96 dB (less its amplitude), 1952 refused without the option, 1950 of 4096 and 976 of 2048 refused with it (tests/test_spectrum.py, CI run).
+   * - DR-23
+     - The flow's constraints drove ready with a buf_8 and timed the half-cycle path over a 0.4 ns low time.
+     - minor
+     - ready has its measured falling transition (0.81 ns at ss_hot, 0.37 ns at ff_cold) and low time (0.58 ns), and the comparator reset its measured delay, per corner. The driver input budget is 1.0 ns, which loop_time's settling margin covers.
+     - logic_flow: no route violation, setup slack 0.093 ns and hold slack 0.152 ns at the worst corner (`make logic-flow`, and the CI run).
+   * - DR-24
+     - records.py had no test, so swapped crossing branches or a reversed bit order went unseen.
+     - major
+     - Short tests of crossings in both directions, the decoder on a known and a truncated table, and a positive DC sample.
+     - tests/test_records.py: crossings of a ramp to 1 ps each way, codes 772 and 35 from a typed table, a cut table, and code 512 from a loop_time record at ff_cold with a +0.5 LSB input (CI run).
+   * - DR-25
+     - The revised plan left the pair term at 0.4 to 0.5 mV and about 0.48 mV sigma at ff_cold.
+     - critical
+     - Every latch term was attributed by perturbing one device group at a time. The unattributed part was the kit's absolute 2 nm length mismatch on the short latch devices.
+     - comparator_offset, 20 samples at each corner: sigma 0.306 mV (tt), 0.282 mV (ss_hot), 0.351 mV (ff_cold) and 0.263 mV (ss_cold), every sample within 1.0 mV. The 0.3 mV sigma target is missed at ff_cold and tt, and stays listed in signoff/pending.
+   * - DR-26
+     - The second stage and a larger latch input could push ten decisions at ss_hot to about 72 ns.
+     - critical
+     - Faster reset and a 1.2 um tail in the comparator, a shorter timer delay once the resized drivers settle sooner.
+     - conversion_time on the extracted array: 49.1 ns (tt), 65.4 ns (ss_hot), 40.4 ns (ff_cold) and 59.7 ns (ss_cold), limit 70 ns (`signoff sim signoff/aresma.toml loop_time --corner tt,ss_hot,ff_cold,ss_cold`, and the CI run).
+   * - DR-27
+     - At 20 ps a 32-conversion run might take 35 to 50 minutes and CI 76 to 99 minutes.
+     - major
+     - One capped run timed first, KLU in every whole-circuit transient, time-outs at least twice each bench's time.
+     - loop_time at ff_cold took 10.9 minutes, conversion at tt 15.5 minutes, supply_ripple at ff_cold 28 minutes and spectrum at tt 31 minutes on one core. KLU took loop_time at tt from 12.2 to 11.1 minutes with equal codes. The README gives each bench's time and the CI time.
+   * - DR-28
+     - The dip rule and the droop target came from two estimates, and leakage had no line in the error budget.
+     - major
+     - Both come from one off-current measurement at ff and 125 C (input 0.875 V, top plate at +14 and -50 mV).
+     - switch_leakage: 114 nA at +14 mV, 566 nA at -50 mV, dip limit -34 mV, droop 1.51 LSB over 75 ns (`signoff sim signoff/aresma.toml switch_leakage --corner ff_cold --at temp=125`). The conversion crossing at ff, 125 C and 1.08 V is in doc/crossings.md. The error budget waits for the model.
+   * - DR-29
+     - rst_n released while clk is low gives code 0 and an eoc for a sample never taken.
+     - minor
+     - A converting flag set on falling clk and cleared by rst_n and by completion.
+     - Not built yet. It is listed in signoff/pending (logic_converting_flag).
