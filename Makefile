@@ -43,7 +43,7 @@ doc/sar_dac_layout.png: build/layout/sar_dac.gds scripts/plot_layout.py
 # Main job: the whole circuit converting a sine at the typical corner
 spectrum: build
 	set -o pipefail; signoff sim $(CONFIG) spectrum --corner tt | tee build/spectrum_tt.log
-	$(PYTHON) scripts/plot_spectrum.py build/signoff/aresma.sim.spectrum/spec/spectrum/tt/record_codes.txt build/plots/spectrum_tt.png 31 "Whole circuit, extracted sar_dac, tt"
+	$(PYTHON) scripts/plot_spectrum.py build/signoff/aresma.sim.spectrum/spec/spectrum/tt/record_codes.txt build/plots/spectrum_tt.png 31 "Extracted sar_dac, tt"
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
 # Every run's figures, failures too, are kept in build/crossings/ for doc/crossings.md.
