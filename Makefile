@@ -49,7 +49,7 @@ spectrum: build
 # Every run's figures, failures too, are kept in build/crossings/ for doc/crossings.md.
 CROSSINGS := crossings/aresma_crossings.toml
 CROSSING_CORNERS := ff_hot_low,ss_cold_high,ss_hot_bcs,ff_cold_wcs
-CROSSING_BENCHES := comparator_polarity switch_leakage weights loop_time
+CROSSING_BENCHES := comparator_polarity switch_leakage weights dac_step loop_time
 JOBS ?= 4
 
 crossings: build

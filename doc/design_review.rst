@@ -26,7 +26,7 @@ The plan went through four independent reviews before design work, each reading 
      - The transistors hold about 0.9 ns after the clk edge at ss_hot, so a model that samples at the edge disagrees by many LSB on a fast sine.
      - critical
      - switch_thd measures the aperture delay at each corner and the model applies it.
-     - switch_thd prints aperture_ns. The held value equals the input 0.52 ns (tt), 0.69 ns (ss_hot), 0.39 ns (ff_cold) and 0.58 ns (ss_cold) ahead of the clk pin's falling edge (CI rehearsal, schematic). The model is not built yet.
+     - switch_thd prints aperture_ns, and the conversion bench measures the aperture at its corner before it places its samples. The held value equals the source 0.12 to 0.19 ns after the start of the clk pin's falling edge, 0.04 to 0.12 ns ahead of its half-supply crossing (CI run, extracted array). The previous release's 0.52 ns at tt is not reproduced and its cause has not been traced. The model is not built yet.
    * - DR-4
      - Top-plate parasitic of 8 to 10 percent makes a -0.5 dBFS tone clip.
      - critical

@@ -1,6 +1,6 @@
 # ARESMA
 
-ARESMA is a 10-bit, 10 MS/s differential SAR ADC macro for IHP SG13G2, built from sg13_lv devices for a 1.08 to 1.32 V supply over -40 to 125 C. It takes a 0.9 V reference and converts a 1.8 Vpp differential input around a 0.45 V common mode. The input is sampled on the top plates of two binary cap_cmim arrays by bootstrapped NMOS switches. After each decision one capacitor of the pair drops from the reference to ground (monotonic switching), so the comparator common mode falls from 0.45 V toward ground, and the StrongARM comparator has a PMOS input pair to decide down there. An asynchronous loop times each bit. The comparator outputs feed a NOR ready detector, and a delay cell holds off the next compare until the array has settled. The SAR control is synthesisable SystemVerilog on sg13g2_stdcell.
+ARESMA is a 10-bit, 10 MS/s differential SAR ADC macro for IHP SG13G2, built from sg13_lv devices for a 1.08 to 1.32 V supply over -40 to 125 C. It takes a 0.9 V reference and converts a 1.8 Vpp differential input around a 0.45 V common mode. The input is sampled on the top plates of two binary cap_cmim arrays by bootstrapped NMOS switches. After each decision one capacitor of the pair drops from the reference to ground (monotonic switching), so the comparator common mode falls from 0.45 V toward ground. The comparator therefore has two dynamic stages: a PMOS input pair that integrates on its drain nodes, and a StrongARM latch with NMOS inputs behind it. An asynchronous loop times each bit. The comparator outputs feed a NOR ready detector, and a delay cell holds off the next compare until the array has settled. The SAR control is synthesisable SystemVerilog on sg13g2_stdcell.
 
 ```
  vinp --[bootstrap_switch]--+-- topp ----------------------+
@@ -20,31 +20,49 @@ ARESMA is a 10-bit, 10 MS/s differential SAR ADC macro for IHP SG13G2, built fro
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet, and the model is not built), taken from the CI rehearsal (`bash .ci/run` on a clean clone, which runs `signoff run signoff/aresma.toml`) unless the row says otherwise. The worst corner is given, and the datasheet in doc/datasheet.md has each corner.
+Every figure below is from the CI run of this release (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/sar_dac.toml and signoff/aresma.toml). sar_dac is drawn and every bench that holds it simulates the extracted array (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. The model is not built yet. The worst corner is given, and doc/datasheet.md has each corner.
 
 | Row | Limit | Result (worst corner) | Status |
 |---|---|---|---|
-| sndr_transistors, 64 samples at 31/64 of fs | at least 55 dB | 60.2 dB (tt) | met |
-| conversion_sinad, 32 samples at 15/32 of fs | at least 55 dB | 55.2 dB (ff_cold), 61.0 dB at tt | met |
-| conversion_time, ten decisions | at most 70 ns | 65.1 ns (ss_hot) | met, schematic DAC |
-| switch_thd, 1.8 Vpp at 61/128 of fs | at most -66 dBc | -75.1 dBc (ss_cold) | met |
-| supply_rejection, 40 mVpp at 1.7 MHz | at most 0.5 LSB | 0.35 LSB (ff_cold), 0 elsewhere | met |
-| power at 10 MS/s | at most 300 uW | 175 uW (tt): 146 uW supply, 29 uW reference | met |
-| offset_shift, 20 samples | at most 1.0 mV | 10.5 mV (ff_cold) | missed, pending |
+| conversion_time, ten decisions, extracted sar_dac | at most 70 ns | 65.4 ns (ss_hot) | met |
+| offset_shift, 20 samples a corner | at most 1.0 mV | 0.73 mV (ff_cold) | met |
+| switch_thd, 1.8 Vpp at 61/128 of fs | at most -66 dBc | -73.7 dBc (ss_cold) | met |
+| supply_rejection, 40 mVpp at 1.7 MHz | at most 0.5 LSB | 0 LSB at every corner | met |
+| power at 10 MS/s | at most 300 uW | 226 uW (tt): 194 uW supply, 32 uW reference | met |
+| sndr_transistors, 64 samples at 31/64 of fs | at least 55 dB | 59.4 dB (tt) | met |
+| conversion_sinad, 32 samples at 15/32 of fs | at least 55 dB | 61.0 dB (ff_cold) | met |
 | dnl, inl, sndr on the model | 0.6 LSB, 1 LSB, 55 dB | not measured | model not built, pending |
 | model_agreement | at most 2 LSB | not measured | model not built, pending |
-| logic_reset | 0 unknown outputs | 0 | met |
-| logic_route, logic_setup, logic_hold | 0, at least 0 ns, at least 0 ns | 0 violations, 0.046 ns setup, 0.104 ns hold | met |
 | logic_bench | 0 failures | not measured | needs the model, pending |
-| loop_codes (project row) | 0 wrong codes | 2 (ff_cold) | missed, pending |
-| loop_data_lead (project row) | at least 0.3 ns | 0.228 ns (ff_cold) | missed, pending |
-| loop_eoc_lead (project row) | at least 0.2 ns | 0.254 ns (ff_cold) | met |
-| switch_droop (project row, 125 C) | at most 0.1 LSB | 1.68 LSB (ff_cold at 125 C) | missed, pending |
-| comparator_ready_reset (project row) | at least 0.97 V | 1.08 V (slow corners) | met |
+| logic_reset | 0 unknown outputs | 0 | met |
+| logic_route, logic_setup, logic_hold | 0, at least 0 ns, at least 0 ns | 0 violations, 0.093 ns setup, 0.152 ns hold | met |
+| top_plate_parasitic (sar_dac configuration) | at most 3 % | 1.33 % (ff_cold) | met, extracted |
+| loop_codes, loop_data_lead, loop_eoc_lead (project rows) | 0, at least 0.3 ns, at least 0.2 ns | 0, 0.304 ns, 0.261 ns (ff_cold) | met |
+| loop_top_plate, conversion_top_plate (project rows) | at least -34 mV | -5.5 and -6.0 mV (ff_cold) | met |
+| conversion_mid_scale (project row) | 0 code error | 0 at every corner | met |
+| comparator_ready_reset, comparator_outputs_exclusive (project rows) | at least 0.97 V, at most 0.3 V | 1.08 V, 31 mV | met |
+| switch_droop (project row, 125 C) | at most 0.1 LSB | 1.65 LSB (ff_cold at 125 C) | missed, pending |
 
-CI took 33 minutes on 8 cores for the rehearsal. Its last line was SIGNOFF OPEN. Only SIGNOFF PASS is signed off, and this release is not, because the rows above marked pending are open.
+The last line of signoff/sar_dac.toml's run was SIGNOFF PASS, and that of signoff/aresma.toml SIGNOFF OPEN. Only SIGNOFF PASS is signed off, and this release is not, because the rows marked pending above are open (signoff/pending gives each reason).
 
 ![Spectrum at tt](doc/spectrum_tt.png)
+
+## CI time
+
+CI took 3630 s (61 minutes) on 8 cores. The table gives each bench's wall time per corner in that run, on a machine running eight simulations at once. Every time-out in signoff/ is at least twice these figures.
+
+| Bench | Time per corner | Time-out |
+|---|---|---|
+| supply_ripple | 31 to 32 min | 150 min |
+| spectrum (tt) | 34.5 min | 120 min |
+| conversion | 19 to 20 min | 90 min |
+| power (tt) | 14.4 min | 45 min |
+| loop_time | 11.5 to 12 min | 45 min |
+| switch_thd | 7.7 to 8.2 min | 40 min |
+| comparator_offset, one sample | at most 0.8 min (80 runs, 47 min in all) | 30 min |
+| logic_flow | 1.1 min | 10 min |
+
+The sign-off spends about 380 CPU minutes. On a machine with two cores it would need about three hours, above the 120 minutes that CI allows, so signoff/pending lists that as an open item.
 
 ## Ports
 
@@ -60,21 +78,24 @@ CI took 33 minutes on 8 cores for the rehearsal. Its last line was SIGNOFF OPEN.
 
 ## Using it
 
-You need the tools of this machine's image (ngspice 45 with OSDI and d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts, the IHP SG13G2 kit under `$PDK_ROOT`) and `signoff`, the project's sign-off command. `bash .ci/run` installs the Debian and Python packages that the project uses (numpy, pytest, matplotlib) and runs the same steps as below.
+You need the tools of this machine's image (ngspice 45 with OSDI and d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts, Magic, the IHP SG13G2 kit under `$PDK_ROOT`) and `signoff`, the project's sign-off command. `bash .ci/run` installs the Debian and Python packages that the project uses (numpy, pytest, matplotlib, klayout) and runs the same steps as below.
 
-    make          # builds every view, then runs the whole circuit on a sine at the typical corner
-    make test     # unit tests of the measurement code, then signoff run on signoff/aresma.toml
+    make            # builds every view and draws sar_dac, then runs the whole circuit on a sine at the typical corner
+    make test       # unit tests, then signoff run on signoff/sar_dac.toml and signoff/aresma.toml
+    make crossings  # the shortest bench of each block at the crossings of the ranges (doc/crossings.md)
 
-`make` prints the spectrum bench's figures (SNDR, SFDR, ENOB, codes at the ends) and writes `build/plots/spectrum_tt.png`. `make test` ends with the verdict of `signoff run`, whose last line is one of SIGNOFF PASS, SIGNOFF OPEN or SIGNOFF FAIL. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints, with its reason and its best figure. To run one bench at one corner while you work, use `signoff sim signoff/aresma.toml BENCH --corner tt`.
+`make` prints the spectrum bench's figures (SNDR, SFDR, ENOB, codes at the ends) and writes `build/plots/spectrum_tt.png`. `make test` ends with the verdict of each `signoff run`, whose last line is one of SIGNOFF PASS, SIGNOFF OPEN or SIGNOFF FAIL. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints, with its reason and its best figure. To run one bench at one corner while you work, use `signoff sim signoff/aresma.toml BENCH --corner tt`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One hand-written SPICE subcircuit per block, and sar_adc.spice, which only connects them. sar_dac.spice is generated by circuits/generators/sar_dac.tcl |
+| circuits/ | One hand-written SPICE subcircuit per block, and sar_adc.spice, which only connects them. sar_dac.spice is generated by circuits/generators/sar_dac.tcl, with the driver sizes in circuits/generators/sar_dac_sizes.tcl |
+| layout/ | The Magic Tcl script that draws sar_dac from the kit's device generators, and the project's own kit-rule script (LU.b and wide-line spacing) |
 | rtl/ | sar_logic in SystemVerilog, its d_cosim wrapper, the synthesis, SPICE and flow scripts |
 | benches/ | ngspice testbenches, their post scripts and the shared sources (benches/sources.spice) |
 | python/aresma/ | Measurement code: coherent SNDR, SFDR and THD, sine-fit SINAD, histogram DNL and INL, record decoding |
-| signoff/ | The locked limits (an equal copy), the configuration, one bench file per block and the pending list |
-| tests/ | Unit tests of the measurement code, with their inputs in tests/cases/ |
-| doc/ | Datasheet, design review table, design failures, spectrum plot |
+| signoff/ | The locked limits (an equal copy), the models configuration with one bench file per block, the analog configuration of sar_dac and the pending list |
+| crossings/ | The corners of the crossing runs, outside CI |
+| tests/ | Unit tests of the measurement and kit-rule code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | Datasheet, design review table, design failures, crossing runs, spectrum and layout plots (made by scripts/plot_spectrum.py and scripts/plot_layout.py) |

@@ -1,6 +1,6 @@
 # ARESMA datasheet
 
-ARESMA converts a differential input of 1.8 Vpp full scale around 0.45 V into a 10-bit offset-binary code at 10 MS/s. It is built from sg13_lv devices of IHP SG13G2 and runs from 1.08 to 1.32 V over -40 to 125 C with a 0.9 V reference. Every figure below comes from the schematic, with junction areas and estimated wire loads, because no block is drawn yet. None comes from the model, which is not built yet, or from an extracted layout.
+ARESMA converts a differential input of 1.8 Vpp full scale around 0.45 V into a 10-bit offset-binary code at 10 MS/s. It is built from sg13_lv devices of IHP SG13G2 and runs from 1.08 to 1.32 V over -40 to 125 C with a 0.9 V reference. The capacitor array (sar_dac) is drawn, and every figure of a bench that holds it comes from the extracted array (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. No figure comes from the model, which is not built yet.
 
 ## Operating conditions
 
@@ -22,36 +22,64 @@ ARESMA converts a differential input of 1.8 Vpp full scale around 0.45 V into a 
 | clk | in | Sample clock. The falling edge samples |
 | rst_n | in | Asynchronous reset, active low |
 | dout9..dout0 | out | Code, offset binary (vinp above vinn reads 512 or more), valid from the rising eoc for one period |
-| eoc | out | End of conversion, rises at least 0.2 ns after the last dout change and falls at the next falling clk |
+| eoc | out | End of conversion, rises at least 0.26 ns after the last dout change and falls at the next falling clk |
 | vdd, vss | supply | Supply and ground |
 
 ## Timing
 
-The conversion starts at the falling clk. Each decision takes the comparator time, the ready detector and the timer's rising delay, which covers the logic path and the array settling. The tenth decision loads the output register. If clk rises first, the register takes the bits decided so far, with the rest read as 0, and eoc still pulses.
+The conversion starts at the falling clk. Each decision takes the comparator time, the ready detector and the timer's rising delay, which covers the logic path and the array settling. The tenth decision loads the output register. If clk rises first, the register takes the bits decided so far, with the rest read as 0, and eoc still pulses. Note that rst_n released while clk is low still gives code 0 and an eoc at the next rising clk, because the converting flag of the plan is not built yet.
 
 ## Performance
 
-Figures are from the schematic in the CI rehearsal (`bash .ci/run` on a clean clone), except those marked with a bench command, which were run with `signoff sim` on the same netlists.
+Figures are from the CI run of this release (`bash .ci/run` on a clean clone), except those marked with a bench command, which were run with `signoff sim` on the same netlists in the same session.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Limit |
 |---|---|---|---|---|---|
-| SINAD, 32 samples at 15/32 of fs (dB) | 61.0 | 61.5 | 55.2 | 63.0 | at least 55 |
-| SNDR, 64 samples at 31/64 of fs (dB) | 60.2 | | | | at least 55 |
-| Conversion time, ten decisions (ns) | 50.5 | 65.1 | 42.8 | 57.9 | at most 70 |
-| Switch THD at 61/128 of fs (dBc) | -83.2 | -77.9 | -86.2 | -75.1 | at most -66 |
-| Aperture, ahead of the clk pin edge (ns) | 0.52 | 0.69 | 0.39 | 0.58 | |
-| Switch Ron near full scale (ohm) | 35 | 55 | 27 | 50 | |
-| Supply ripple, rms code deviation (LSB) | 0 | 0 | 0.35 | 0 | at most 0.5 |
-| Offset shift, worst of 20 samples (mV) | 8.8 | 7.2 | 10.5 | 5.0 | at most 1.0 |
-| Comparator decision, 0.5 LSB (ns) | 1.14 | 2.05 | 0.68 | 2.87 | |
-| Timer rising delay (ns) | 3.51 | 3.90 | 3.39 | 3.03 | |
-| Off-switch droop at 125 C over 75 ns (LSB) | | 0.042 | 1.68 | | at most 0.1 |
-| Top-plate parasitic Cp/Ct (%) | 1.56 | 1.43 | 1.72 | 1.43 | at most 3 |
-| Unit capacitor (fF) | 6.32 | 6.92 | 5.72 | 6.92 | |
-| Power, supply plus reference (uW) | 175 | | | | at most 300 |
+| SINAD, 32 samples at 15/32 of fs (dB) | 61.5 | 62.4 | 61.0 | 62.4 | at least 55 |
+| SFDR, same record (dBc) | 62.8 | 65.8 | 65.7 | 65.8 | |
+| SNDR, 64 samples at 31/64 of fs (dB) | 59.4 | | | | at least 55 |
+| Conversion time, ten decisions (ns) | 49.1 | 65.4 | 40.4 | 59.7 | at most 70 |
+| Switch THD at 61/128 of fs (dBc) | -82.2 | -76.8 | -86.5 | -73.7 | at most -66 |
+| Switch Ron near full scale (ohm) | 35 | 56 | 27 | 50 | |
+| Largest abs(Vgs) in the switch (V) | 1.28 | 1.15 | 1.39 | 1.16 | design target 1.32 |
+| Supply ripple, rms code deviation (LSB) | 0 | 0 | 0 | 0 | at most 0.5 |
+| Offset shift, worst of 20 samples (mV) | 0.63 | 0.59 | 0.73 | 0.54 | at most 1.0 |
+| Lowest top plate in a conversion (mV) | -2.8 | -1.3 | -6.0 | -0.8 | at least -34 |
+| Settling wait after the driver edge, shortest (ns) | 3.33 | 3.82 | 3.11 | 3.04 | |
+| Comparator output ahead of falling ready (ns) | 0.44 | 0.70 | 0.30 | 0.63 | at least 0.3 |
+| Falling ready to driver input, kit cells (ns) | 0.46 | 0.72 | 0.30 | 0.74 | |
+| Off-switch droop at 125 C over 75 ns (LSB) | | 0.040 | 1.65 | | at most 0.1 |
+| Power, supply plus reference (uW) | 226 | | | | at most 300 |
 
-The droop row runs the ss_hot and ff_cold device corners at 125 C (`signoff sim signoff/aresma.toml switch_droop --corner ss_hot,ff_cold --at temp=125`). The capacitor figures come from `signoff sim signoff/aresma.toml weights --corner tt,ss_hot,ff_cold,ss_cold`. The measured full scale is 1.8 Vpp/(1 + Cp/Ct), at least 1.769 Vpp at ff_cold.
+The droop row runs the ss_hot and ff_cold device corners at 125 C. The power splits into 194 uW from vdd and 32 uW from vref.
+
+| Figure, block benches | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| Comparator decision at 0.5 LSB (ns) | 1.09 | 1.87 | 0.65 | 2.51 |
+| Comparator noise, .noise estimate (mV rms) | 0.26 | 0.30 | 0.23 | 0.19 |
+| Offset shift sigma, 20 samples (mV) | 0.306 | 0.282 | 0.351 | 0.263 |
+| Comparator input capacitance (fF) | 13.4 to 15.4 over the corners | | | |
+| Off current of the held switch at 125 C, plate at +14 mV (nA) | | 3.6 | 114 | |
+| Top-plate parasitic Cp/Ct, extracted (%) | 1.21 | 1.10 | 1.33 | |
+
+The comparator figures come from `signoff sim signoff/aresma.toml comparator_polarity`, `comparator_noise`, `comparator_offset --samples 20` and `comparator_headroom` at each corner. The noise is a .noise estimate of the preamplifier at its integration bias, because ngspice has no periodic noise analysis. The off current comes from `signoff sim signoff/aresma.toml switch_leakage --corner ss_hot,ff_cold --at temp=125`, and the held switch adds 21 fF to each top plate. Cp/Ct comes from `signoff run signoff/sar_dac.toml`, so the full scale is 1.8 Vpp/(1 + Cp/Ct), at least 1.776 Vpp.
+
+## Aperture
+
+The held value equals the source voltage 0.12 ns (tt), 0.12 ns (ss_hot), 0.13 ns (ff_cold) and 0.19 ns (ss_cold) after the start of the clk pin's 0.5 ns falling edge, as the conversion bench measures it before it places its mid-scale samples. switch_thd fits the same instant at 0.04 ns (ss_cold) to 0.12 ns (the other corners) ahead of the pin's half-supply crossing. The previous release reported 0.52 ns ahead of that crossing at tt. That figure is not reproduced, and its cause has not been traced.
 
 ## Area
 
-The area is reported once sar_dac is drawn. The kit-cell netlist of sar_logic after synthesis holds 73 cells in 2391 um2.
+| Block | Area | Source |
+|---|---|---|
+| sar_dac | 25,813 um2 | drawn layout, `signoff run signoff/sar_dac.toml` |
+| sar_logic | 2,391 um2 of kit cells | Yosys synthesis, before placement |
+| Other blocks | not estimated yet | |
+
+![sar_dac layout](sar_dac_layout.png)
+
+The picture is made by scripts/plot_layout.py from the GDS that layout/sar_dac.tcl writes. The p array takes the upper half of the grid and the n array the lower half, each common-centroid about its own half, inside a ring of dummies. The drivers of each side stand in a row on its own edge.
+
+## Error budget
+
+The error budget from measured terms waits for the model and is not written yet.

@@ -121,3 +121,11 @@ The first dac_parasitic deck integrated the switched charge with the wrong sign.
 ## Kit-rule script missed an odd limit
 
 The wide-line spacing script did not catch a width limit changed to 0.305 um, because of rounding to the 5 nm grid. The tests that change each limit in turn showed it. The script now works on the shapes scaled by two.
+
+## Data lead below 0.3 ns at ff_cold
+
+With the two-stage comparator and the extracted array, loop_time at ff_cold read 0.212 ns from the comparator output to the falling ready, against 0.3 ns (`signoff sim signoff/aresma.toml loop_time --corner tt,ss_hot,ff_cold,ss_cold`). The ready NOR of compare_timer pulled down with 0.6 um NMOS, so ready followed outp by little more than one fast gate delay. Its pull-down devices are now 0.4/0.15 um, which gives 0.304 ns at ff_cold and 0.70 ns at ss_hot. The same change shortened the timer resistor from 44 to 36 um, because the resized drivers settle sooner, and conversion_time at ss_hot went from 68.3 to 65.4 ns.
+
+## Logic flow missed setup with the measured ready edge
+
+With ready given its measured falling transition (0.81 ns at ss_hot) instead of a buf_8, `make logic-flow` read -0.108 ns of setup slack on the swp outputs and -0.014 ns of hold slack at the slow corner. The slow ready edge adds 0.29 ns in the bit clock NOR, and the constraints took the fast corner's comparator reset (0.25 ns) at both corners. The constraints now take each corner's measured reset (0.92 ns at ss_hot, 0.31 ns at ff_cold) in the per-corner timing, and the driver input budget is 1.0 ns after falling ready, which loop_time's settling wait covers (at least 3.8 ns from the driver edge to the next compare at ss_hot, where dac_step settles to 0.02 LSB in 3 ns). The flow then reads 0.093 ns of setup slack and 0.152 ns of hold slack.
