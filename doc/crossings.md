@@ -28,6 +28,17 @@ The locked corners pair slow devices with the low supply and fast devices with t
 | loop_time, lowest top plate (mV) | -0.6 | -47.0 | 0.6 | -5.9 | at least -34 |
 | loop_time, extrapolated top-plate error (LSB) | 9.1 | 0.004 | 0.008 | 0.004 | |
 
+The whole circuit ran the conversion bench at ff_hot_low only, the crossing that the off-switch leakage makes worst (`signoff sim crossings/aresma_crossings.toml conversion --corner ff_hot_low`).
+
+| conversion at ff_hot_low | Result | Row |
+|---|---|---|
+| SINAD, 32 samples at 15/32 of fs | 58.2 dB | at least 55 dB |
+| SFDR | 64.0 dBc | |
+| Mid-scale samples, held and converted | +0.29 LSB to 513, -0.30 LSB to 510 | 512 and 511, so 2 codes off |
+| Lowest top plate | -1.1 mV | at least -34 mV |
+| Aperture after the start of the clk fall | 0.14 ns | |
+| Falling ready to driver input, kit cells | 0.44 ns | |
+
 Two weights runs (ff_hot_low and ff_cold_wcs) passed their 30-minute time-out in the first pass, because they ran at the lowest priority beside a CI run. They were run again alone and finished in under a minute.
 
 ## Findings
@@ -35,3 +46,5 @@ Two weights runs (ff_hot_low and ff_cold_wcs) passed their 30-minute time-out in
 At ss_cold_high the top plate dips to -47 mV after the MSB drop in loop_time, and to -42 mV in dac_step. The bit 8 NMOS is driven from 1.32 V while the slow PMOS hold the other bottom plates from the 0.9 V reference, which is the mechanism of the dip that the driver sizing removed at the locked corners. The -34 mV limit of the top-plate rows comes from the off current at fast devices and 125 C. At this crossing the held switch passes 0.002 nA at -50 mV, so no charge is lost, but the rows' limit is not met there, and the case is listed in signoff/pending.
 
 At ff_hot_low the off switch leaks 114 nA, as at ff_cold moved to 125 C. dac_step shows the top plate still 0.25 LSB away from its final value 2 to 4 ns after the step, and the settling extrapolation of loop_time reads 9.1 LSB, because it takes the leakage drift for an unsettled tail. The three loop_time codes are still exact. This is the leakage that the switch_droop row measures, and it stays open there.
+
+The conversion at ff_hot_low keeps its SINAD at 58.2 dB, but both mid-scale samples convert one code away from the code of their held difference (513 for +0.29 LSB, 510 for -0.30 LSB), so the row conversion_mid_scale is missed at this crossing. The leakage of the held switches moves the top plates during the 50 ns conversion, by about the droop that switch_droop measures. It is listed in signoff/pending with the switch_droop row.
