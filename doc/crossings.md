@@ -47,4 +47,4 @@ At ss_cold_high the top plate dips to -47 mV after the MSB drop in loop_time, an
 
 At ff_hot_low the off switch leaks 114 nA, as at ff_cold moved to 125 C. dac_step shows the top plate still 0.25 LSB away from its final value 2 to 4 ns after the step, and the settling extrapolation of loop_time reads 9.1 LSB, because it takes the leakage drift for an unsettled tail. The three loop_time codes are still exact. This is the leakage that the switch_droop row measures, and it stays open there.
 
-The conversion at ff_hot_low keeps its SINAD at 58.2 dB, but both mid-scale samples convert one code away from the code of their held difference (513 for +0.29 LSB, 510 for -0.30 LSB), so the row conversion_mid_scale is missed at this crossing. dac_step at the same crossing shows the held top plate drifting by about 22 uV/ns after the step (from 5.84 mV 2 ns after the edge to 6.36 mV at 39 ns), about 73 nA on the 3.3 pF array, in line with the 114 nA that switch_leakage measures. That leakage is the likely cause of the two codes, but no run has isolated it. The case is listed in signoff/pending with the switch_droop row.
+The conversion at ff_hot_low keeps its SINAD at 58.2 dB, but both mid-scale samples convert one code away from the code of their held difference (513 for +0.29 LSB, 510 for -0.30 LSB), so the row conversion_mid_scale is missed at this crossing. dac_step at the same crossing shows the held top plate drifting by about 23 uV/ns after the step (from 5.86 mV 2 ns after the edge to 6.36 mV at 39 ns), about 70 nA on the 2.9 pF array of this capacitor corner, in line with the 114 nA that switch_leakage measures. That leakage is the likely cause of the two codes, but no run has isolated it. The case is listed in signoff/pending with the switch_droop row.
