@@ -92,7 +92,7 @@ The weights bench started converting at time zero, and its operating point faile
 
 ## Top plate dipped to -0.27 V after the MSB drop
 
-loop_time at ff_cold read a lowest top plate of -273.6 mV (`signoff sim signoff/aresma.toml loop_time --corner ff_cold`, schematic). A plain ngspice run of the array behind both switches, with bit 8 dropped by two kit inverters, showed the cause at ff_cold and ss_cold: the 8 um NMOS of bit 8 pulled its bottom plate down faster than the 4 um PMOS of bit 7 held its own plate at vref, so that plate fell to 0.25 V and took the top plate 0.27 V below its final value. The PMOS drivers are now three to six times the NMOS width (24 and 4 um for bit 8). dac_step then reads no dip below the final value at tt, ss_cold, ss_hot and ff_cold, and the error 3 ns after the driver edge fell from 4 LSB to 0.02 LSB at ss_cold, because the stronger PMOS also restore the undropped plates sooner (`signoff sim signoff/aresma.toml dac_step --corner tt,ss_cold`, schematic).
+loop_time at ff_cold read a lowest top plate of -273.6 mV (`signoff sim signoff/aresma.toml loop_time --corner ff_cold`, schematic). A plain ngspice run of the array behind both switches, with bit 8 dropped by two kit inverters, showed the cause at ff_cold and ss_cold: the 8 um NMOS of bit 8 pulled its bottom plate down faster than the 4 um PMOS of bit 7 held its own plate at vref, so that plate fell to 0.25 V and took the top plate 0.27 V below its final value. The PMOS drivers were first made six times the NMOS width (24 and 4 um for bit 8), and dac_step on the schematic array then read no dip below the final value at tt, ss_cold, ss_hot and ff_cold, with the error 3 ns after the driver edge down from 4 LSB to 0.02 LSB at ss_cold, because the stronger PMOS also restore the undropped plates sooner (`signoff sim signoff/aresma.toml dac_step --corner tt,ss_cold`). The extracted array then needed a stronger bit 8 NMOS, and the final drivers (6 and 32 um for bit 8, PMOS three to five times the NMOS) are described in the note on settling of the extracted array.
 
 ## Conversion bench met its step without the kit-cell delay
 
