@@ -67,27 +67,22 @@ def test_space_below_limit_fails(tmp_path, layer, width, run, space):
     assert violations(path) == 1
 
 
+def narrower_class_violations(layer, width, space):
+    # A line that falls out of a wide class still meets the rule of the next narrower one
+    narrower = [rule for rule in kit_rules.WIDE_SPACE_RULES if rule[1] == layer and rule[2] < width]
+    return 1 if narrower and space < narrower[0][4] else 0
+
+
 @pytest.mark.parametrize("layer,width,run,space", WIDE_CASES)
 def test_line_at_width_is_not_wide(tmp_path, layer, width, run, space):
     path = draw(tmp_path, "narrow", pair(layer, width, run + 0.005, space - 0.005))
-    count = violations(path)
-    # a line exactly at the width still meets the rule of the next narrower class
-    narrower = [rule for rule in kit_rules.WIDE_SPACE_RULES if rule[1] == layer and rule[2] < width]
-    if narrower and space - 0.005 < narrower[0][4]:
-        assert count == 1
-    else:
-        assert count == 0
+    assert violations(path) == narrower_class_violations(layer, width, space - 0.005)
 
 
 @pytest.mark.parametrize("layer,width,run,space", WIDE_CASES)
 def test_run_at_limit_is_not_parallel(tmp_path, layer, width, run, space):
     path = draw(tmp_path, "short_run", pair(layer, width + 0.005, run, space - 0.005))
-    count = violations(path)
-    narrower = [rule for rule in kit_rules.WIDE_SPACE_RULES if rule[1] == layer and rule[2] < width]
-    if narrower and space - 0.005 < narrower[0][4]:
-        assert count == 1
-    else:
-        assert count == 0
+    assert violations(path) == narrower_class_violations(layer, width, space - 0.005)
 
 
 def latchup_case(distance, well=False, tie=True):
