@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 all: build spectrum
 
-build: netlists logic
+build: netlists logic model
 
 # The models configuration simulates the extracted sar_dac, so every build draws it
 build: layout

@@ -44,3 +44,18 @@ logic-reset: $(LOGIC_BUILD)/sar_logic_cells.v
 # Stock OpenROAD flow at the slow and fast corners
 logic-flow:
 	@tclsh rtl/sar_logic_flow.tcl
+
+# Real-number model around the RTL, in Verilator
+MODEL_RTL := rtl/model/sar_adc_model.sv rtl/model/model_tb.sv
+
+.PHONY: model
+
+model: build/model/model_sim
+
+build/model/model_sim: $(MODEL_RTL) $(LOGIC_RTL)
+	@echo "building the model"
+	rm -rf build/model
+	mkdir -p build/model
+	verilator --binary --timing -O2 -Wall -Wno-fatal -Wno-BLKSEQ -Wno-TIMESCALEMOD -Wno-ZERODLY -Wno-SYNCASYNCNET --top-module model_tb -o model_sim --Mdir build/model/obj \
+	  $(LOGIC_RTL) $(MODEL_RTL) > build/model/verilator.log 2>&1 || { tail -n 30 build/model/verilator.log; exit 1; }
+	mv build/model/obj/model_sim $@

@@ -1,0 +1,381 @@
+"""Block benches that give the real-number model its parameters"""
+
+import math
+import sys
+
+import numpy as np
+
+from . import records
+from .benchkit import BITS, ROOT, measure
+
+LSB = 1.8 / 1024
+BOLTZMANN = 1.380649e-23
+UNIT_CAPACITANCE_NOTE = "cap_cmim 2.0 by 2.0 um, as the array's units"
+
+# Array run timing, in ns: hold from 5 ns, one bit of each side every 16 ns
+HOLD_START = 5.0
+FIRST_STEP = 12.0
+BIT_SPACING = 16.0
+SIDE_SPACING = 8.0
+SETTLING_LAGS = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0)
+LEAK_FROM = 160.0
+LEAK_TO = 240.0
+
+# Switch run: hold edges 1 to 12 of the 61/128 tone
+SWITCH_SAMPLES = 12
+PERIOD = 100.0
+TONE = 61 / 128 * 10e6
+TONE_AMPLITUDE = 0.9
+HELD_AFTER = 3.0
+
+# Comparator runs
+OFFSET_LEVELS = (0.45, 0.225, 0.1125, 0.02)
+TIMING_LEVELS = (0.45, 0.02)
+SEARCH_WINDOW = 0.02
+SEARCH_STEPS = 10
+FAST_OVERDRIVE = 10e-3
+SLOW_OVERDRIVE = 0.3e-3
+
+FRONT_END = """xsupply vdd 0 supply_source level={vdd}
+xreference vref 0 reference_source level={vref}
+xbuffer clk clks clksb vdd 0 clock_buffer
+xswitchp vinp topp clks clksb vdd 0 bootstrap_switch
+xswitchn vinn topn clks clksb vdd 0 bootstrap_switch
+xcomparator topp topn 0 outp outn vdd 0 comparator
+cloadp outp 0 10f
+cloadn outn 0 10f
+clogicclks clks 0 30f
+clogicclksb clksb 0 10f
+xvdddecap vdd 0 vdd_decap
+xrefdecap vref 0 ref_decap
+"""
+
+ARRAY = """* array weights, settling and hold leakage, both switches off
+{includes}
+{front_end}
+xclock clk 0 clock_source level={vdd} period=1u high=25n delay=-20n
+xinput vinp vinn 0 dc_input cm=0.9 difference=0
+xdac topp topn {switches} vref 0 sar_dac
+{drivers}
+* one unit alone
+xunit unit 0 cap_cmim w=2u l=2u
+vunit unit 0 pwl(0 0 1n 0 2n 1)
+.option method=trap reltol=1e-3
+.control
+save v(topp) v(topn) v(vref) i(vunit) {switch_vectors}
+tran 0.05n {stop}n 0 20p
+meas tran unit_charge integ i(vunit) from=0.5n to=3n
+let unit_f = -unit_charge
+print unit_f
+{measures}
+.endc
+.end
+"""
+
+SWITCH = """* switch held value over the input range at the test tone
+{includes}
+{front_end}
+xclock clk 0 clock_source level={vdd} period=100n high=25n delay=-20n
+xinput vinp vinn 0 sine_input cm=0.45 amplitude={amplitude} freq={tone}
+xdac topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref 0 sar_dac
+.control
+save v(clk) v(clks) v(vinp) v(vinn) v(topp) v(topn) v(xinput.rawp) v(xswitchp.gate) v(xswitchn.gate)
+* Cap the step at 1 ns, as switch_thd does; gear resolves the edges itself.
+tran 0.1n {stop}n 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata switch.txt v(clk) v(clks) v(vinp) v(vinn) v(topp) v(topn) v(xinput.rawp) v(xswitchp.gate) v(xswitchn.gate)
+.endc
+.end
+"""
+
+COMPARATOR = """* comparator offset against common mode, decision and loop times
+{includes}
+.param cm=0.45 difference=0
+xsupply vdd 0 supply_source level={vdd}
+xinput topp topn 0 dc_input cm={{cm}} difference={{difference}}
+xenable en 0 clock_source level={vdd} delay=1n high=2u period=4u
+xloadp topp 0 cap_cmim w=46.5u l=46.5u
+xloadn topn 0 cap_cmim w=46.5u l=46.5u
+xcomparator topp topn clkc outp outn vdd 0 comparator
+xtimer outp outn en ready clkc vdd 0 compare_timer
+cflopp outp 0 10f
+cflopn outn 0 10f
+.nodeset v(clkc)=0
+.control
+let window = {window}
+let steps = {steps}
+let resolution = 2*window/2^steps
+let margin = window - 2*resolution
+foreach level {levels}
+  alterparam cm=$level
+  let low = -window
+  let high = window
+  let step = 0
+  while step < steps
+    let middle = (low + high)/2
+    alterparam difference=$&middle
+    reset
+    save v(vdd) v(clkc) v(outp) v(outn) v(xcomparator.latp) v(xcomparator.latn)
+    tran 20p 8n 0 20p
+    let half = 0.5*mean(v(vdd))
+    meas tran first when v(clkc)=$&half rise=1
+    let balance = v(outp) - v(outn)
+    let latch = v(xcomparator.latp) - v(xcomparator.latn)
+    meas tran area integ balance from=$&first to=8n
+    meas tran final find latch at=8n
+    let score = area + 1e-10*final
+    if score > 0
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  let found = (low + high)/2
+  if abs(found) > margin
+    echo "offset at $level V outside the search window"
+    quit 1
+  end
+  echo "offset_at_$level = $&found"
+end
+.endc
+.end
+"""
+
+TIMING = """* comparator decision and loop times at cm {cm}, overdrive {overdrive}
+{includes}
+xsupply vdd 0 supply_source level={vdd}
+xinput topp topn 0 dc_input cm={cm} difference={difference}
+xenable en 0 clock_source level={vdd} delay=1n high=2u period=4u
+xloadp topp 0 cap_cmim w=46.5u l=46.5u
+xloadn topn 0 cap_cmim w=46.5u l=46.5u
+xcomparator topp topn clkc outp outn vdd 0 comparator
+xtimer outp outn en ready clkc vdd 0 compare_timer
+cflopp outp 0 10f
+cflopn outn 0 10f
+.nodeset v(clkc)=0
+.control
+save v(vdd) v(clkc) v(ready)
+tran 20p 16n 0 20p
+let half = 0.5*mean(v(vdd))
+meas tran first when v(clkc)=$&half rise=1
+meas tran decided when v(ready)=$&half fall=1
+meas tran released when v(ready)=$&half rise=1 td=$&decided
+meas tran next when v(clkc)=$&half rise=2
+let decision_ns = 1e9*(decided - first)
+let reset_ns = 1e9*(released - decided)
+let timer_ns = 1e9*(next - released)
+echo "decision_ns = $&decision_ns"
+echo "reset_ns = $&reset_ns"
+echo "timer_ns = $&timer_ns"
+.endc
+.end
+"""
+
+
+def _array_switches():
+    return " ".join([f"swp{bit}" for bit in range(BITS - 1, -1, -1)] + [f"swn{bit}" for bit in range(BITS - 1, -1, -1)])
+
+
+def _edge_time(side, bit):
+    return FIRST_STEP + BIT_SPACING * (BITS - 1 - bit) + (SIDE_SPACING if side == "n" else 0.0)
+
+
+def _array_deck(bench):
+    drivers = []
+    measures = []
+    for side in "pn":
+        for bit in range(BITS):
+            name = f"{side}{bit}"
+            drivers.append(f"xwindow{name} window{name} 0 clock_source level={bench.vdd} period=1u high=900n "
+                           f"delay={_edge_time(side, bit)}n")
+            drivers.append(f"xfirst{name} windowb{name} window{name} vdd 0 sg13g2_inv_1")
+            drivers.append(f"xsecond{name} sw{name} windowb{name} vdd 0 sg13g2_inv_1")
+            measures.append(f"meas tran edge_{name} when v(sw{name})={bench.vdd / 2} rise=1")
+            measures.append(f"let at = edge_{name} - 0.2n")
+            measures.append(f"meas tran before_{name} find v(top{side}) at=$&at")
+            measures.append(f"meas tran reference_{name} find v(vref) at=$&at")
+            measures.append(f"let at = edge_{name} + 7.5n")
+            measures.append(f"meas tran after_{name} find v(top{side}) at=$&at")
+            measures.append(f"let weight_{name} = 512*(before_{name} - after_{name})/reference_{name}")
+            measures.append(f"print weight_{name}")
+            if bit == BITS - 1:
+                for index, lag in enumerate(SETTLING_LAGS):
+                    measures.append(f"let at = edge_{name} + {lag}n")
+                    measures.append(f"meas tran lag{index}_{name} find v(top{side}) at=$&at")
+                    measures.append(f"let residual{index}_{name} = (lag{index}_{name} - after_{name})"
+                                    f"/(before_{name} - after_{name})")
+                    measures.append(f"print residual{index}_{name}")
+        measures.append(f"meas tran leak_start_{side} find v(top{side}) at={LEAK_FROM}n")
+        measures.append(f"meas tran leak_end_{side} find v(top{side}) at={LEAK_TO}n")
+        measures.append(f"let leak_rate_{side} = (leak_end_{side} - leak_start_{side})"
+                        f"/({LEAK_TO - LEAK_FROM}*(0.9 - leak_start_{side}))")
+        measures.append(f"print leak_rate_{side} leak_start_{side}")
+    switches = " ".join(f"v(sw{side}{bit})" for side in "pn" for bit in range(BITS))
+    return ARRAY.format(includes=bench.includes, front_end=FRONT_END.format(vdd=bench.vdd, vref=bench.vref),
+                        vdd=bench.vdd, switches=_array_switches(), drivers="\n".join(drivers),
+                        switch_vectors=switches, stop=LEAK_TO + 5, measures="\n".join(measures))
+
+
+def array(bench):
+    """Weights of both sides in differential LSB, the MSB settling residuals, hold leakage and kT/C."""
+    log = bench.simulate("array", _array_deck(bench))
+    weights = {f"weight_{side}{bit}": measure(log, f"weight_{side}{bit}") for side in "pn" for bit in range(BITS)}
+    residuals = [0.5 * (measure(log, f"residual{index}_p{BITS - 1}") + measure(log, f"residual{index}_n{BITS - 1}"))
+                 for index in range(len(SETTLING_LAGS))]
+    leak = 0.5 * (measure(log, "leak_rate_p") + measure(log, "leak_rate_n"))
+    unit = measure(log, "unit_f")
+    switched = sum(weights[f"weight_p{bit}"] for bit in range(BITS))
+    total = (2 ** BITS - 1) * unit * 512 / switched
+    ktc = math.sqrt(2 * BOLTZMANN * (bench.temp + 273.15) / total)
+    parameters = dict(weights)
+    for index, lag in enumerate(SETTLING_LAGS):
+        parameters[f"settling_lag{index}_ns"] = lag
+        parameters[f"settling_residual{index}"] = residuals[index]
+    parameters["leak_rate_per_ns"] = leak
+    parameters["ktc_rms_v"] = ktc
+    figures = {"top_plate_pf": total * 1e12, "cp_over_ct_pct": 100 * (511 / switched - 1),
+               "leak_level_v": 0.5 * (measure(log, "leak_start_p") + measure(log, "leak_start_n"))}
+    return parameters, figures
+
+
+def _fit_held(times, held, common):
+    """Held difference against the source difference at the aperture: offset, gain, square and cube terms."""
+    omega = 2 * math.pi * TONE
+    aperture = 0.0
+    for _ in range(4):
+        source = TONE_AMPLITUDE * np.sin(omega * (times + aperture))
+        slope = TONE_AMPLITUDE * omega * np.cos(omega * (times + aperture))
+        basis = np.column_stack([np.ones_like(source), source, slope, source ** 2, source ** 3])
+        solution, *_ = np.linalg.lstsq(basis, held, rcond=None)
+        aperture += solution[2] / solution[1]
+    source = TONE_AMPLITUDE * np.sin(omega * (times + aperture))
+    basis = np.column_stack([np.ones_like(source), source, source ** 2, source ** 3])
+    solution, *_ = np.linalg.lstsq(basis, held, rcond=None)
+    residual = held - basis @ solution
+    return aperture, solution, float(np.max(np.abs(residual))), float(np.mean(common) - 0.45)
+
+
+def _delay(edges, fall, name):
+    edge = records.first_after(edges, fall, fall + 5e-9)
+    if edge is None:
+        sys.exit(f"{name} has no falling edge within 5 ns of the clk fall at {fall * 1e9:.1f} ns")
+    return edge - fall
+
+
+def switch(bench, top_plate_pf):
+    """Aperture, clock-buffer delay and held value of the switch over the input range."""
+    stop = (SWITCH_SAMPLES + 1) * PERIOD + 5.0 + HELD_AFTER + 1.0
+    bench.simulate("switch", SWITCH.format(includes=bench.includes,
+                                           front_end=FRONT_END.format(vdd=bench.vdd, vref=bench.vref),
+                                           vdd=bench.vdd, amplitude=TONE_AMPLITUDE, tone=TONE, stop=stop))
+    columns = records.read_wrdata(bench.folder / "switch.txt")
+    time = columns["time"]
+    falls = 5e-9 + PERIOD * 1e-9 * np.arange(1, SWITCH_SAMPLES + 1)
+    held = np.array([records.value_at(time, columns["v(topp)"] - columns["v(topn)"], fall + HELD_AFTER * 1e-9)
+                     for fall in falls])
+    common = np.array([records.value_at(time, 0.5 * (columns["v(topp)"] + columns["v(topn)"]), fall + HELD_AFTER * 1e-9)
+                       for fall in falls])
+    aperture, (offset, gain, square, cube), worst_residual, cm_shift = _fit_held(falls, held, common)
+
+    # Clock buffer and switch gate, against the start of the clk pin's fall
+    buffer_edges = records.crossings(time, columns["v(clks)"], bench.vdd / 2, "fall")
+    buffer_delays = [_delay(buffer_edges, fall, "clks") for fall in falls]
+    gate_edges = []
+    for side in "pn":
+        overdrive = columns[f"v(xswitch{side}.gate)"] - columns[f"v(vin{side})"]
+        crossings = records.crossings(time, overdrive, 0.5, "fall")
+        gate_edges += [_delay(crossings, fall, f"the {side} switch gate") for fall in falls]
+
+    # Track resistance near the largest slope of the last track phases
+    source = columns["v(xinput.rawp)"]
+    current = (source - columns["v(vinp)"]) / 50.0
+    phase = np.mod(time, PERIOD * 1e-9)
+    strong = (np.abs(current) > 2e-5) & ((phase > 90e-9) | (phase < 4e-9)) & (time > PERIOD * 1e-9)
+    if strong.sum() < 10:
+        sys.exit("the switch run holds too few track points to read the switch resistance")
+    resistance = float(np.median((columns["v(vinp)"][strong] - columns["v(topp)"][strong]) / current[strong]))
+
+    parameters = {"aperture_ns": aperture * 1e9, "clock_delay_ns": float(np.mean(buffer_delays)) * 1e9,
+                  "held_offset_v": offset, "held_gain": gain, "held_square_per_v": square,
+                  "held_cube_per_v2": cube, "held_cm_shift_v": cm_shift}
+    harmonic2 = abs(square) * TONE_AMPLITUDE ** 2 / (2 * math.sqrt(2))
+    harmonic3 = abs(cube) * TONE_AMPLITUDE ** 3 / (4 * math.sqrt(2))
+    figures = {"gate_off_ns": float(np.mean(gate_edges)) * 1e9, "switch_resistance_ohm": resistance,
+               "tracking_lag_ns_estimate": (50.0 + resistance) * top_plate_pf * 1e-3,
+               "held_fit_residual_lsb": worst_residual / LSB,
+               "switch_distortion_lsb": math.hypot(harmonic2, harmonic3) / LSB}
+    return parameters, figures
+
+
+def comparator(bench):
+    """Offset at the step common modes, decision time against overdrive, reset and timer delays."""
+    levels = " ".join(str(level) for level in OFFSET_LEVELS)
+    log = bench.simulate("comparator_offset", COMPARATOR.format(includes=bench.includes, vdd=bench.vdd,
+                                                                window=SEARCH_WINDOW, steps=SEARCH_STEPS,
+                                                                levels=levels))
+    parameters = {}
+    offsets = []
+    for index, level in enumerate(OFFSET_LEVELS):
+        value = measure(log, f"offset_at_{level}")
+        offsets.append(value)
+        parameters[f"offset_cm{index}_v"] = level
+        parameters[f"offset{index}_v"] = value
+
+    # Decision time at a fast and a slow overdrive, at both ends of the common mode
+    names = {0.45: "high", 0.02: "low"}
+    resets = []
+    timers = []
+    for level in TIMING_LEVELS:
+        offset = offsets[OFFSET_LEVELS.index(level)]
+        times = {}
+        for label, overdrive in (("fast", FAST_OVERDRIVE), ("slow", SLOW_OVERDRIVE)):
+            run = bench.simulate(f"timing_{names[level]}_{label}",
+                                 TIMING.format(includes=bench.includes, vdd=bench.vdd, cm=level,
+                                               overdrive=overdrive, difference=offset + overdrive))
+            times[label] = measure(run, "decision_ns")
+            resets.append(measure(run, "reset_ns"))
+            timers.append(measure(run, "timer_ns"))
+        tau = (times["slow"] - times["fast"]) / math.log(FAST_OVERDRIVE / SLOW_OVERDRIVE)
+        if tau <= 0:
+            sys.exit(f"the decision at {level} V is not slower at the smaller overdrive")
+        parameters[f"decision_{names[level]}_cm_v"] = level
+        parameters[f"decision_tau_{names[level]}_ns"] = tau
+        parameters[f"decision_base_{names[level]}_ns"] = times["fast"] + tau * math.log(FAST_OVERDRIVE / 1e-3)
+    parameters["reset_time_ns"] = max(resets)
+    parameters["timer_delay_ns"] = min(timers)
+    figures = {"offset_shift_mv": 1e3 * (offsets[-1] - offsets[0])}
+    return parameters, figures
+
+
+def comparator_noise(bench):
+    """Input-referred noise, a .noise estimate of the preamplifier at its integration bias."""
+    text = (ROOT / "benches/comparator_noise.spice").read_text()
+    text = text.replace(".include sources.spice", bench.includes).replace(".include ../circuits/comparator.spice", "")
+    log = bench.simulate("comparator_noise", text)
+    noise = measure(log, "noise_mv_rms_estimate")
+    return {"noise_rms_v": noise * 1e-3}, {}
+
+
+def logic_delay(bench):
+    """Falling ready to the driver input through the kit cells of sar_logic."""
+    delay = bench.driver_delay("cells", ROOT / "build/logic/sar_logic_cells.spice")
+    return {"logic_delay_ns": delay * 1e9}, {}
+
+
+def extract(bench):
+    """Run every block bench of the model and write its parameter file."""
+    parameters = {}
+    figures = {}
+    for step in (array, comparator, comparator_noise, logic_delay):
+        found, printed = step(bench)
+        parameters.update(found)
+        figures.update(printed)
+    found, printed = switch(bench, figures["top_plate_pf"])
+    parameters.update(found)
+    figures.update(printed)
+    path = bench.folder / "model_parameters.txt"
+    path.write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
+    print(f"model parameters written to {path}", file=sys.stderr, flush=True)
+    return path, parameters, figures
