@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/aresma.toml
 PYTHON ?= python3
 
-.PHONY: all build netlists logic layout spectrum test unit signoff crossings clean
+.PHONY: all build netlists logic layout spectrum area test unit signoff crossings clean
 
 all: build spectrum
 
@@ -44,6 +44,12 @@ doc/sar_dac_layout.png: build/layout/sar_dac.gds scripts/plot_layout.py
 spectrum: build
 	set -o pipefail; signoff sim $(CONFIG) spectrum --corner tt | tee build/spectrum_tt.log
 	$(PYTHON) scripts/plot_spectrum.py build/signoff/aresma.sim.spectrum/spec/spectrum/tt/record_codes.txt build/plots/spectrum_tt.png 31 "Extracted sar_dac, tt"
+
+# Device area estimates of the schematic blocks (doc/area.md)
+# The drawn sar_dac area comes from build/signoff/sar_dac/report.json, so run
+# `signoff run signoff/sar_dac.toml` (part of make signoff) first.
+area: $(LOGIC_BUILD)/sar_logic_cells.v
+	$(PYTHON) scripts/device_area.py
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
 # Every run's figures, failures too, are kept in build/crossings/ for doc/crossings.md.
