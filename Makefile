@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/aresma.toml
 PYTHON ?= python3
 
-.PHONY: all build netlists logic layout spectrum area test unit signoff crossings clean
+.PHONY: all build netlists logic layout spectrum area budget test unit signoff crossings clean
 
 all: build spectrum
 
@@ -50,6 +50,10 @@ spectrum: build
 # `signoff run signoff/sar_dac.toml` (part of make signoff) first.
 area: $(LOGIC_BUILD)/sar_logic_cells.v
 	$(PYTHON) scripts/device_area.py
+
+# Error budget from the last sign-off run of the models configuration (doc/error_budget.md)
+budget:
+	$(PYTHON) scripts/error_budget.py build/signoff/aresma
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
 # Every run's figures, failures too, are kept in build/crossings/ for doc/crossings.md.
