@@ -83,6 +83,8 @@ You need the tools of this machine's image (ngspice 45 with OSDI and d_cosim, Ve
     make            # builds every view and draws sar_dac, then runs the whole circuit on a sine at the typical corner
     make test       # unit tests, then signoff run on signoff/sar_dac.toml and signoff/aresma.toml
     make crossings  # the shortest bench of each block at the crossings of the ranges (doc/crossings.md)
+    make area       # device-area estimates of the schematic blocks (doc/area.md), after signoff run on signoff/sar_dac.toml
+    make budget     # error budget (doc/error_budget.md) from the last signoff run on signoff/aresma.toml
 
 `make` prints the spectrum bench's figures (SNDR, SFDR, ENOB, codes at the ends) and writes `build/plots/spectrum_tt.png`. `make test` ends with the verdict of each `signoff run`, whose last line is one of SIGNOFF PASS, SIGNOFF OPEN or SIGNOFF FAIL. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints, with its reason and its best figure. To run one bench at one corner while you work, use `signoff sim signoff/aresma.toml BENCH --corner tt`.
 
@@ -97,5 +99,6 @@ You need the tools of this machine's image (ngspice 45 with OSDI and d_cosim, Ve
 | python/aresma/ | Measurement code: coherent SNDR, SFDR and THD, sine-fit SINAD, histogram DNL and INL, record decoding |
 | signoff/ | The locked limits (an equal copy), the models configuration with one bench file per block, the analog configuration of sar_dac and the pending list |
 | crossings/ | The corners of the crossing runs, outside CI |
-| tests/ | Unit tests of the measurement and kit-rule code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | Datasheet, design review table, design failures, crossing runs, spectrum and layout plots (made by scripts/plot_spectrum.py and scripts/plot_layout.py) |
+| tests/ | Unit tests of the measurement, kit-rule, device-area and error-budget code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | Datasheet, design review table, design failures, crossing runs, spectrum, loop-timing and layout plots (made by the plot scripts in scripts/), and the generated area estimates and error budget |
+| scripts/ | Plot scripts, the device-area estimator and the error-budget generator |

@@ -29,6 +29,10 @@ ARESMA converts a differential input of 1.8 Vpp full scale around 0.45 V into a 
 
 The conversion starts at the falling clk. Each decision takes the comparator time, the ready detector and the timer's rising delay, which covers the logic path and the array settling. The tenth decision loads the output register. If clk rises first, the register takes the bits decided so far, with the rest read as 0, and eoc still pulses. Note that rst_n released while clk is low still gives code 0 and an eoc at the next rising clk, because the converting flag of the plan is not built yet.
 
+![One conversion of the loop_time bench at tt](loop_timing_tt.png)
+
+The figure shows the first conversion after the warm-up period of the loop_time bench at tt, with the input 0.5 LSB above mid-scale (code 512). It comes from the CI run of commit 06b5dc0, with the analog blocks as schematics, sar_logic as kit cells and the extracted sar_dac, and is drawn by scripts/plot_loop_timing.py from the bench's loop.txt. Each dashed line is a falling ready, which marks a decision. After each of the first nine decisions one more switch line is asserted, and the top plate of that side drops by the weight of its capacitor. The decisions are 5.0 to 5.3 ns apart, the tenth is taken 48.9 ns after the falling clk, and eoc rises at 50.9 ns.
+
 ## Performance
 
 Figures are from the CI run of this release (`bash .ci/run` on a clean clone), except those marked with a bench command, which were run with `signoff sim` on the same netlists in the same session.
@@ -74,7 +78,15 @@ The held value equals the source voltage 0.12 ns (tt), 0.12 ns (ss_hot), 0.13 ns
 |---|---|---|
 | sar_dac | 25,813 um2 | drawn layout, `signoff run signoff/sar_dac.toml` |
 | sar_logic | 2,391 um2 of kit cells | Yosys synthesis, before placement |
-| Other blocks | not estimated yet | |
+| bootstrap_switch, two | 621 um2 each of devices | estimate from the schematic |
+| comparator | 98 um2 of devices | estimate from the schematic |
+| compare_timer | 58 um2 of devices | estimate from the schematic |
+| clock_buffer | 19 um2 of devices | estimate from the schematic |
+| ref_decap | 4,320 um2 of devices | estimate from the schematic |
+| vdd_decap | 14,461 um2 of devices | estimate from the schematic |
+| Total | 48,402 um2 | drawn, synthesised and estimated areas added |
+
+The estimates add up the device areas of each schematic block: MOS gates with the drain and source areas of their lines, cap_cmim plates, and rppd bodies with their contact heads. They leave out wiring, spacing, wells and substrate ties, so a drawn block will be larger, and the total is a lower bound for the macro. [area.md](area.md) gives what each figure contains. It is written by scripts/device_area.py (`make area`) from circuits/, the kit's standard-cell LEF, and the sar_dac and sar_logic figures of the CI run of commit 06b5dc0.
 
 ![sar_dac layout](sar_dac_layout.png)
 
@@ -82,4 +94,4 @@ The picture is made by scripts/plot_layout.py from the GDS that layout/sar_dac.t
 
 ## Error budget
 
-The error budget from measured terms waits for the model and is not written yet.
+The error budget is in [error_budget.md](error_budget.md), which scripts/error_budget.py (`make budget`) writes from the run folder of `signoff run signoff/aresma.toml`. Each term is its largest value over the corners and mismatch samples, in LSB rms, and the table ends with the root sum of squares, the SNDR that it implies for a full-scale sine and the lowest SNDR of the model. The terms are quantization, kT/C of the extracted array, the comparator noise (a .noise estimate), the capacitor weights and mismatch, settling, switch distortion, off-switch leakage and supply coupling. They come from the model bench, except the supply coupling, which comes from the supply_ripple bench. The THD of the switch_thd bench, converted to LSB rms, is shown beside the model's switch term for comparison. The offset shift with common mode is listed apart as a static term, because it moves the mid-scale transitions rather than adding noise. The model bench has not run yet, so error_budget.md has not been generated, and the script stops with an error on a run folder without it.
