@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["clock_buffer", "bootstrap_switch", "comparator", "compare_timer", "ref_decap", "vdd_decap"]
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 
-# Both rppd contact heads together, lhead of the kit's res_rppd model. The
+# Both rppd contact heads together, lhead of the kit's ngspice rppd model. The
 # PCell draws each head as Sal_e + Cnt_a + Cnt_d = 0.43 um of poly at the
 # resistor width, which gives the same length.
 RPPD_HEADS_UM = 0.86
@@ -265,7 +265,7 @@ def write_table(target, rows, dac_area, logic_area, sources):
         "A MOS counts its gate (w times l, with w the width over every finger) and the drain and source areas ad and as that its line gives. "
         "A cap_cmim counts w times l. "
         f"An rppd counts its body (w times l) and its two contact heads, {RPPD_HEADS_UM} um of poly at the resistor width in all, "
-        "which is lhead of the kit's res_rppd model. "
+        "which is lhead of the kit's ngspice rppd model. "
         "Kit cells count their LEF size, and wire-load capacitors count nothing. "
         "These are estimates, because they leave out wiring, spacing, wells, substrate ties and guard rings. "
         "A drawn block will be larger.",

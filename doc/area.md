@@ -2,7 +2,7 @@
 
 This file is written by scripts/device_area.py (`make area`). Edit the script or the netlists, not this file.
 
-The device area of each schematic block is summed from its netlist in circuits/. A MOS counts its gate (w times l, with w the width over every finger) and the drain and source areas ad and as that its line gives. A cap_cmim counts w times l. An rppd counts its body (w times l) and its two contact heads, 0.86 um of poly at the resistor width in all, which is lhead of the kit's res_rppd model. Kit cells count their LEF size, and wire-load capacitors count nothing. These are estimates, because they leave out wiring, spacing, wells, substrate ties and guard rings. A drawn block will be larger.
+The device area of each schematic block is summed from its netlist in circuits/. A MOS counts its gate (w times l, with w the width over every finger) and the drain and source areas ad and as that its line gives. A cap_cmim counts w times l. An rppd counts its body (w times l) and its two contact heads, 0.86 um of poly at the resistor width in all, which is lhead of the kit's ngspice rppd model. Kit cells count their LEF size, and wire-load capacitors count nothing. These are estimates, because they leave out wiring, spacing, wells, substrate ties and guard rings. A drawn block will be larger.
 
 | Block | Instances | Device area (um2) | Contains (um2) |
 |---|---|---|---|
