@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Whole-circuit conversion of a 32-sample sine"""
 
-import os
 import re
 import subprocess
 import sys
@@ -11,7 +10,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from aresma import records, spectrum  # noqa: E402
+from aresma import model_parameters, records, spectrum  # noqa: E402
+from aresma.benchkit import Bench, measure  # noqa: E402
 
 LSB = 1.8 / 1024
 PERIOD = 100e-9
@@ -28,19 +28,17 @@ BITS = 9
 # Conversion that lands near mid-scale, and the one half a period of the tone later
 MID_SAMPLE = 1
 MID_TARGET = 0.25 * LSB
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open", re.I | re.M)
 
-folder = Path(os.environ["SIGNOFF_DIR"])
-header = Path(os.environ["SIGNOFF_HEADER"])
-netlist = Path(os.environ["SIGNOFF_NETLIST"])
-vdd = float(os.environ["SIGNOFF_VDD"])
-vref = float(os.environ.get("SIGNOFF_VREF", "0.9"))
-kit_cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-INCLUDES = f""".include "{header}"
-.include "{netlist}"
-.include "{kit_cells}"
-.include "{ROOT}/benches/sources.spice"
-"""
+# Model run on the same input, updated every 10 ps
+MODEL = ROOT / "build/model/model_sim"
+MODEL_INPUT_STEP_NS = 0.01
+MODEL_SEED = 3001
+
+bench = Bench.from_environment()
+folder = bench.folder
+vdd = bench.vdd
+vref = bench.vref
+INCLUDES = bench.includes
 
 FRONT_END = """* sampling front end, aperture run
 {includes}
@@ -124,25 +122,6 @@ wrdata codes.txt v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(
 """
 
 
-def simulate(name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    print(f"run {name}", file=sys.stderr)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or ERROR.search(log):
-        sys.exit(f"ngspice failed in run {name}; see {folder / (name + '.log')}")
-    return log
-
-
-def measure(log, name):
-    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
-    if not match:
-        sys.exit(f"the measure {name} is missing")
-    return float(match[1])
-
-
 def hold_time(conversion):
     return conversion * PERIOD + HOLD
 
@@ -152,31 +131,12 @@ def phase_for(conversion, aperture):
     return (-360.0 * FREQUENCY * (hold_time(conversion) + aperture)) % 360.0
 
 
-def driver_delays(view, logic):
-    """Falling ready to the rising driver input that it starts, worst bit."""
-    switches = " ".join(f"v(sw{side}{bit})" for side in "pn" for bit in range(BITS))
-    simulate(f"logic_{view}", LOGIC.format(view=view, includes=INCLUDES, logic=logic, root=ROOT, switches=switches,
-                                           name=f"logic_{view}"))
-    columns = records.read_wrdata(folder / f"logic_{view}.txt")
-    time = columns["time"]
-    falls = records.crossings(time, columns["v(ready)"], vdd / 2, "fall")
-    delays = []
-    for side in "pn":
-        for bit in range(BITS):
-            for rise in records.crossings(time, columns[f"v(sw{side}{bit})"], vdd / 2, "rise"):
-                before = falls[falls < rise]
-                if before.size and rise - before[-1] < 5e-9:
-                    delays.append(rise - before[-1])
-    if len(delays) < 4:
-        sys.exit(f"only {len(delays)} driver edges in the {view} logic run")
-    return max(delays)
-
-
 # Match the d_cosim loop delay to the kit cells at this corner
-cells_delay = driver_delays("cells", ROOT / "build/logic/sar_logic_cells.spice")
-cosim_text = (ROOT / "rtl/sar_logic_cosim.spice").read_text().replace("$ROOT", str(ROOT))
-(folder / "sar_logic_cosim.spice").write_text(cosim_text)
-cosim_delay = driver_delays("cosim", folder / "sar_logic_cosim.spice")
+if not MODEL.exists():
+    sys.exit(f"{MODEL} is missing; run make model")
+cells_delay = bench.driver_delay("cells", ROOT / "build/logic/sar_logic_cells.spice")
+cosim_text = bench.cosim_netlist()
+cosim_delay = bench.driver_delay("cosim", folder / "sar_logic_cosim.spice")
 added = max(cells_delay - cosim_delay, 0.0)
 core_delay = re.search(r"d_cosim\s.*\bdelay=(\d+)p", cosim_text)
 if not core_delay:
@@ -190,7 +150,7 @@ print(f"ready to driver: kit cells {cells_delay * 1e9:.3f} ns, d_cosim {cosim_de
 # Find the aperture, then place one sample just above mid-scale
 nominal_aperture = -0.3e-9
 trial = phase_for(MID_SAMPLE, nominal_aperture)
-log = simulate("aperture", FRONT_END.format(includes=INCLUDES, vdd=vdd, vref=vref, amplitude=AMPLITUDE,
+log = bench.simulate("aperture", FRONT_END.format(includes=INCLUDES, vdd=vdd, vref=vref, amplitude=AMPLITUDE,
                                             frequency=FREQUENCY, phase=trial, stop=hold_time(MID_SAMPLE) + 3e-9,
                                             held_at=hold_time(MID_SAMPLE) + HELD))
 held = measure(log, "held")
@@ -202,7 +162,7 @@ print(f"aperture {aperture * 1e9:.3f} ns from the start of the clk pin's fall, p
 # Convert
 opposite = MID_SAMPLE + SAMPLES // 2
 stop = (SAMPLES + 1) * PERIOD + 30e-9
-log = simulate("conversion", CONVERSION.format(samples=SAMPLES, cycles=CYCLES, includes=INCLUDES, root=ROOT, vdd=vdd,
+log = bench.simulate("conversion", CONVERSION.format(samples=SAMPLES, cycles=CYCLES, includes=INCLUDES, root=ROOT, vdd=vdd,
                                                vref=vref, amplitude=AMPLITUDE, frequency=FREQUENCY, phase=phase,
                                                stop=stop, mid_held_at=hold_time(MID_SAMPLE) + HELD,
                                                opposite_held_at=hold_time(opposite) + HELD))
@@ -213,6 +173,25 @@ if codes.size < SAMPLES + 1:
     sys.exit(f"only {codes.size} conversions ended, {SAMPLES + 1} are needed")
 record = codes[1:SAMPLES + 1]
 (folder / "record_codes.txt").write_text("".join(f"{code}\n" for code in record))
+
+# Convert the same input with the model at this corner
+path, parameters, _ = model_parameters.extract(bench)
+command = [str(MODEL), f"+model_parameters={path}", f"+codes={folder / 'model_codes.txt'}", f"+conversions={SAMPLES}",
+           f"+cycles={CYCLES}", f"+record={SAMPLES}", f"+amplitude={AMPLITUDE}", f"+phase_degrees={phase}",
+           f"+input_step_ns={MODEL_INPUT_STEP_NS}", f"+model_seed={MODEL_SEED}", "+warmup=1"]
+print("run model", file=sys.stderr, flush=True)
+done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+(folder / "model.log").write_text(done.stdout + done.stderr)
+if done.returncode != 0 or f"model_conversions = {SAMPLES}" not in done.stdout:
+    sys.exit(f"the model run failed; see {folder / 'model.log'}")
+model = spectrum.read_record(folder / "model_codes.txt", expected=SAMPLES).astype(int)
+difference = model - record
+distance = np.abs(record - 511.5)
+with (folder / "model_agreement.txt").open("w") as handle:
+    handle.write("# sample transistor_code model_code difference distance_from_mid_scale\n")
+    for index in np.argsort(distance):
+        handle.write(f"{index + 1} {record[index]} {model[index]} {difference[index]} {distance[index]:.1f}\n")
+near = distance < 256
 
 # Weak codes near mid-scale
 mismatches = 0
@@ -242,3 +221,9 @@ print(f"vref_pp_mv = {1e3 * measure(log, 'vref_pp'):.2f}")
 print(f"aperture_ns = {aperture * 1e9:.3f}")
 print(f"cells_driver_delay_ns = {cells_delay * 1e9:.3f}")
 print(f"cosim_core_delay_ps = {delay_ps}")
+print(f"model_error_lsb = {np.max(np.abs(difference))}")
+print(f"model_error_near_mid_scale_lsb = {np.max(np.abs(difference[near]))}")
+print(f"model_error_far_from_mid_scale_lsb = {np.max(np.abs(difference[~near]))}")
+print(f"model_mean_difference_lsb = {np.mean(difference):.3f}")
+print(f"model_sinad_db = {spectrum.sine_fit_sinad_db(model, CYCLES):.3f}")
+print(f"model_aperture_ns = {parameters['aperture_ns']:.3f}")

@@ -11,7 +11,8 @@ from . import records
 
 ROOT = Path(__file__).resolve().parents[2]
 BITS = 9
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open", re.I | re.M)
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|no such command|"
+                   r"is not a valid .* line, ignored|undefined parameter|interrupted due to error|measure .* failed", re.I | re.M)
 
 LOGIC_DECK = """* sar_logic loop delays, {view} view
 {includes}

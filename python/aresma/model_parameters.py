@@ -12,14 +12,18 @@ LSB = 1.8 / 1024
 BOLTZMANN = 1.380649e-23
 UNIT_CAPACITANCE_NOTE = "cap_cmim 2.0 by 2.0 um, as the array's units"
 
-# Array run timing, in ns: hold from 5 ns, one bit of each side every 16 ns
-HOLD_START = 5.0
-FIRST_STEP = 12.0
-BIT_SPACING = 16.0
-SIDE_SPACING = 8.0
+# Weights from the small-signal gain of vref to the held top plates
+# Weights taken from large steps would fold the voltage dependence of the
+# switch and comparator capacitance into the bits. In a compare both plates
+# sit at the same level, where only the capacitor ratios count.
+WEIGHT_LEVEL = 0.45
+WEIGHT_FREQUENCY = 10e6
+
+# MSB steps in hold from 5 ns, p side first, then both plates leak near ground
+MSB_STEP = {"p": 12.0, "n": 20.0}
 SETTLING_LAGS = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0)
-LEAK_FROM = 160.0
-LEAK_TO = 240.0
+LEAK_FROM = 40.0
+LEAK_TO = 120.0
 
 # Switch run: hold edges 1 to 12 of the 61/128 tone
 SWITCH_SAMPLES = 12
@@ -31,8 +35,8 @@ HELD_AFTER = 3.0
 # Comparator runs
 OFFSET_LEVELS = (0.45, 0.225, 0.1125, 0.02)
 TIMING_LEVELS = (0.45, 0.02)
-SEARCH_WINDOW = 0.02
-SEARCH_STEPS = 10
+SEARCH_WINDOW = 0.04
+SEARCH_STEPS = 11
 FAST_OVERDRIVE = 10e-3
 SLOW_OVERDRIVE = 0.3e-3
 
@@ -50,23 +54,39 @@ xvdddecap vdd 0 vdd_decap
 xrefdecap vref 0 ref_decap
 """
 
-ARRAY = """* array weights, settling and hold leakage, both switches off
+WEIGHTS = """* array weights by small signal, both switches off
+{includes}
+{front_end}
+vclock clk 0 0
+xinput vinp vinn 0 dc_input cm=0.45 difference=0
+xdac topp topn {switches} vref 0 sar_dac
+{sources}
+* Hold the top plates at the level of a compare. The 10 Mohm bias sets the
+* operating point against the switch leakage, and at 10 MHz it scales the
+* in-phase gain by less than 1e-6.
+vhold hold 0 {level}
+rholdp topp hold 10meg
+rholdn topn hold 10meg
+* one unit alone
+xunit unit 0 cap_cmim w=2u l=2u
+vunit unit 0 dc 0 ac 1
+.control
+{runs}
+.endc
+.end
+"""
+
+SETTLING = """* MSB steps of the array, settling and hold leakage
 {includes}
 {front_end}
 xclock clk 0 clock_source level={vdd} period=1u high=25n delay=-20n
-xinput vinp vinn 0 dc_input cm=0.9 difference=0
+xinput vinp vinn 0 dc_input cm=0.45 difference=0
 xdac topp topn {switches} vref 0 sar_dac
 {drivers}
-* one unit alone
-xunit unit 0 cap_cmim w=2u l=2u
-vunit unit 0 pwl(0 0 1n 0 2n 1)
 .option method=trap reltol=1e-3
 .control
-save v(topp) v(topn) v(vref) i(vunit) {switch_vectors}
+save v(topp) v(topn) v(vref) v(swp{msb}) v(swn{msb})
 tran 0.05n {stop}n 0 20p
-meas tran unit_charge integ i(vunit) from=0.5n to=3n
-let unit_f = -unit_charge
-print unit_f
 {measures}
 .endc
 .end
@@ -178,64 +198,85 @@ def _array_switches():
     return " ".join([f"swp{bit}" for bit in range(BITS - 1, -1, -1)] + [f"swn{bit}" for bit in range(BITS - 1, -1, -1)])
 
 
-def _edge_time(side, bit):
-    return FIRST_STEP + BIT_SPACING * (BITS - 1 - bit) + (SIDE_SPACING if side == "n" else 0.0)
+def _weights_deck(bench):
+    sources = [f"v{side}{bit} sw{side}{bit} 0 0" for side in "pn" for bit in range(BITS)]
+    runs = []
+    for state in [None] + list(range(BITS)):
+        if state is not None:
+            runs.append(f"alter vp{state} dc = {bench.vdd}")
+            runs.append(f"alter vn{state} dc = {bench.vdd}")
+        runs.append(f"ac lin 1 {WEIGHT_FREQUENCY} {WEIGHT_FREQUENCY}")
+        name = "all" if state is None else f"without{state}"
+        runs.append(f"let gain_p_{name} = real(v(topp)/v(vref))")
+        runs.append(f"let gain_n_{name} = real(v(topn)/v(vref))")
+        runs.append(f"print gain_p_{name} gain_n_{name}")
+        if state is None:
+            runs.append(f"let unit_f = abs(imag(i(vunit)))/(2*pi*{WEIGHT_FREQUENCY})")
+            runs.append("print unit_f")
+            runs.append("op")
+            runs.append("let held_level_p = v(topp)")
+            runs.append("print held_level_p")
+        else:
+            runs.append(f"alter vp{state} dc = 0")
+            runs.append(f"alter vn{state} dc = 0")
+    front_end = FRONT_END.format(vdd=bench.vdd, vref=bench.vref).replace("reference_source", "reference_source small_signal=1")
+    return WEIGHTS.format(includes=bench.includes, front_end=front_end,
+                          switches=_array_switches(), sources="\n".join(sources), level=WEIGHT_LEVEL,
+                          runs="\n".join(runs))
 
 
-def _array_deck(bench):
-    drivers = []
+def _settling_deck(bench):
+    msb = BITS - 1
+    drivers = [f"v{side}{bit} sw{side}{bit} 0 0" for side in "pn" for bit in range(msb)]
     measures = []
     for side in "pn":
-        for bit in range(BITS):
-            name = f"{side}{bit}"
-            drivers.append(f"xwindow{name} window{name} 0 clock_source level={bench.vdd} period=1u high=900n "
-                           f"delay={_edge_time(side, bit)}n")
-            drivers.append(f"xfirst{name} windowb{name} window{name} vdd 0 sg13g2_inv_1")
-            drivers.append(f"xsecond{name} sw{name} windowb{name} vdd 0 sg13g2_inv_1")
-            measures.append(f"meas tran edge_{name} when v(sw{name})={bench.vdd / 2} rise=1")
-            measures.append(f"let at = edge_{name} - 0.2n")
-            measures.append(f"meas tran before_{name} find v(top{side}) at=$&at")
-            measures.append(f"meas tran reference_{name} find v(vref) at=$&at")
-            measures.append(f"let at = edge_{name} + 7.5n")
-            measures.append(f"meas tran after_{name} find v(top{side}) at=$&at")
-            measures.append(f"let weight_{name} = 512*(before_{name} - after_{name})/reference_{name}")
-            measures.append(f"print weight_{name}")
-            if bit == BITS - 1:
-                for index, lag in enumerate(SETTLING_LAGS):
-                    measures.append(f"let at = edge_{name} + {lag}n")
-                    measures.append(f"meas tran lag{index}_{name} find v(top{side}) at=$&at")
-                    measures.append(f"let residual{index}_{name} = (lag{index}_{name} - after_{name})"
-                                    f"/(before_{name} - after_{name})")
-                    measures.append(f"print residual{index}_{name}")
+        name = f"{side}{msb}"
+        drivers.append(f"xwindow{name} window{name} 0 clock_source level={bench.vdd} period=1u high=900n "
+                       f"delay={MSB_STEP[side]}n")
+        drivers.append(f"xfirst{name} windowb{name} window{name} vdd 0 sg13g2_inv_1")
+        drivers.append(f"xsecond{name} sw{name} windowb{name} vdd 0 sg13g2_inv_1")
+        measures.append(f"meas tran edge_{name} when v(sw{name})={bench.vdd / 2} rise=1")
+        measures.append(f"let at = edge_{name} - 0.2n")
+        measures.append(f"meas tran before_{name} find v(top{side}) at=$&at")
+        measures.append(f"let at = edge_{name} + 7.5n")
+        measures.append(f"meas tran after_{name} find v(top{side}) at=$&at")
+        for index, lag in enumerate(SETTLING_LAGS):
+            measures.append(f"let at = edge_{name} + {lag}n")
+            measures.append(f"meas tran lag{index}_{name} find v(top{side}) at=$&at")
+            measures.append(f"let residual{index}_{name} = (lag{index}_{name} - after_{name})"
+                            f"/(before_{name} - after_{name})")
+            measures.append(f"print residual{index}_{name}")
         measures.append(f"meas tran leak_start_{side} find v(top{side}) at={LEAK_FROM}n")
         measures.append(f"meas tran leak_end_{side} find v(top{side}) at={LEAK_TO}n")
         measures.append(f"let leak_rate_{side} = (leak_end_{side} - leak_start_{side})"
-                        f"/({LEAK_TO - LEAK_FROM}*(0.9 - leak_start_{side}))")
+                        f"/({LEAK_TO - LEAK_FROM}*(0.45 - leak_start_{side}))")
         measures.append(f"print leak_rate_{side} leak_start_{side}")
-    switches = " ".join(f"v(sw{side}{bit})" for side in "pn" for bit in range(BITS))
-    return ARRAY.format(includes=bench.includes, front_end=FRONT_END.format(vdd=bench.vdd, vref=bench.vref),
-                        vdd=bench.vdd, switches=_array_switches(), drivers="\n".join(drivers),
-                        switch_vectors=switches, stop=LEAK_TO + 5, measures="\n".join(measures))
+    return SETTLING.format(includes=bench.includes, front_end=FRONT_END.format(vdd=bench.vdd, vref=bench.vref),
+                           vdd=bench.vdd, switches=_array_switches(), drivers="\n".join(drivers), msb=msb,
+                           stop=LEAK_TO + 5, measures="\n".join(measures))
 
 
 def array(bench):
     """Weights of both sides in differential LSB, the MSB settling residuals, hold leakage and kT/C."""
-    log = bench.simulate("array", _array_deck(bench))
-    weights = {f"weight_{side}{bit}": measure(log, f"weight_{side}{bit}") for side in "pn" for bit in range(BITS)}
-    residuals = [0.5 * (measure(log, f"residual{index}_p{BITS - 1}") + measure(log, f"residual{index}_n{BITS - 1}"))
-                 for index in range(len(SETTLING_LAGS))]
-    leak = 0.5 * (measure(log, "leak_rate_p") + measure(log, "leak_rate_n"))
+    log = weights_log = bench.simulate("weights", _weights_deck(bench))
+    parameters = {}
+    for side in "pn":
+        whole = measure(log, f"gain_{side}_all")
+        for bit in range(BITS):
+            parameters[f"weight_{side}{bit}"] = 512 * (whole - measure(log, f"gain_{side}_without{bit}"))
     unit = measure(log, "unit_f")
-    switched = sum(weights[f"weight_p{bit}"] for bit in range(BITS))
+    switched = sum(parameters[f"weight_p{bit}"] for bit in range(BITS))
     total = (2 ** BITS - 1) * unit * 512 / switched
-    ktc = math.sqrt(2 * BOLTZMANN * (bench.temp + 273.15) / total)
-    parameters = dict(weights)
+    parameters["ktc_rms_v"] = math.sqrt(2 * BOLTZMANN * (bench.temp + 273.15) / total)
+
+    log = bench.simulate("settling", _settling_deck(bench))
     for index, lag in enumerate(SETTLING_LAGS):
         parameters[f"settling_lag{index}_ns"] = lag
-        parameters[f"settling_residual{index}"] = residuals[index]
-    parameters["leak_rate_per_ns"] = leak
-    parameters["ktc_rms_v"] = ktc
+        parameters[f"settling_residual{index}"] = 0.5 * (measure(log, f"residual{index}_p{BITS - 1}")
+                                                         + measure(log, f"residual{index}_n{BITS - 1}"))
+    parameters["leak_rate_per_ns"] = 0.5 * (measure(log, "leak_rate_p") + measure(log, "leak_rate_n"))
     figures = {"top_plate_pf": total * 1e12, "cp_over_ct_pct": 100 * (511 / switched - 1),
+               "weights_level_v": measure(weights_log, "held_level_p"),
                "leak_level_v": 0.5 * (measure(log, "leak_start_p") + measure(log, "leak_start_n"))}
     return parameters, figures
 
