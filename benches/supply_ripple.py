@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Supply ripple rejection of the whole circuit"""
 
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 from aresma import records  # noqa: E402
+from aresma.benchkit import Bench, measure  # noqa: E402
 
 LSB = 1.8 / 1024
 PERIOD = 100e-9
@@ -19,24 +17,14 @@ START_DIFFERENCE = 200 * LSB
 RIPPLE_CONVERSIONS = 32
 REFERENCE_CONVERSIONS = 8
 BISECTIONS = 4
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open", re.I | re.M)
 
-folder = Path(os.environ["SIGNOFF_DIR"])
-header = Path(os.environ["SIGNOFF_HEADER"])
-netlist = Path(os.environ["SIGNOFF_NETLIST"])
-vdd = float(os.environ["SIGNOFF_VDD"])
-vref = float(os.environ.get("SIGNOFF_VREF", "0.9"))
-mean = min(max(vdd, 1.10), 1.30)
-kit_cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-cosim = (ROOT / "rtl/sar_logic_cosim.spice").read_text().replace("$ROOT", str(ROOT))
-(folder / "sar_logic_cosim.spice").write_text(cosim)
+bench = Bench.from_environment()
+vref = bench.vref
+mean = min(max(bench.vdd, 1.10), 1.30)
+bench.cosim_netlist()
 
 DECK = """* supply ripple run {name}
-.include "{header}"
-.include "{netlist}"
-.include "{kit_cells}"
-.include "{root}/benches/sources.spice"
-.include "{root}/circuits/sar_adc.spice"
+{includes}.include "{root}/circuits/sar_adc.spice"
 .include "sar_logic_cosim.spice"
 .option method=trap reltol=1e-3 klu
 
@@ -74,26 +62,14 @@ wrdata {name}.txt v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v
 def convert(name, difference, ripple, conversions):
     """Codes of the given conversions after the first, and the run's log."""
     stop = (conversions + 1) * PERIOD + 30e-9
-    deck = folder / f"{name}.sp"
-    deck.write_text(DECK.format(name=name, header=header, netlist=netlist, kit_cells=kit_cells, root=ROOT, mean=mean,
-                                ripple=ripple, vref=vref, difference=difference, stop=stop))
-    print(f"run {name}: difference {difference * 1e3:.4f} mV, ripple {ripple * 1e3:.0f} mVpp, {conversions} conversions", file=sys.stderr)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or ERROR.search(log):
-        sys.exit(f"ngspice failed in run {name}; see {folder / (name + '.log')}")
-    codes = records.codes_at_eoc(records.read_wrdata(folder / f"{name}.txt"), mean / 2)
+    print(f"{name}: difference {difference * 1e3:.4f} mV, ripple {ripple * 1e3:.0f} mVpp, {conversions} conversions",
+          file=sys.stderr)
+    log = bench.simulate(name, DECK.format(name=name, includes=bench.includes, root=ROOT, mean=mean, ripple=ripple,
+                                           vref=vref, difference=difference, stop=stop))
+    codes = records.codes_at_eoc(records.read_wrdata(bench.folder / f"{name}.txt"), mean / 2)
     if codes.size < conversions + 1:
         sys.exit(f"run {name} ended {codes.size} conversions, not {conversions + 1}")
     return codes[1:conversions + 1], log
-
-
-def level(log, name):
-    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
-    if not match:
-        sys.exit(f"the measure {name} is missing")
-    return float(match[1])
 
 
 # Find a transition without ripple
@@ -126,5 +102,5 @@ print(f"reference_code = {reference}")
 print(f"code_rms_lsb_no_ripple = {quiet_rms:.4f}")
 print(f"code_rms_lsb = {float(np.sqrt(np.mean(deviation ** 2))):.4f}")
 print(f"code_peak_lsb = {int(np.abs(deviation).max())}")
-print(f"vdd_min_v = {level(log, 'vdd_min'):.4f}")
-print(f"vdd_max_v = {level(log, 'vdd_max'):.4f}")
+print(f"vdd_min_v = {measure(log, 'vdd_min'):.4f}")
+print(f"vdd_max_v = {measure(log, 'vdd_max'):.4f}")

@@ -21,7 +21,7 @@ LOGIC_DECK = """* sar_logic loop delays, {view} view
 .option method=trap reltol=1e-3 klu
 .control
 save v(ready) {switches}
-tran 50p 70n
+tran 50p {stop}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt v(ready) {switches}
@@ -74,12 +74,12 @@ class Bench:
         (self.folder / "sar_logic_cosim.spice").write_text(text)
         return text
 
-    def driver_delay(self, view, logic):
+    def driver_delay(self, view, logic, stop=70e-9):
         """Falling ready to the rising driver input that it starts, worst bit."""
         switches = " ".join(f"v(sw{side}{bit})" for side in "pn" for bit in range(BITS))
         name = f"logic_{view}"
         self.simulate(name, LOGIC_DECK.format(view=view, includes=self.includes, logic=logic, root=ROOT,
-                                              switches=switches, name=name))
+                                              switches=switches, name=name, stop=stop))
         columns = records.read_wrdata(self.folder / f"{name}.txt")
         time = columns["time"]
         falls = records.crossings(time, columns["v(ready)"], self.vdd / 2, "fall")

@@ -32,6 +32,9 @@ TONE = 61 / 128 * 10e6
 TONE_AMPLITUDE = 0.9
 HELD_AFTER = 3.0
 
+# Kit-cell logic run to the fifth forced decision of its stimulus
+LOGIC_STOP = 46e-9
+
 # Comparator runs
 OFFSET_LEVELS = (0.45, 0.225, 0.1125, 0.02)
 TIMING_LEVELS = (0.45, 0.02)
@@ -401,7 +404,7 @@ def comparator_noise(bench):
 
 def logic_delay(bench):
     """Falling ready to the driver input through the kit cells of sar_logic."""
-    delay = bench.driver_delay("cells", ROOT / "build/logic/sar_logic_cells.spice")
+    delay = bench.driver_delay("cells", ROOT / "build/logic/sar_logic_cells.spice", stop=LOGIC_STOP)
     return {"logic_delay_ns": delay * 1e9}, {}
 
 
