@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/aresma.toml
 PYTHON ?= python3
 
-.PHONY: all build netlists logic layout spectrum area budget test unit signoff crossings clean
+.PHONY: all build netlists logic layout spectrum area budget model-plots model-offset-shift test unit signoff crossings clean
 
 all: build spectrum
 
@@ -54,6 +54,18 @@ area: $(LOGIC_BUILD)/sar_logic_cells.v
 # Error budget from the last sign-off run of the models configuration (doc/error_budget.md)
 budget:
 	$(PYTHON) scripts/error_budget.py build/signoff/aresma
+
+# Model curves from the last sign-off run of the models configuration
+MODEL_RUN ?= build/signoff/aresma/spec/model/tt_sample_1
+
+model-plots:
+	$(PYTHON) scripts/plot_model.py $(MODEL_RUN) --spectrum doc/model_spectrum_tt.png --linearity doc/model_linearity_tt.png \
+	  --label "Model, tt sample 1"
+
+# Model with the comparator's offset shift forced to 1.0 mV, outside CI
+model-offset-shift: build
+	mkdir -p build/model
+	set -o pipefail; MODEL_OFFSET_SHIFT_MV=1.0 signoff sim $(CONFIG) model --corner tt --samples 0 | tee build/model/offset_shift.log
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
 # Every run's figures, failures too, are kept in build/crossings/ for doc/crossings.md.

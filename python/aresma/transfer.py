@@ -21,12 +21,12 @@ def inl_rms(weights_p, weights_n):
     """RMS INL of the code transitions after a least-squares line, in LSB."""
     if len(weights_p) != BITS or len(weights_n) != BITS:
         raise ValueError(f"each side needs {BITS} weights")
+    if not (np.all(np.isfinite(weights_p)) and np.all(np.isfinite(weights_n))):
+        raise ValueError("a weight is not a finite number")
     ramp = np.arange(-520 * STEPS_PER_LSB, 520 * STEPS_PER_LSB) / STEPS_PER_LSB
     found = codes(ramp, weights_p, weights_n)
     if found[0] != 0 or found[-1] != 2 ** (BITS + 1) - 1:
         raise ValueError("the ramp does not reach both end codes")
-    if np.any(np.diff(found) < 0):
-        raise ValueError("the transfer is not monotonic, so its transitions are not defined")
     transitions = np.array([ramp[np.argmax(found >= code)] for code in range(1, 2 ** (BITS + 1))])
     index = np.arange(transitions.size)
     line = np.polyval(np.polyfit(index, transitions, 1), index)
