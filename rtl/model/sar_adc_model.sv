@@ -16,6 +16,11 @@ module sar_adc_model (
   localparam int OFFSET_POINTS = 4;
   localparam int SETTLING_POINTS = 8;
   localparam real LSB = 1.8 / 1024.0;
+  localparam string REQUIRED [19] = '{
+    "clock_delay_ns", "aperture_ns", "held_offset_v", "held_gain", "held_square_per_v", "held_cube_per_v2",
+    "held_cm_shift_v", "ktc_rms_v", "leak_rate_per_ns", "logic_delay_ns", "noise_rms_v", "decision_high_cm_v",
+    "decision_low_cm_v", "decision_base_high_ns", "decision_base_low_ns", "decision_tau_high_ns",
+    "decision_tau_low_ns", "reset_time_ns", "timer_delay_ns"};
 
   // Block parameters, in V, ns and differential LSB of 1.8 V/1024
   real clock_delay;
@@ -77,29 +82,44 @@ module sar_adc_model (
   real worst_drift;
 
   // Read the parameter file named by +model_parameters=
+  // Every parameter but forced_offset_shift_v must be given exactly once.
   function automatic void load_parameters();
     string path;
     string name;
     real value;
     int handle;
     int count;
-    int loaded;
+    int seen [string];
+    string missing;
     if (!$value$plusargs("model_parameters=%s", path)) $fatal(1, "no +model_parameters= file given");
     handle = $fopen(path, "r");
     if (handle == 0) $fatal(1, "can't open %s", path);
-    loaded = 0;
     forced_offset_shift = 0.0;
     while (!$feof(handle)) begin
       count = $fscanf(handle, "%s %f\n", name, value);
       if (count != 2) begin
         if ($feof(handle)) break;
-        $fatal(1, "unreadable line in %s after %0d parameters", path, loaded);
+        $fatal(1, "unreadable line in %s after %0d parameters", path, seen.num());
       end
-      loaded++;
+      if (seen.exists(name)) $fatal(1, "model parameter %s given twice in %s", name, path);
       if (!set_parameter(name, value)) $fatal(1, "unknown model parameter %s", name);
+      seen[name] = 1;
     end
     $fclose(handle);
-    if (loaded < 60) $fatal(1, "%s holds %0d parameters, the model needs more", path, loaded);
+    foreach (REQUIRED[i]) if (!seen.exists(REQUIRED[i])) missing = {missing, " ", REQUIRED[i]};
+    for (int k = 0; k < BITS; k++) begin
+      if (!seen.exists($sformatf("weight_p%0d", k))) missing = {missing, $sformatf(" weight_p%0d", k)};
+      if (!seen.exists($sformatf("weight_n%0d", k))) missing = {missing, $sformatf(" weight_n%0d", k)};
+    end
+    for (int i = 0; i < SETTLING_POINTS; i++) begin
+      if (!seen.exists($sformatf("settling_lag%0d_ns", i))) missing = {missing, $sformatf(" settling_lag%0d_ns", i)};
+      if (!seen.exists($sformatf("settling_residual%0d", i))) missing = {missing, $sformatf(" settling_residual%0d", i)};
+    end
+    for (int i = 0; i < OFFSET_POINTS; i++) begin
+      if (!seen.exists($sformatf("offset_cm%0d_v", i))) missing = {missing, $sformatf(" offset_cm%0d_v", i)};
+      if (!seen.exists($sformatf("offset%0d_v", i))) missing = {missing, $sformatf(" offset%0d_v", i)};
+    end
+    if (missing != "") $fatal(1, "%s lacks the model parameters%s", path, missing);
   endfunction
 
   function automatic bit set_parameter(string name, real value);
@@ -249,7 +269,6 @@ module sar_adc_model (
     en_fall_time = -1.0;
     worst_settling = 0.0;
     worst_drift = 0.0;
-    clks = clk;
   end
 
   final begin
@@ -269,7 +288,12 @@ module sar_adc_model (
   endfunction
 
   // Clock buffer
-  always @(clk) clks <= #(clock_delay) clk;
+  // The first pass copies clk as it stands at time zero, whichever process
+  // set it first.
+  always begin
+    clks <= #(clock_delay) clk;
+    @(clk);
+  end
 
   // Sample at the aperture delay after the falling clk
   // The held difference carries the switch's gain, distortion and offset,
@@ -321,10 +345,9 @@ module sar_adc_model (
     wait_time = decision_time(overdrive, common);
     #(wait_time);
 
-    // A compare that en ended resets without a decision
-    if (en_fall_time >= start || en !== 1'b1) begin
-      wait (en !== 1'b1);
-    end else begin
+    // A compare that en ended resets without a decision, and a new one
+    // starts as soon as en is high again
+    if (en_fall_time < start && en === 1'b1) begin
       outp = overdrive > 0.0;
       outn = !(overdrive > 0.0);
       #0.01 ready = 1'b0;
