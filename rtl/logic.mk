@@ -59,3 +59,28 @@ build/model/model_sim: $(MODEL_RTL) $(LOGIC_RTL)
 	verilator --binary --timing -O2 -Wall -Wno-fatal -Wno-BLKSEQ -Wno-TIMESCALEMOD -Wno-ZERODLY -Wno-SYNCASYNCNET --top-module model_tb -o model_sim --Mdir build/model/obj \
 	  $(LOGIC_RTL) $(MODEL_RTL) > build/model/verilator.log 2>&1 || { tail -n 30 build/model/verilator.log; exit 1; }
 	mv build/model/obj/model_sim $@
+
+# Self-checking bench of sar_logic inside the model, in Verilator
+# Verilator has no X, so registers start from random values instead
+# (--x-initial unique with +verilator+rand+reset+2), and the reset case checks
+# that every output is cleared from that state.
+LOGIC_BENCH := $(LOGIC_BUILD)/bench
+LOGIC_BENCH_PARAMETERS := tests/cases/ideal_model_parameters.txt
+LOGIC_BENCH_RESET_SEED := 5
+
+.PHONY: logic-bench
+
+logic-bench: $(LOGIC_BENCH)/logic_bench
+	@echo "running the logic bench"
+	@cd $(LOGIC_BENCH) && ./logic_bench +model_parameters=$(abspath $(LOGIC_BENCH_PARAMETERS)) \
+	  +verilator+rand+reset+2 +verilator+seed+$(LOGIC_BENCH_RESET_SEED) | tee run.log
+
+$(LOGIC_BENCH)/logic_bench: benches/logic_bench_tb.sv rtl/model/sar_adc_model.sv $(LOGIC_RTL)
+	@echo "building the logic bench"
+	@rm -rf $(LOGIC_BENCH)
+	@mkdir -p $(LOGIC_BENCH)
+	@verilator --binary --timing -O2 -Wall -Wno-fatal -Wno-BLKSEQ -Wno-TIMESCALEMOD -Wno-ZERODLY -Wno-SYNCASYNCNET \
+	  --x-initial unique --top-module logic_bench_tb -o logic_bench --Mdir $(LOGIC_BENCH)/obj \
+	  $(LOGIC_RTL) rtl/model/sar_adc_model.sv benches/logic_bench_tb.sv > $(LOGIC_BENCH)/verilator.log 2>&1 \
+	  || { tail -n 30 $(LOGIC_BENCH)/verilator.log; exit 1; }
+	@mv $(LOGIC_BENCH)/obj/logic_bench $@
