@@ -163,7 +163,7 @@ module logic_bench_tb;
 
   // Code and load window at each rising eoc
   always @(posedge eoc) begin
-    int expected;
+    logic [9:0] expected;
     eoc_count++;
     eoc_in_period++;
     if (watching && change_pending && $realtime - first_change_time > LOAD_WINDOW)
@@ -180,11 +180,11 @@ module logic_bench_tb;
                                    sampled_difference));
     end else if (code_check == CHECK_PARTIAL) begin
       codes_checked++;
-      expected = settled_bits(sampled_code, decisions);
+      expected = 10'(settled_bits(sampled_code, decisions));
       if (decisions >= 0 && decisions <= 10) decision_histogram[decisions]++;
-      if (dout !== 10'(expected))
+      if (dout !== expected)
         fail(check_case, $sformatf("dout %b after %0d decisions, expected %b (ideal %0d)", dout, decisions,
-                                   10'(expected), sampled_code));
+                                   expected, sampled_code));
     end
   end
 
@@ -272,8 +272,8 @@ module logic_bench_tb;
 
     // Case 3: clk rising before the tenth decision
     // The low time runs from 0.5 ns, where no decision finishes, to past the
-    // full conversion. The eoc of each period comes 0.3 ns after clk rises,
-    // so the next period must start before its count is read.
+    // full conversion. A shortened conversion ends 0.3 ns after clk rises, in
+    // the next period, so clk rises once more before the count is read.
     $display("case 3: clk low time 0.5 to 42.5 ns, %0d conversions each", EARLY_CLOCK_REPEATS);
     code_check = CHECK_PARTIAL;
     check_case = EARLY_CLOCK;
@@ -292,10 +292,15 @@ module logic_bench_tb;
     for (int k = 0; k < 10; k++) begin
       if (decision_histogram[k] == 0) fail(EARLY_CLOCK, $sformatf("no conversion stopped after %0d decisions", k));
     end
-    $display("case 3: conversions by decisions 0..10: %p", decision_histogram);
+    begin
+      string counts;
+      counts = "";
+      foreach (decision_histogram[k]) counts = {counts, $sformatf(" %0d:%0d", k, decision_histogram[k])};
+      $display("case 3: conversions by decisions%s", counts);
+    end
     $display("case 3: %0d codes checked, %0d failures", codes_checked, failures[EARLY_CLOCK]);
 
-    // Close the last watched period with one full conversion
+    // Close the watched periods with two full conversions
     code_check = CHECK_FULL;
     check_case = RANDOM;
     convert(random_difference(-0.9, 0.9), LOW_TIME);

@@ -72,7 +72,7 @@ LOGIC_BENCH_RESET_SEED := 5
 
 logic-bench: $(LOGIC_BENCH)/logic_bench
 	@echo "running the logic bench"
-	@cd $(LOGIC_BENCH) && ./logic_bench +model_parameters=$(abspath $(LOGIC_BENCH_PARAMETERS)) \
+	@set -o pipefail; cd $(LOGIC_BENCH) && ./logic_bench +model_parameters=$(abspath $(LOGIC_BENCH_PARAMETERS)) \
 	  +verilator+rand+reset+2 +verilator+seed+$(LOGIC_BENCH_RESET_SEED) | tee run.log
 
 $(LOGIC_BENCH)/logic_bench: benches/logic_bench_tb.sv rtl/model/sar_adc_model.sv $(LOGIC_RTL)
