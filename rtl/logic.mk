@@ -54,7 +54,7 @@ model: build/model/model_sim
 
 build/model/model_sim: $(MODEL_RTL) $(LOGIC_RTL)
 	@echo "building the model"
-	rm -rf build/model
+	rm -rf build/model/obj
 	mkdir -p build/model
 	verilator --binary --timing -O2 -Wall -Wno-fatal -Wno-BLKSEQ -Wno-TIMESCALEMOD -Wno-ZERODLY -Wno-SYNCASYNCNET --top-module model_tb -o model_sim --Mdir build/model/obj \
 	  $(LOGIC_RTL) $(MODEL_RTL) > build/model/verilator.log 2>&1 || { tail -n 30 build/model/verilator.log; exit 1; }
