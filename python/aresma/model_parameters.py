@@ -15,7 +15,9 @@ UNIT_CAPACITANCE_NOTE = "cap_cmim 2.0 by 2.0 um, as the array's units"
 # Weights from the small-signal gain of vref to the held top plates
 # Weights taken from large steps would fold the voltage dependence of the
 # switch and comparator capacitance into the bits. In a compare both plates
-# sit at the same level, where only the capacitor ratios count.
+# sit at the same level, where only the capacitor ratios count. Each bit is
+# switched on one side alone, because a bit also moves the other side's top
+# plate by about 0.15 % of its step, and the weight is the difference.
 WEIGHT_LEVEL = 0.45
 WEIGHT_FREQUENCY = 10e6
 
@@ -204,24 +206,22 @@ def _array_switches():
 def _weights_deck(bench):
     sources = [f"v{side}{bit} sw{side}{bit} 0 0" for side in "pn" for bit in range(BITS)]
     runs = []
-    for state in [None] + list(range(BITS)):
-        if state is not None:
-            runs.append(f"alter vp{state} dc = {bench.vdd}")
-            runs.append(f"alter vn{state} dc = {bench.vdd}")
+    for state in [None] + [f"{side}{bit}" for side in "pn" for bit in range(BITS)]:
+        if state:
+            runs.append(f"alter v{state} dc = {bench.vdd}")
         runs.append(f"ac lin 1 {WEIGHT_FREQUENCY} {WEIGHT_FREQUENCY}")
-        name = "all" if state is None else f"without{state}"
+        name = state or "none"
         runs.append(f"let gain_p_{name} = real(v(topp)/v(vref))")
         runs.append(f"let gain_n_{name} = real(v(topn)/v(vref))")
         runs.append(f"print gain_p_{name} gain_n_{name}")
-        if state is None:
+        if state:
+            runs.append(f"alter v{state} dc = 0")
+        else:
             runs.append(f"let unit_f = abs(imag(i(vunit)))/(2*pi*{WEIGHT_FREQUENCY})")
             runs.append("print unit_f")
             runs.append("op")
             runs.append("let held_level_p = v(topp)")
             runs.append("print held_level_p")
-        else:
-            runs.append(f"alter vp{state} dc = 0")
-            runs.append(f"alter vn{state} dc = 0")
     front_end = FRONT_END.format(vdd=bench.vdd, vref=bench.vref).replace("reference_source", "reference_source small_signal=1")
     return WEIGHTS.format(includes=bench.includes, front_end=front_end,
                           switches=_array_switches(), sources="\n".join(sources), level=WEIGHT_LEVEL,
@@ -263,12 +263,18 @@ def array(bench):
     """Weights of both sides in differential LSB, the MSB settling residuals, hold leakage and kT/C."""
     log = weights_log = bench.simulate("weights", _weights_deck(bench))
     parameters = {}
+    other = {"p": "n", "n": "p"}
+    cross = []
+    switched = 0.0
     for side in "pn":
-        whole = measure(log, f"gain_{side}_all")
         for bit in range(BITS):
-            parameters[f"weight_{side}{bit}"] = 512 * (whole - measure(log, f"gain_{side}_without{bit}"))
+            own = measure(log, f"gain_{side}_none") - measure(log, f"gain_{side}_{side}{bit}")
+            coupled = measure(log, f"gain_{other[side]}_none") - measure(log, f"gain_{other[side]}_{side}{bit}")
+            parameters[f"weight_{side}{bit}"] = 512 * (own - coupled)
+            cross.append(coupled / own)
+            if side == "p":
+                switched += 512 * own
     unit = measure(log, "unit_f")
-    switched = sum(parameters[f"weight_p{bit}"] for bit in range(BITS))
     total = (2 ** BITS - 1) * unit * 512 / switched
     parameters["ktc_rms_v"] = math.sqrt(2 * BOLTZMANN * (bench.temp + 273.15) / total)
 
@@ -279,6 +285,7 @@ def array(bench):
                                                          + measure(log, f"residual{index}_n{BITS - 1}"))
     parameters["leak_rate_per_ns"] = 0.5 * (measure(log, "leak_rate_p") + measure(log, "leak_rate_n"))
     figures = {"top_plate_pf": total * 1e12, "cp_over_ct_pct": 100 * (511 / switched - 1),
+               "cross_coupling_pct": 100 * max(cross),
                "weights_level_v": measure(weights_log, "held_level_p"),
                "leak_level_v": 0.5 * (measure(log, "leak_start_p") + measure(log, "leak_start_n"))}
     return parameters, figures
