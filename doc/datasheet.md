@@ -68,9 +68,40 @@ The droop row runs the ss_hot and ff_cold device corners at 125 C. The power spl
 
 The comparator figures come from `signoff sim signoff/aresma.toml comparator_polarity`, `comparator_noise`, `comparator_offset --samples 20` and `comparator_headroom` at each corner. The noise is a .noise estimate of the preamplifier at its integration bias, because ngspice has no periodic noise analysis. The off current comes from `signoff sim signoff/aresma.toml switch_leakage --corner ss_hot,ff_cold --at temp=125`, and the held switch adds 21 fF to each top plate. Cp/Ct comes from `signoff run signoff/sar_dac.toml`, so the full scale is 1.8 Vpp/(1 + Cp/Ct), at least 1.776 Vpp.
 
+## Real-number model
+
+The model (rtl/model/sar_adc_model.sv) has the ports of sar_adc and runs the RTL of sar_logic unchanged inside an event-driven description of the analog blocks. Its parameters come from short block benches that the model bench runs at the corner and mismatch sample it is judged at, through the same netlists as every other bench (extracted sar_dac, schematic blocks). python/aresma/model_parameters.py holds those benches and writes the parameter file into the run folder.
+
+The model follows these equations, with times in ns from the falling clk pin and voltages in V:
+
+| Step | Equation |
+|---|---|
+| Clock buffer | clks follows clk after the measured buffer delay |
+| Sampling instant | t_s = t_clk + t_a, with t_a the aperture delay |
+| Held difference | v_h = c0 + g v_d(t_s) + c2 v_d(t_s)^2 + c3 v_d(t_s)^3 + n_kTC, with n_kTC of rms sqrt(2kT/C_t) |
+| Held common mode | v_cm,h = v_cm(t_s) + delta_cm |
+| Top plate p (n alike) | v_p(t) = v_cm,h + v_h/2 + d_p(t) - sum over switched bits of w_p,k vref/512 (1 - r(t - t_k - t_logic)) |
+| Hold leakage | d d_p/dt = lambda (v_inp(t_s) - v_p) |
+| Compare input | v_p - v_n - V_os(v_cm) + n_c at the compare start, n_c of rms sigma_n |
+| Decision time | t_dec = t_1mV(v_cm) + tau(v_cm) ln(1 mV/abs(input)), inputs above 100 mV taken as 100 mV |
+| Loop | ready falls t_dec after the compare start and rises t_reset later; the next compare starts t_timer after that, while en is high |
+| Completion | sar_logic RTL: the tenth decision loads dout, or rising clks loads the bits decided so far |
+
+The weights w_k are the small-signal gains from vref to each held top plate with both switches off, the comparator attached and the plates at 0.45 V. At a compare both plates sit at the same level, so only these capacitor ratios set a code transition. Weights taken from large steps would fold the voltage dependence of the switch and comparator capacitance into the bits: on the extracted array at ss_hot, large steps gave an MSB 1.1 LSB heavier than the rest and a mid-scale DNL of 1.4 LSB that the charge balance does not have. The settling residual r(t) is the measured MSB step of the same array, driven as the logic drives it, and the compare takes its input at the compare start, where the array has settled least.
+
+| Parameter | Block bench in the model bench |
+|---|---|
+| t_a, g, c0, c2, c3, delta_cm, buffer delay | switch: both bootstrapped switches with the array, comparator and decoupling, 12 held samples of the 61/128 tone, least-squares fit of the held difference on the source at t_s + its slope, iterated on t_a |
+| w_p,k, w_n,k, C_t | weights: AC gain of vref to the held top plates for every bit switched alone, 10 MHz, top plates held at 0.45 V through 10 Mohm |
+| r(t), lambda | settling: MSB step of each side in hold, residual at 0.5 to 5 ns after the driver input, then the drift of both plates near ground over 80 ns |
+| V_os at 0.45, 0.225, 0.1125 and 0.02 V | comparator: bisection of the first decision in the comparator's own timed loop, 11 steps over plus and minus 40 mV, loaded by 3.24 pF a side |
+| t_1mV, tau, t_reset, t_timer | comparator timing: the same loop at 10 mV and 0.3 mV beyond the offset, at 0.45 and 0.02 V |
+| sigma_n | comparator_noise: .noise of the preamplifier at its integration bias, an estimate because ngspice has no periodic noise analysis |
+| t_logic | kit-cell netlist of sar_logic on the forced-decision stimulus, falling ready to the driver input, worst bit |
+
 ## Aperture
 
-The held value equals the source voltage 0.12 ns (tt), 0.12 ns (ss_hot), 0.13 ns (ff_cold) and 0.19 ns (ss_cold) after the start of the clk pin's 0.5 ns falling edge, as the conversion bench measures it before it places its mid-scale samples. switch_thd fits the same instant at 0.04 ns (ss_cold) to 0.12 ns (the other corners) ahead of the pin's half-supply crossing. The previous release reported 0.52 ns ahead of that crossing at tt. That figure is not reproduced, and its cause has not been traced.
+The held value equals the source voltage 0.136 ns (tt) and 0.132 ns (ff_cold) after the start of the clk pin's 0.5 ns falling edge, which puts it 0.12 ns ahead of the pin's half-supply crossing, as switch_thd also fits it. The switch gate falls through vin + 0.5 V 0.61 ns (tt) and 0.50 ns (ff_cold) after the start of that edge. The gap of 0.47 ns at tt between the two is the tracking lag of the switch. Its on-state part, (50 ohm + Ron) times the top-plate capacitance with Ron = 30 ohm and 3.29 pF, is 0.26 ns, a little over half the gap. The rest comes from the switch's resistance rising while its gate falls, so the plate stops following the source before the gate reaches vin + 0.5 V. These figures come from the switch run of the model bench (`signoff sim signoff/aresma.toml model --corner tt,ff_cold`, sample 1, extracted sar_dac), and the model uses its own fitted aperture at each corner and sample. The conversion bench measures the same instant separately, 0.12 ns at tt, before it places its mid-scale samples. The previous release reported the held value 0.52 ns ahead of the pin's crossing at tt, with the same gate crossing. That figure is reproduced neither by switch_thd nor by the model bench's fit, and its cause has not been traced.
 
 ## Area
 

@@ -129,3 +129,11 @@ With the two-stage comparator and the extracted array, loop_time at ff_cold read
 ## Logic flow missed setup with the measured ready edge
 
 With ready given its measured falling transition (0.81 ns at ss_hot) instead of a buf_8, `make logic-flow` read -0.108 ns of setup slack on the swp outputs and -0.014 ns of hold slack at the slow corner. The slow ready edge adds 0.29 ns in the bit clock NOR, and the constraints took the fast corner's comparator reset (0.25 ns) at both corners. The constraints now take each corner's measured reset (0.92 ns at ss_hot, 0.31 ns at ff_cold) in the per-corner timing, and the driver input budget is 1.0 ns after falling ready, which loop_time's settling wait covers (at least 3.8 ns from the driver edge to the next compare at ss_hot, where dac_step settles to 0.02 LSB in 3 ns). The flow then reads 0.093 ns of setup slack and 0.152 ns of hold slack.
+
+## Model DNL of 1.4 LSB from step weights
+
+The first model bench took its weights from the top-plate steps of a full-scale conversion sequence, and it read a DNL of 1.22 to 1.46 LSB at codes 511 and 512 at ss_hot (`signoff sim signoff/aresma.toml model --corner ss_hot`, six samples). There the MSB read 252.57 LSB against 251.45 LSB for all lower bits and the dummy together. The MSB step ran from 0.9 to 0.45 V, where the comparator's PMOS input is off, and the small steps ran near ground, where it is on, so the voltage dependence of the top-plate capacitance was folded into the bits. At a compare both plates sit at the same level, and a code transition depends only on the capacitor ratios. The weights are now the small-signal gain from vref to each held top plate at 0.45 V, with both switches off and the comparator attached. A 10 Mohm bias holds the plates at that level, the operating point falls back to ngspice's transient operating point, and the printed held level reads 0.450 V. The MSB then equals the rest within 0.01 LSB, and the DNL at ss_hot reads 0.17 to 0.35 LSB in the same six samples.
+
+## Model gain 0.34 percent below the transistors
+
+With those weights the conversion bench at tt read model_error_lsb = 2, and the difference grew with the distance from mid-scale (0 within 96 codes, 2 near both ends), which a fit gives as a model gain 0.34 % low (`signoff sim signoff/aresma.toml conversion --corner tt`). The weights run switched each bit on both sides at once. An AC run with one side switched shows that a bit also moves the other side's top plate by 0.15 % of its step (bit 8 of the p side: 251.22 LSB on its own plate and 0.377 LSB on the n plate), so switching both sides added that coupling to every weight, where a conversion subtracts it. Each bit is now switched on one side alone and the coupled part is subtracted. The model rerun with those weights on the same 32 samples differs from the transistors by at most 1 LSB.
