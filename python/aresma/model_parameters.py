@@ -21,11 +21,15 @@ UNIT_CAPACITANCE_NOTE = "cap_cmim 2.0 by 2.0 um, as the array's units"
 WEIGHT_LEVEL = 0.45
 WEIGHT_FREQUENCY = 10e6
 
-# MSB steps in hold from 5 ns, p side first, then both plates leak near ground
-MSB_STEP = {"p": 12.0, "n": 20.0}
+# Transient runs power up from zero, because the operating point with the
+# boost capacitors fails at ss_cold in some mismatch samples. The first hold
+# precharges the boost capacitors, so the runs use the holds from 105 ns on.
+# MSB steps in that hold, p side first, then both plates leak near ground
+# until the next track phase at 180 ns.
+MSB_STEP = {"p": 112.0, "n": 120.0}
 SETTLING_LAGS = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0)
-LEAK_FROM = 40.0
-LEAK_TO = 120.0
+LEAK_FROM = 135.0
+LEAK_TO = 175.0
 
 # Switch run: hold edges 1 to 12 of the 61/128 tone
 SWITCH_SAMPLES = 12
@@ -45,8 +49,8 @@ SEARCH_STEPS = 11
 FAST_OVERDRIVE = 10e-3
 SLOW_OVERDRIVE = 0.3e-3
 
-FRONT_END = """xsupply vdd 0 supply_source level={vdd}
-xreference vref 0 reference_source level={vref}
+FRONT_END = """xsupply vdd 0 supply_source level={vdd} ramp=2n
+xreference vref 0 reference_source level={vref} ramp=2n
 xbuffer clk clks clksb vdd 0 clock_buffer
 xswitchp vinp topp clks clksb vdd 0 bootstrap_switch
 xswitchn vinn topn clks clksb vdd 0 bootstrap_switch
@@ -84,14 +88,14 @@ vunit unit 0 dc 0 ac 1
 SETTLING = """* MSB steps of the array, settling and hold leakage
 {includes}
 {front_end}
-xclock clk 0 clock_source level={vdd} period=1u high=25n delay=-20n
+xclock clk 0 clock_source level={vdd} period=100n high=25n delay=-20n
 xinput vinp vinn 0 dc_input cm=0.45 difference=0
 xdac topp topn {switches} vref 0 sar_dac
 {drivers}
 .option method=trap reltol=1e-3
 .control
 save v(topp) v(topn) v(vref) v(swp{msb}) v(swn{msb})
-tran 0.05n {stop}n 0 20p
+tran 0.05n {stop}n 0 20p uic
 {measures}
 .endc
 .end
@@ -106,7 +110,7 @@ xdac topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref 0 sar_dac
 .control
 save v(clk) v(clks) v(vinp) v(vinn) v(topp) v(topn) v(xinput.rawp) v(xswitchp.gate) v(xswitchn.gate)
 * Cap the step at 1 ns, as switch_thd does; gear resolves the edges itself.
-tran 0.1n {stop}n 0 1n
+tran 0.1n {stop}n 0 1n uic
 set wr_singlescale
 set wr_vecnames
 wrdata switch.txt v(clk) v(clks) v(vinp) v(vinn) v(topp) v(topn) v(xinput.rawp) v(xswitchp.gate) v(xswitchn.gate)
@@ -256,7 +260,7 @@ def _settling_deck(bench):
         measures.append(f"print leak_rate_{side} leak_start_{side}")
     return SETTLING.format(includes=bench.includes, front_end=FRONT_END.format(vdd=bench.vdd, vref=bench.vref),
                            vdd=bench.vdd, switches=_array_switches(), drivers="\n".join(drivers), msb=msb,
-                           stop=LEAK_TO + 5, measures="\n".join(measures))
+                           stop=LEAK_TO + 3, measures="\n".join(measures))
 
 
 def array(bench):
