@@ -48,7 +48,7 @@ def run_model(bench, name, parameters, conversions, cycles, record, amplitude, s
 if not SIMULATOR.exists():
     sys.exit(f"{SIMULATOR} is missing; run make model")
 bench = Bench.from_environment()
-sample = int(os.environ.get("SIGNOFF_SEED", "0"))
+sample = int(os.environ.get("SIGNOFF_SEED") or 0)
 path, parameters, figures = model_parameters.extract(bench)
 
 # Force the offset shift, outside CI, to show its DNL term
