@@ -13,7 +13,10 @@ module sar_logic (
   output logic       eoc
 );
 
+  logic       sample_phase;
+  logic       load_phase;
   logic       converting;
+  logic       window;
   logic       bit_rst_n;
   logic [9:0] decided;
   logic [9:0] enable_n;
@@ -21,27 +24,45 @@ module sar_logic (
   logic       lsb;
   logic       last;
   logic       finish;
-  logic       load_phase;
-  logic       sample_phase;
   logic       flag_phase;
-  logic       loaded;
+  logic       clear_phase;
 
-  // Conversion window and register clears
-  assign converting = rst_n & ~clks;
-  assign bit_rst_n  = rst_n & ~(clks & loaded);
+  // Converting flag
+  // sample_phase toggles on falling clks and load_phase copies it at the
+  // load, so the flag is high from the hold edge to the load. Both start
+  // equal after reset, so a reset released while clks is low converts
+  // nothing until the next falling clks.
+  always_ff @(negedge clks or negedge rst_n) begin
+    if (!rst_n) sample_phase <= 1'b0;
+    else        sample_phase <= ~load_phase;
+  end
+
+  always_ff @(posedge finish or negedge rst_n) begin
+    if (!rst_n) load_phase <= 1'b0;
+    else        load_phase <= sample_phase;
+  end
+
+  assign converting = sample_phase ^ load_phase;
+
+  // Conversion window and bit clears
+  // The window opens one flip-flop and one XOR after falling clks, which
+  // the first compare waits for, and closes at rising clks or at the load.
+  // The bits clear only once the load has dropped converting.
+  assign window    = converting & ~clks;
+  assign bit_rst_n = rst_n & ~(clks & ~converting);
 
   // Enable chain
   // decided is a thermometer that takes one more bit on each rising ready.
-  // Releasing its clear at falling clks loads decision 0.
-  always_ff @(posedge ready or negedge converting) begin
-    if (!converting) decided <= '0;
-    else              decided <= {decided[8:0], 1'b1};
+  // Releasing its clear when the window opens loads decision 0.
+  always_ff @(posedge ready or negedge window) begin
+    if (!window) decided <= '0;
+    else         decided <= {decided[8:0], 1'b1};
   end
 
   // Decode one-hot enables, stable while ready is low
-  assign enable_n[0] = ~(converting & ~decided[0]);
+  assign enable_n[0] = ~(window & ~decided[0]);
   for (genvar d = 1; d < 10; d++) begin : g_enable
-    assign enable_n[d] = ~(converting & decided[d-1] & ~decided[d]);
+    assign enable_n[d] = ~(window & decided[d-1] & ~decided[d]);
   end
 
   // Gate one bit clock per decision
@@ -80,43 +101,34 @@ module sar_logic (
   end
 
   // Hold the comparator in reset after the last decision
-  assign en = converting & ~last;
+  assign en = window & ~last;
 
   // Load the output register
-  // finish rises once a period: on the rising ready after decision 9, or
-  // at rising clks when the conversion did not complete.
-  assign finish = decided[9] | clks;
+  // finish rises on the rising ready after decision 9, or at rising clks
+  // while a conversion is still running (the bits decided so far). It falls
+  // again once the load has dropped converting and cleared decided, so its
+  // high time is that loop of one flip-flop and three gates.
+  assign finish = decided[9] | (clks & converting);
 
   always_ff @(posedge finish or negedge rst_n) begin
     if (!rst_n) dout <= '0;
     else        dout <= {swp, lsb};
   end
 
-  // Track loads against samples with two toggles
-  // loaded is high from the load to the next falling clks. The bits are
-  // cleared only once loaded is high, so a load at rising clks still sees
-  // them.
-  always_ff @(posedge finish or negedge rst_n) begin
-    if (!rst_n) load_phase <= 1'b0;
-    else        load_phase <= ~sample_phase;
+  // Raise eoc one register after the load
+  // flag_phase toggles when converting falls, and clear_phase copies it at
+  // the next falling clks. A toggle of sample_phase could not end the pulse,
+  // because sample_phase also toggles at the first falling clks after reset.
+  always_ff @(negedge converting or negedge rst_n) begin
+    if (!rst_n) flag_phase <= 1'b0;
+    else        flag_phase <= ~clear_phase;
   end
 
   always_ff @(negedge clks or negedge rst_n) begin
-    if (!rst_n) sample_phase <= 1'b0;
-    else        sample_phase <= load_phase;
+    if (!rst_n) clear_phase <= 1'b0;
+    else        clear_phase <= flag_phase;
   end
 
-  assign loaded = load_phase ^ sample_phase;
-
-  // Raise eoc one register after the load
-  // The flag takes ~sample_phase, which equals load_phase after the load but
-  // was settled long before loaded rises. load_phase itself changes one XOR
-  // delay ahead of that edge, inside the flip-flop's setup window.
-  always_ff @(posedge loaded or negedge rst_n) begin
-    if (!rst_n) flag_phase <= 1'b0;
-    else        flag_phase <= ~sample_phase;
-  end
-
-  assign eoc = flag_phase ^ sample_phase;
+  assign eoc = flag_phase ^ clear_phase;
 
 endmodule
