@@ -129,3 +129,7 @@ With the two-stage comparator and the extracted array, loop_time at ff_cold read
 ## Logic flow missed setup with the measured ready edge
 
 With ready given its measured falling transition (0.81 ns at ss_hot) instead of a buf_8, `make logic-flow` read -0.108 ns of setup slack on the swp outputs and -0.014 ns of hold slack at the slow corner. The slow ready edge adds 0.29 ns in the bit clock NOR, and the constraints took the fast corner's comparator reset (0.25 ns) at both corners. The constraints now take each corner's measured reset (0.92 ns at ss_hot, 0.31 ns at ff_cold) in the per-corner timing, and the driver input budget is 1.0 ns after falling ready, which loop_time's settling wait covers (at least 3.8 ns from the driver edge to the next compare at ss_hot, where dac_step settles to 0.02 LSB in 3 ns). The flow then reads 0.093 ns of setup slack and 0.152 ns of hold slack.
+
+## Logic flow timed the converting flag against en
+
+With the converting flag in sar_logic, the first `make logic-flow` read -1.465 ns of setup slack at the slow corner and -0.355 ns at the fast corner, on the path from load_phase through the flag to the en output. That output is timed against the driver budget of 1.0 ns after a falling ready, but load_phase toggles only at a load, when en is already held low by last (after decision 9) or by clks (at rising clks). The constraints now declare the path from load_phase to en false, and the flow reads 0.093 ns of setup slack and 0.147 ns of hold slack with no route violation.
