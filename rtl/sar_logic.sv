@@ -16,6 +16,7 @@ module sar_logic (
   logic       sample_phase;
   logic       load_phase;
   logic       converting;
+  logic       pending;
   logic       window;
   logic       bit_rst_n;
   logic [9:0] decided;
@@ -45,10 +46,12 @@ module sar_logic (
   assign converting = sample_phase ^ load_phase;
 
   // Conversion window and bit clears
+  // pending is converting held on until eoc rises (see flag_phase below).
   // The window opens one flip-flop and one XOR after falling clks, which
-  // the first compare waits for, and closes at rising clks or at the load.
-  // The bits clear only once the load has dropped converting.
-  assign window    = converting & ~clks;
+  // the first compare now waits for, and closes at rising clks or once
+  // eoc has risen. The bits clear only once the load has dropped converting.
+  assign pending   = sample_phase ^ flag_phase;
+  assign window    = pending & ~clks;
   assign bit_rst_n = rst_n & ~(clks & ~converting);
 
   // Enable chain
@@ -105,10 +108,12 @@ module sar_logic (
 
   // Load the output register
   // finish rises on the rising ready after decision 9, or at rising clks
-  // while a conversion is still running (the bits decided so far). It falls
-  // again once the load has dropped converting and cleared decided, so its
-  // high time is that loop of one flip-flop and three gates.
-  assign finish = decided[9] | (clks & converting);
+  // while a conversion is still pending (the bits decided so far). Both
+  // terms end only after load_phase and flag_phase have toggled, which keeps
+  // the self-timed pulse above the flip-flops' minimum width. Because the
+  // window also waits for flag_phase, decided[9] falls after the clks term
+  // is gone, so a conversion that ends at rising clks gives one edge.
+  assign finish = decided[9] | (clks & pending);
 
   always_ff @(posedge finish or negedge rst_n) begin
     if (!rst_n) dout <= '0;
@@ -116,9 +121,10 @@ module sar_logic (
   end
 
   // Raise eoc one register after the load
-  // flag_phase toggles when converting falls, and clear_phase copies it at
-  // the next falling clks. A toggle of sample_phase could not end the pulse,
-  // because sample_phase also toggles at the first falling clks after reset.
+  // flag_phase toggles when converting falls, so it follows load_phase one
+  // register later, and clear_phase copies it at the next falling clks.
+  // sample_phase could not end the eoc pulse, because it also toggles at
+  // the first falling clks after reset.
   always_ff @(negedge converting or negedge rst_n) begin
     if (!rst_n) flag_phase <= 1'b0;
     else        flag_phase <= ~clear_phase;
