@@ -34,13 +34,6 @@ set_clock_groups -asynchronous -group {clks} -group {ready finish}
 set_sense -type clock -stop_propagation -clocks [get_clocks clks] \
   [get_pins {g_bit*high_*/CLK lsb*/CLK last*/CLK}]
 
-# Converting flag to en
-# load_phase toggles only at a load, when en is already held low by last
-# (after decision 9) or by clks (at rising clks), so it never moves en. The
-# path would otherwise be timed against the driver budget of a next decision
-# that does not come.
-set_false_path -from [get_pins load_phase*/CLK] -to [get_ports en]
-
 # Asynchronous reset, released by the system while clks is high
 set_false_path -from [get_ports rst_n]
 
