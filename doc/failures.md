@@ -132,4 +132,4 @@ With ready given its measured falling transition (0.81 ns at ss_hot) instead of 
 
 ## Logic flow timed the converting flag against en
 
-With the converting flag in sar_logic, the first `make logic-flow` read -1.465 ns of setup slack at the slow corner and -0.355 ns at the fast corner, on the path from load_phase through the flag to the en output. That output is timed against the driver budget of 1.0 ns after a falling ready, but load_phase toggles only at a load, when en is already held low by last (after decision 9) or by clks (at rising clks). The constraints now declare the path from load_phase to en false, and the flow reads 0.093 ns of setup slack and 0.147 ns of hold slack with no route violation.
+With the first form of the converting flag in sar_logic, where en and the enable window took the flag from load_phase, `make logic-flow` read -1.465 ns of setup slack at the slow corner and -0.355 ns at the fast corner. The path ran from load_phase to the en output, which is timed against the driver budget of 1.0 ns after a falling ready. That path is false in operation, because load_phase toggles only at a load, when en is already held low by last (after decision 9) or by clks (at rising clks). The final form takes en and the window from flag_phase, one register later (see the note on the finish pulse). flag_phase is clocked by the end of converting, which STA does not trace as a clock, so that path is not timed, and it is false in operation for the same reason. The flow then needs no exception and reads 0.098 ns of setup slack and 0.153 ns of hold slack with no route violation.
