@@ -108,11 +108,11 @@ module sar_logic (
 
   // Load the output register
   // finish rises on the rising ready after decision 9, or at rising clks
-  // while a conversion is still pending (the bits decided so far). Both
-  // terms end only after load_phase and flag_phase have toggled, which keeps
-  // the self-timed pulse above the flip-flops' minimum width. Because the
-  // window also waits for flag_phase, decided[9] falls after the clks term
-  // is gone, so a conversion that ends at rising clks gives one edge.
+  // while a conversion is pending, which loads the bits decided so far.
+  // Either term ends only after load_phase and then flag_phase have
+  // toggled, so the self-timed pulse spans two registers. The window waits
+  // for flag_phase too, so decided[9] cannot fall ahead of the clks term
+  // and leave a gap that would load twice.
   assign finish = decided[9] | (clks & pending);
 
   always_ff @(posedge finish or negedge rst_n) begin
