@@ -130,6 +130,10 @@ With the two-stage comparator and the extracted array, loop_time at ff_cold read
 
 With ready given its measured falling transition (0.81 ns at ss_hot) instead of a buf_8, `make logic-flow` read -0.108 ns of setup slack on the swp outputs and -0.014 ns of hold slack at the slow corner. The slow ready edge adds 0.29 ns in the bit clock NOR, and the constraints took the fast corner's comparator reset (0.25 ns) at both corners. The constraints now take each corner's measured reset (0.92 ns at ss_hot, 0.31 ns at ff_cold) in the per-corner timing, and the driver input budget is 1.0 ns after falling ready, which loop_time's settling wait covers (at least 3.8 ns from the driver edge to the next compare at ss_hot, where dac_step settles to 0.02 LSB in 3 ns). The flow then reads 0.093 ns of setup slack and 0.152 ns of hold slack.
 
+## Load pulse at rising clks below the flip-flop minimum width
+
+In the first form of the converting flag, finish rose at rising clks through clks and converting and fell again as soon as load_phase had cleared converting, one flip-flop and two gates later. Scratch ngspice runs of the kit-cell netlist on the logic smoke stimulus (clks edges of 0.5 ns, the third conversion cut short by rising clks) gave that pulse 0.78 ns at tt, 1.25 ns at ss_hot, 0.51 ns at ff_cold and 1.32 ns at ss_cold at half supply, with rising edges of 0.39 to 0.83 ns, and it peaked at only 90 to 97 percent of the supply. At those edges the kit's Liberty asks 0.94, 1.38 and 0.65 ns of high time at the clock of sg13g2_dfrbpq_1 (typical, slow and fast files). The loads still came out right, but below the cell's characterised limit. The clks term and the enable window now take the flag from flag_phase, one register later, so the pulse spans load_phase and flag_phase. The same runs then give 1.07 ns at tt, 1.70 ns at ss_hot, 0.70 ns at ff_cold and 1.76 ns at ss_cold, each reaching the supply. The margin at ff_cold is only 0.05 ns, and it comes from the slow clks edge of the stimulus, which widens the limit. The loads after decision 9 give 0.96 to 2.46 ns with edges of 0.21 to 0.44 ns, well above their limit. Because decided[9] now falls only after flag_phase has toggled, a conversion that ends just as clks rises also gives a single finish edge.
+
 ## Logic flow timed the converting flag against en
 
 With the first form of the converting flag in sar_logic, where en and the enable window took the flag from load_phase, `make logic-flow` read -1.465 ns of setup slack at the slow corner and -0.355 ns at the fast corner. The path ran from load_phase to the en output, which is timed against the driver budget of 1.0 ns after a falling ready. That path is false in operation, because load_phase toggles only at a load, when en is already held low by last (after decision 9) or by clks (at rising clks). The final form takes en and the window from flag_phase, one register later (see the note on the finish pulse). flag_phase is clocked by the end of converting, which STA does not trace as a clock, so that path is not timed, and it is false in operation for the same reason. The flow then needs no exception and reads 0.098 ns of setup slack and 0.153 ns of hold slack with no route violation.
