@@ -132,7 +132,7 @@ With ready given its measured falling transition (0.81 ns at ss_hot) instead of 
 
 ## Load pulse at rising clks below the flip-flop minimum width
 
-In the first form of the converting flag, finish rose at rising clks through clks and converting and fell again as soon as load_phase had cleared converting, one flip-flop and two gates later. Scratch ngspice runs of the kit-cell netlist on the logic smoke stimulus (clks edges of 0.5 ns, the third conversion cut short by rising clks) gave that pulse 0.78 ns at tt, 1.25 ns at ss_hot, 0.51 ns at ff_cold and 1.32 ns at ss_cold at half supply, with rising edges of 0.39 to 0.83 ns, and it peaked at only 90 to 97 percent of the supply. At those edges the kit's Liberty asks 0.94, 1.38 and 0.65 ns of high time at the clock of sg13g2_dfrbpq_1 (typical, slow and fast files). The loads still came out right, but below the cell's characterised limit. The clks term and the enable window now take the flag from flag_phase, one register later, so the pulse spans load_phase and flag_phase. The same runs then give 1.07 ns at tt, 1.70 ns at ss_hot, 0.70 ns at ff_cold and 1.76 ns at ss_cold, each reaching the supply. The margin at ff_cold is only 0.05 ns, and it comes from the slow clks edge of the stimulus, which widens the limit. The loads after decision 9 give 0.96 to 2.46 ns with edges of 0.21 to 0.44 ns, well above their limit. Because decided[9] now falls only after flag_phase has toggled, a conversion that ends just as clks rises also gives a single finish edge.
+In the first form of the converting flag, finish rose at rising clks through clks and converting and fell again as soon as load_phase had cleared converting, one flip-flop and two gates later. Scratch ngspice runs of the kit-cell netlist on the logic smoke stimulus (clks edges of 0.5 ns, the third conversion cut short by rising clks) gave that pulse 0.78 ns at tt, 1.25 ns at ss_hot, 0.51 ns at ff_cold and 1.32 ns at ss_cold at half supply, with rising edges of 0.39 to 0.83 ns, and it peaked at only 90 to 97 percent of the supply. At those edges the kit's Liberty asks 0.94, 1.38 and 0.65 ns of high time at the clock of sg13g2_dfrbpq_1 (typical, slow and fast files). The loads still came out right, but below the cell's characterised limit. The clks term and the enable window now take the flag from flag_phase, one register later, so the pulse spans load_phase and flag_phase. The same runs then give 1.07 ns at tt, 1.70 ns at ss_hot, 0.70 ns at ff_cold and 1.76 ns at ss_cold, each reaching the supply. The margin at ff_cold is only 0.05 ns, and it comes from the slow clks edge of the stimulus, which widens the limit. In the final form the loads after decision 9 give 0.96 to 2.46 ns with edges of 0.21 to 0.44 ns, well above their limit. Because decided[9] now falls only after flag_phase has toggled, a conversion that ends just as clks rises also gives a single finish edge.
 
 ## Logic flow timed the converting flag against en
 
