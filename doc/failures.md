@@ -137,3 +137,11 @@ The first model bench took its weights from the top-plate steps of a full-scale 
 ## Model gain 0.34 percent below the transistors
 
 With those weights the conversion bench at tt read model_error_lsb = 2, and the difference grew with the distance from mid-scale (0 within 96 codes, 2 near both ends), which a fit gives as a model gain 0.34 % low (`signoff sim signoff/aresma.toml conversion --corner tt`). The weights run switched each bit on both sides at once. An AC run with one side switched shows that a bit also moves the other side's top plate by 0.15 % of its step (bit 8 of the p side: 251.22 LSB on its own plate and 0.377 LSB on the n plate), so switching both sides added that coupling to every weight, where a conversion subtracts it. Each bit is now switched on one side alone and the coupled part is subtracted. The model rerun with those weights on the same 32 samples differs from the transistors by at most 1 LSB.
+
+## Load pulse at rising clks below the flip-flop minimum width
+
+In the first form of the converting flag, finish rose at rising clks through clks and converting and fell again as soon as load_phase had cleared converting, one flip-flop and two gates later. Scratch ngspice runs of the kit-cell netlist on the logic smoke stimulus (clks edges of 0.5 ns, the third conversion cut short by rising clks) gave that pulse 0.78 ns at tt, 1.25 ns at ss_hot, 0.51 ns at ff_cold and 1.32 ns at ss_cold at half supply, with rising edges of 0.39 to 0.83 ns, and it peaked at only 90 to 97 percent of the supply. At those edges the kit's Liberty asks 0.94, 1.38 and 0.65 ns of high time at the clock of sg13g2_dfrbpq_1 (typical, slow and fast files). The loads still came out right, but below the cell's characterised limit. The clks term and the enable window now take the flag from flag_phase, one register later, so the pulse spans load_phase and flag_phase. The same runs then give 1.07 ns at tt, 1.70 ns at ss_hot, 0.70 ns at ff_cold and 1.76 ns at ss_cold, each reaching the supply. The margin at ff_cold is only 0.05 ns, and it comes from the slow clks edge of the stimulus, which widens the limit. In the final form the loads after decision 9 give 0.96 to 2.46 ns with edges of 0.21 to 0.44 ns, well above their limit. Because decided[9] now falls only after flag_phase has toggled, a conversion that ends just as clks rises also gives a single finish edge.
+
+## Logic flow timed the converting flag against en
+
+With the first form of the converting flag in sar_logic, where en and the enable window took the flag from load_phase, `make logic-flow` read -1.465 ns of setup slack at the slow corner and -0.355 ns at the fast corner. The path ran from load_phase to the en output, which is timed against the driver budget of 1.0 ns after a falling ready. That path is false in operation, because load_phase toggles only at a load, when en is already held low by last (after decision 9) or by clks (at rising clks). The final form takes en and the window from flag_phase, one register later (see the note on the finish pulse). flag_phase is clocked by the end of converting, which STA does not trace as a clock, so that path is not timed, and it is false in operation for the same reason. The flow then needs no exception and reads 0.098 ns of setup slack and 0.153 ns of hold slack with no route violation.
