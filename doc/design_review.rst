@@ -26,7 +26,7 @@ The plan went through four independent reviews before design work, each reading 
      - The transistors hold about 0.9 ns after the clk edge at ss_hot, so a model that samples at the edge disagrees by many LSB on a fast sine.
      - critical
      - switch_thd measures the aperture delay at each corner and the model applies it.
-     - switch_thd prints aperture_ns, and the conversion bench measures the aperture at its corner before it places its samples. The held value equals the source 0.12 to 0.19 ns after the start of the clk pin's falling edge, 0.04 to 0.12 ns ahead of its half-supply crossing (CI run, extracted array). The previous release's 0.52 ns at tt is not reproduced and its cause has not been traced. The model is not built yet.
+     - The switch run of the model bench fits the aperture at each corner and mismatch sample, 0.13 ns (tt, ff_cold) to 0.22 ns (ss_cold) after the start of the clk pin's falling edge, and the model samples there. The conversion bench converts its 32 samples on the transistors and with the model at the same corner: the largest difference is 1 LSB at tt, ss_hot, ff_cold and ss_cold (schematic blocks with the extracted array, `signoff sim signoff/aresma.toml conversion`, and the CI run). The review's aim of below 1 LSB is not reached, because a held value within a fraction of an LSB of a transition can fall either way. The previous release's 0.52 ns at tt is not reproduced, and the datasheet's Aperture section explains the gap between the gate edge and the aperture.
    * - DR-4
      - Top-plate parasitic of 8 to 10 percent makes a -0.5 dBFS tone clip.
      - critical
@@ -36,7 +36,7 @@ The plan went through four independent reviews before design work, each reading 
      - An offset shift at its 1.0 mV limit alone takes 0.57 LSB of DNL at mid-scale, and settling adds to it.
      - critical
      - Per-transition DNL budget, offset-shift target 0.25 mV, settling to 0.05 LSB, ref_decap 30 to 60 pF.
-     - The model's DNL at the six transitions. Not run yet, because the model is not built.
+     - The model bench prints the DNL at codes 255, 256, 511, 512, 767 and 768 for every sample, and dnl holds the largest DNL of every sample at every corner (CI run). With the offset shift forced to 1.0 mV, the model at tt without mismatch reads -0.62 LSB at code 511 and +0.60 LSB at code 512, against -0.04 and +0.03 LSB with the measured shift of 0.04 mV (`make model-offset-shift`, and the same bench without the forced shift, outside CI).
    * - DR-6
      - A 4096-point record at 61/128 of fs sees only 128 phases, and a 64-sample record at 61/128 holds 30.5 cycles.
      - critical
@@ -51,7 +51,7 @@ The plan went through four independent reviews before design work, each reading 
      - Weights measured without the switches miss their off capacitance, 2 to 3 LSB near full scale.
      - major
      - Weights and the total top-plate capacitance are measured with both switches off and the comparator attached.
-     - weights holds both switches off and the comparator, and prints weights in differential LSB (bit 8 at 251.7 LSB on the extracted array at tt). The switch's hold capacitance is 21 fF (switch_leakage), not the 10 to 15 fF of the review. The model and the code-difference print of conversion are not built yet.
+     - The model bench measures the weights as the small-signal gain from vref to each held top plate, with both switches off and the comparator attached, one side switched at a time, less the 0.15 to 0.16 % that each bit couples into the other side's plate. The conversion bench writes the code difference against the distance from mid-scale (model_agreement.txt) and prints it within and beyond 256 codes of mid-scale: at most 1 LSB in both parts at every corner (`signoff sim signoff/aresma.toml conversion`, and the CI run). A DC point near 0.84 V was not run, because the sine's samples reach 0.84 V of difference.
    * - DR-9
      - A ripple centred on the corner supply leaves the supply range, and a noise-free DC input makes the deviation depend on its place inside an LSB.
      - major
@@ -76,7 +76,7 @@ The plan went through four independent reviews before design work, each reading 
      - A conversion unfinished at clk rise gave no eoc and kept the previous code.
      - major
      - sar_logic loads the bits decided so far and pulses eoc at clk rise.
-     - The logic smoke decks at tt with both views raise clk after six decisions and read the bits decided so far (code 704) with an eoc pulse (schematic, benches/logic_smoke_cosim.spice and benches/logic_smoke_cells.spice, run in plain ngspice outside signoff).
+     - logic_bench raises clk after 0 to 9 decisions in 129 conversions of the model and checks that eoc pulses and dout holds the decided bits: 0 failures (CI run). The logic smoke decks at tt with both views raise clk after six decisions and read code 704 with an eoc pulse (schematic, run in plain ngspice outside signoff).
    * - DR-14
      - The error budget's root-sum-square, the unit count and the CPU figures were wrong.
      - minor
@@ -175,5 +175,5 @@ The plan went through four independent reviews before design work, each reading 
    * - DR-29
      - rst_n released while clk is low gives code 0 and an eoc for a sample never taken.
      - minor
-     - A converting flag set on falling clk and cleared by rst_n and by completion.
-     - Not built yet. It is listed in signoff/pending (logic_converting_flag).
+     - A converting flag, toggled on falling clk and cleared by rst_n and by the load, gates the load at rising clk and the enable window. The load and the window both wait until eoc has risen, so the self-timed load pulse spans two registers and a conversion that ends at rising clk loads once.
+     - logic_reset releases rst_n while clk is low and reads spurious_eoc = 0, spurious_codes = 0 and unknown_outputs = 0 on the RTL and the kit-cell netlist, where the previous RTL gave 1 and 1. logic_bench releases rst_n at 2, 30 and 70 ns after a falling clk and reads 0 failures, where the previous RTL gave 6. The planted fault tests/faults/sar_logic_flag_not_reset.patch fails logic_reset with 1 unknown output. loop_time at tt with the kit-cell logic reads codes 512, 511 and 514 and an eoc lead of 0.457 ns, and logic_flow 0 violations, 0.098 ns setup and 0.153 ns hold slack (CI run).
