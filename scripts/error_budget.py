@@ -149,6 +149,18 @@ def collect(run):
     return terms, offset, (place(sndr_folder), sndr)
 
 
+def droop_term(run):
+    """Off-switch droop at 125 C from switch_droop, a worst case kept out of the sum."""
+    droops = [(folder, figure(read_figures(folder / "run.log"), "droop_lsb", folder / "run.log"))
+              for folder in bench_folders(run, "switch_droop")]
+    folder, value = worst(droops)
+    print(f"droop_lsb = {value:.4g} LSB at {place(folder)}")
+    return Term("Off-switch droop at 125 C", place(folder).replace("_temp_125", " at 125 C"), abs(value),
+                "switch_droop bench, droop_lsb, plate at 0.02 V and input at 0.9 V over 75 ns. Fast devices at "
+                "125 C lie outside the specification's corners, and the input and plate levels are the worst "
+                "case, so it is left out of the sum")
+
+
 def verdict_line(run):
     report = run / "report.json"
     if not report.is_file():
@@ -165,7 +177,7 @@ def implied_sndr_db(total_lsb):
     return 20 * math.log10(SIGNAL_RMS_LSB / total_lsb)
 
 
-def render(run_name, verdict, terms, offset, model_sndr):
+def render(run_name, verdict, terms, offset, model_sndr, droop):
     total = root_sum_of_squares(terms)
     sndr = implied_sndr_db(total)
     where, value = model_sndr
@@ -192,11 +204,13 @@ def render(run_name, verdict, terms, offset, model_sndr):
         "",
         "The offset shift between input common modes is static. It moves the transitions decided at a low "
         "common mode against those decided at a high one, which shows in the DNL near mid-scale, so it is "
-        "listed here and left out of the sum.",
+        "listed here and left out of the sum. The off-switch droop at 125 C is listed here too, because its "
+        "worst case lies outside the corners of the sum.",
         "",
         "| Static term | Worst corner | LSB | Source |",
         "|---|---|---|---|",
         f"| {offset.label} | {offset.where} | {offset.lsb:.3f} | {offset.source} |",
+        f"| {droop.label} | {droop.where} | {droop.lsb:.3f} | {droop.source} |",
         "",
     ]
     return "\n".join(lines), total, sndr
@@ -212,11 +226,12 @@ def main():
     print(f"reading {arguments.run}")
     try:
         terms, offset, model_sndr = collect(arguments.run)
+        droop = droop_term(arguments.run)
         verdict = verdict_line(arguments.run)
     except (BudgetError, OSError, ValueError, KeyError) as error:
         sys.exit(f"error_budget: {error}")
 
-    text, total, sndr = render(arguments.run.as_posix(), verdict, terms, offset, model_sndr)
+    text, total, sndr = render(arguments.run.as_posix(), verdict, terms, offset, model_sndr, droop)
     print(f"root sum of squares {total:.3f} LSB, implied SNDR {sndr:.2f} dB, model {model_sndr[1]:.2f} dB")
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
     arguments.output.write_text(text)

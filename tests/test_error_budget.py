@@ -27,6 +27,7 @@ MODEL = {
 }
 THD = {"tt": -80.0, "ss_hot": -70.0}
 RIPPLE = {"tt": 0.1, "ss_hot": 0.0}
+DROOP = {"ss_hot_temp_125": 0.04, "ff_cold_temp_125": 1.65}
 WORST = {"kT/C noise": 0.06, "Comparator noise (estimate)": 0.15, "Capacitor weights and mismatch": 0.10,
          "DAC and reference settling": 0.05, "Switch distortion": 0.04, "Off-switch leakage": 0.12,
          "Supply coupling": 0.1}
@@ -48,6 +49,10 @@ def build_run(folder, model, thd, ripple):
         run = spec / "supply_ripple" / corner
         run.mkdir(parents=True)
         (run / "command.log").write_text(f"reference_code = 715\ncode_rms_lsb = {value}\n")
+    for corner, value in DROOP.items():
+        run = spec / "switch_droop" / corner
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"top_v = 1.0e-02\ndroop_lsb = {value}\n")
     (folder / "report.json").write_text(json.dumps({"name": "aresma", "verdict": "OPEN"}))
     return folder
 
@@ -88,6 +93,17 @@ def test_known_budget(tmp_path):
     assert "SIGNOFF OPEN aresma" in text
     assert "| Comparator noise (estimate) | tt, sample 0 | 0.150 |" in text
     assert "| Implied SNDR | | 59.5 dB | |" in text
+    assert "| Off-switch droop at 125 C | ff_cold at 125 C | 1.650 |" in text
+
+
+def test_droop_kept_out_of_the_sum(tmp_path):
+    run = build_run(tmp_path / "run", MODEL, THD, RIPPLE)
+    droop = error_budget.droop_term(run)
+    assert (droop.where, droop.lsb) == ("ff_cold at 125 C", 1.65)
+    (run / "spec/switch_droop/ff_cold_temp_125/run.log").write_text("top_v = 1.0e-02\n")
+    result = run_script(run, tmp_path / "budget.md")
+    assert result.returncode != 0
+    assert "has no droop_lsb" in result.stderr
 
 
 # The corner named must follow the figures when the corners swap them
