@@ -1,6 +1,6 @@
 # ARESMA datasheet
 
-ARESMA converts a differential input of 1.8 Vpp full scale around 0.45 V into a 10-bit offset-binary code at 10 MS/s. It is built from sg13_lv devices of IHP SG13G2 and runs from 1.08 to 1.32 V over -40 to 125 C with a 0.9 V reference. The capacitor array (sar_dac) is drawn, and every figure of a bench that holds it comes from the extracted array (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. No figure comes from the model, which is not built yet.
+ARESMA converts a differential input of 1.8 Vpp full scale around 0.45 V into a 10-bit offset-binary code at 10 MS/s. It is built from sg13_lv devices of IHP SG13G2 and runs from 1.08 to 1.32 V over -40 to 125 C with a 0.9 V reference. The capacitor array (sar_dac) is drawn, and every figure of a bench that holds it comes from the extracted array (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. DNL, INL and the long-record SNDR come from the real-number model, whose parameters are measured on those netlists at each corner and mismatch sample.
 
 ## Operating conditions
 
@@ -27,7 +27,7 @@ ARESMA converts a differential input of 1.8 Vpp full scale around 0.45 V into a 
 
 ## Timing
 
-The conversion starts at the falling clk. Each decision takes the comparator time, the ready detector and the timer's rising delay, which covers the logic path and the array settling. The tenth decision loads the output register. If clk rises first, the register takes the bits decided so far, with the rest read as 0, and eoc still pulses. Note that rst_n released while clk is low still gives code 0 and an eoc at the next rising clk, because the converting flag of the plan is not built yet.
+The conversion starts at the falling clk. Each decision takes the comparator time, the ready detector and the timer's rising delay, which covers the logic path and the array settling. The tenth decision loads the output register. If clk rises first, the register takes the bits decided so far, with the rest read as 0, and eoc still pulses. A conversion runs only after a falling clk has sampled, so if rst_n is released while clk is low, no code and no eoc come until the next full sample period.
 
 ![One conversion of the loop_time bench at tt](loop_timing_tt.png)
 
