@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/aresma.toml
 PYTHON ?= python3
 
-.PHONY: all build netlists logic layout spectrum area budget model-plots model-offset-shift test unit signoff crossings clean
+.PHONY: all build netlists logic layout spectrum area budget plots model-offset-shift test unit signoff crossings clean
 
 all: build spectrum
 
@@ -53,14 +53,15 @@ area: $(LOGIC_BUILD)/sar_logic_cells.v
 
 # Error budget from the last sign-off run of the models configuration (doc/error_budget.md)
 budget:
-	$(PYTHON) scripts/error_budget.py build/signoff/aresma
+	$(PYTHON) scripts/error_budget.py $(SIGNOFF_RUN)
 
-# Model curves from the last sign-off run of the models configuration
-MODEL_RUN ?= build/signoff/aresma/spec/model/tt_sample_1
+# Datasheet curves from the last sign-off run of the models configuration
+SIGNOFF_RUN ?= build/signoff/aresma
 
-model-plots:
-	$(PYTHON) scripts/plot_model.py $(MODEL_RUN) --spectrum doc/model_spectrum_tt.png --linearity doc/model_linearity_tt.png \
-	  --label "Model, tt sample 1"
+plots:
+	$(PYTHON) scripts/plot_model.py $(SIGNOFF_RUN)/spec/model/tt_sample_1 --spectrum doc/model_spectrum_tt.png \
+	  --linearity doc/model_linearity_tt.png --label "Model, tt sample 1"
+	$(PYTHON) scripts/plot_loop_timing.py $(SIGNOFF_RUN)/spec/loop_time/tt/loop.txt doc/loop_timing_tt.png
 
 # Model with the comparator's offset shift forced to 1.0 mV, outside CI
 model-offset-shift: build

@@ -85,7 +85,7 @@ You need the tools of this machine's image (ngspice 45 with OSDI and d_cosim, Ve
     make crossings  # the shortest bench of each block at the crossings of the ranges (doc/crossings.md)
     make area       # device-area estimates of the schematic blocks (doc/area.md), after signoff run on signoff/sar_dac.toml
     make budget     # error budget (doc/error_budget.md) from the last signoff run on signoff/aresma.toml
-    make model-plots         # model spectrum and DNL/INL curves (doc/) from the same run
+    make plots               # model spectrum, DNL/INL and loop-timing curves (doc/) from the same run
     make logic-bench         # self-checking logic testbench around the model, in Verilator
     make model-offset-shift  # the model at tt with the comparator's offset shift forced to 1.0 mV
 
