@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through four independent reviews before design work, each reading only the requirements and the plan. The reviews worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported only faults that they could show. A second review of the plan added four cases (R2-1 to R2-4). The first whole circuit was then reviewed from its netlists, benches and waveforms (DR-16 to DR-24), and the revised plan once more (DR-25 to DR-29). This table keeps each finding, its fix and the run that covers it. A result names its run and whether it comes from the schematic, the model or an extracted layout. "Not run yet" means exactly that.
+The plan went through four independent reviews before design work, each reading only the requirements and the plan. The reviews worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported only faults that they could show. A second review of the plan added four cases (R2-1 to R2-4). The first whole circuit was then reviewed from its netlists, benches and waveforms (DR-16 to DR-24), and the revised plan once more (DR-25 to DR-29). This table keeps each finding, its fix and the run that covers it. A result names its run and whether it comes from the schematic, the model or an extracted layout. "Not run yet" means exactly that. "CI run" is the clean-clone run of `bash .ci/run` on commit 913e665, the last one made.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan went through four independent reviews before design work, each reading 
      - Weights measured without the switches miss their off capacitance, 2 to 3 LSB near full scale.
      - major
      - Weights and the total top-plate capacitance are measured with both switches off and the comparator attached.
-     - The model bench measures the weights as the small-signal gain from vref to each held top plate, with both switches off and the comparator attached, one side switched at a time, less the 0.15 to 0.16 % that each bit couples into the other side's plate. The conversion bench writes the code difference against the distance from mid-scale (model_agreement.txt) and prints it within and beyond 256 codes of mid-scale: at most 1 LSB in both parts at every corner (`signoff sim signoff/aresma.toml conversion`, and the CI run). A DC point near 0.84 V was not run, because the sine's samples reach 0.84 V of difference.
+     - The model bench measures the weights as the small-signal gain from vref to each held top plate, with both switches off and the comparator attached, one side switched at a time, less the 0.14 to 0.18 % that each bit couples into the other side's plate. The conversion bench writes the code difference against the distance from mid-scale (model_agreement.txt) and prints it within and beyond 256 codes of mid-scale: at most 1 LSB in both parts at every corner (`signoff sim signoff/aresma.toml conversion`, and the CI run). A DC point near 0.84 V was not run, because the sine's samples reach 0.84 V of difference.
    * - DR-9
      - A ripple centred on the corner supply leaves the supply range, and a noise-free DC input makes the deviation depend on its place inside an LSB.
      - major
@@ -101,7 +101,7 @@ The plan went through four independent reviews before design work, each reading 
      - dout changes on the edge that raises eoc, so a capture register clocked by eoc can take a mixture of codes.
      - major
      - eoc rises one register after the output register load in both completion cases.
-     - loop_time prints eoc_lead_ns: 0.39 ns (tt), 0.62 ns (ss_hot), 0.26 ns (ff_cold) and 0.62 ns (ss_cold), held by loop_eoc_lead at 0.2 ns (extracted array, same runs).
+     - loop_time prints eoc_lead_ns: 0.46 ns (tt), 0.73 ns (ss_hot), 0.30 ns (ff_cold) and 0.72 ns (ss_cold) with the converting flag, held by loop_eoc_lead at 0.2 ns (extracted array, CI run).
    * - R2-4
      - Switch leakage has a target but no bench, and the only 125 C corner uses slow devices, which leak ten times less than fast ones.
      - major
@@ -161,7 +161,7 @@ The plan went through four independent reviews before design work, each reading 
      - The second stage and a larger latch input could push ten decisions at ss_hot to about 72 ns.
      - critical
      - Faster reset and a 1.2 um tail in the comparator, a shorter timer delay once the resized drivers settle sooner.
-     - conversion_time on the extracted array: 49.1 ns (tt), 65.4 ns (ss_hot), 40.4 ns (ff_cold) and 59.7 ns (ss_cold), limit 70 ns (`signoff sim signoff/aresma.toml loop_time --corner tt,ss_hot,ff_cold,ss_cold`, and the CI run).
+     - conversion_time on the extracted array: 49.0 ns (tt), 65.2 ns (ss_hot), 40.3 ns (ff_cold) and 59.4 ns (ss_cold) with the converting flag, limit 70 ns (`signoff sim signoff/aresma.toml loop_time --corner tt,ss_hot,ff_cold,ss_cold`, and the CI run).
    * - DR-27
      - At 20 ps a 32-conversion run might take 35 to 50 minutes and CI 76 to 99 minutes.
      - major

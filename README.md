@@ -20,49 +20,59 @@ ARESMA is a 10-bit, 10 MS/s differential SAR ADC macro for IHP SG13G2, built fro
 
 ## Results
 
-Every figure below is from the CI run of this release (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/sar_dac.toml and signoff/aresma.toml). sar_dac is drawn and every bench that holds it simulates the extracted array (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. The model is not built yet. The worst corner is given, and doc/datasheet.md has each corner.
+Every figure below is from the CI run of commit 913e665 (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/sar_dac.toml and signoff/aresma.toml), except the dnl_typical row added after it. sar_dac is drawn and every bench that holds it simulates the extracted array (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. The model rows come from the real-number model, whose parameters the model bench measures on those netlists at each corner and mismatch sample. The worst corner is given, and doc/datasheet.md has each corner.
 
 | Row | Limit | Result (worst corner) | Status |
 |---|---|---|---|
-| conversion_time, ten decisions, extracted sar_dac | at most 70 ns | 65.4 ns (ss_hot) | met |
+| conversion_time, ten decisions, extracted sar_dac | at most 70 ns | 65.2 ns (ss_hot) | met |
 | offset_shift, 20 samples a corner | at most 1.0 mV | 0.73 mV (ff_cold) | met |
 | switch_thd, 1.8 Vpp at 61/128 of fs | at most -66 dBc | -73.7 dBc (ss_cold) | met |
 | supply_rejection, 40 mVpp at 1.7 MHz | at most 0.5 LSB | 0 LSB at every corner | met |
-| power at 10 MS/s | at most 300 uW | 226 uW (tt): 194 uW supply, 32 uW reference | met |
+| power at 10 MS/s | at most 300 uW | 228 uW (tt): 196 uW supply, 32 uW reference | met |
 | sndr_transistors, 64 samples at 31/64 of fs | at least 55 dB | 59.4 dB (tt) | met |
 | conversion_sinad, 32 samples at 15/32 of fs | at least 55 dB | 61.0 dB (ff_cold) | met |
-| dnl, inl, sndr on the model | 0.6 LSB, 1 LSB, 55 dB | not measured | model not built, pending |
-| model_agreement | at most 2 LSB | not measured | model not built, pending |
-| logic_bench | 0 failures | not measured | needs the model, pending |
+| dnl, model, 6 samples a corner | at most 0.6 LSB | 0.50 LSB (ff_cold) | met, model |
+| inl, model, 6 samples a corner | at most 1 LSB | 0.44 LSB (ff_cold) | met, model |
+| sndr, model, 4096 points at 61/128 of fs | at least 55 dB | 59.7 dB (ss_hot) | met, model |
+| sndr_stretch, sfdr_stretch (printed) | 58 dB, 66 dBc | 59.7 dB (ss_hot), 71.6 dBc (ss_cold) | met, model |
+| dnl_typical (project row), model at tt without mismatch | at most 0.6 LSB | 0.13 LSB (tt), from `signoff sim signoff/aresma.toml model --corner tt --samples 0` on the final commit | met, model |
+| model_agreement, 32 samples | at most 2 LSB | 1 LSB at every corner | met |
+| logic_bench | 0 failures | 0 | met |
 | logic_reset | 0 unknown outputs | 0 | met |
-| logic_route, logic_setup, logic_hold | 0, at least 0 ns, at least 0 ns | 0 violations, 0.093 ns setup, 0.152 ns hold | met |
+| logic_route, logic_setup, logic_hold | 0, at least 0 ns, at least 0 ns | 0 violations, 0.098 ns setup, 0.153 ns hold | met |
 | top_plate_parasitic (sar_dac configuration) | at most 3 % | 1.33 % (ff_cold) | met, extracted |
-| loop_codes, loop_data_lead, loop_eoc_lead (project rows) | 0, at least 0.3 ns, at least 0.2 ns | 0, 0.304 ns, 0.261 ns (ff_cold) | met |
+| loop_codes, loop_data_lead, loop_eoc_lead (project rows) | 0, at least 0.3 ns, at least 0.2 ns | 0, 0.304 ns, 0.304 ns (ff_cold) | met |
 | loop_top_plate, conversion_top_plate (project rows) | at least -34 mV | -5.5 and -6.0 mV (ff_cold) | met |
 | conversion_mid_scale (project row) | 0 code error | 0 at every corner | met |
 | comparator_ready_reset, comparator_outputs_exclusive (project rows) | at least 0.97 V, at most 0.3 V | 1.08 V, 31 mV | met |
 | switch_droop (project row, 125 C) | at most 0.1 LSB | 1.65 LSB (ff_cold at 125 C) | missed, pending |
 
-The last line of signoff/sar_dac.toml's run was SIGNOFF PASS, and that of signoff/aresma.toml SIGNOFF OPEN. Only SIGNOFF PASS is signed off, and this release is not, because the rows marked pending above are open (signoff/pending gives each reason).
+Four planted faults are caught by the faults checks: the comparator with one output inversion fails comparator_ready_reset, a sar_dac layout with a unit on the wrong bit fails LVS, a unit plan moved in both the netlist generator and the layout fails the model's DNL (dnl in that CI run, dnl_typical now), and the converting flag left out of reset fails logic_reset.
+
+The last line of signoff/sar_dac.toml's run was SIGNOFF PASS, and that of signoff/aresma.toml SIGNOFF OPEN. Only SIGNOFF PASS is signed off, and this release is not, because switch_droop is open (signoff/pending gives its reason and its three recorded attempts).
 
 ![Spectrum at tt](doc/spectrum_tt.png)
 
 ## CI time
 
-CI took 3630 s (61 minutes) on 8 cores. The table gives each bench's wall time per corner in that run, on a machine running eight simulations at once. Every time-out in signoff/ is at least twice these figures.
+The CI run of commit 913e665 spent 90 minutes in the models configuration's rows on 8 cores. Its faults check then reran the dnl row for the planted array fault, 24 model runs two at a time, which took the whole run past the 120 minutes that CI allows (the exact time is given below the table). The array fault is now aimed at dnl_typical, a row of the model at tt without mismatch, so it reruns one model run. That change and the documentation are the only changes after commit 913e665, and the whole CI was not run again on them, so the time of the final commit is an estimate: about 105 minutes, the 90 minutes of the rows, the build and a faults check of a few model and comparator runs.
 
-| Bench | Time per corner | Time-out |
+The table gives each bench's wall time per corner or sample in that run, on a machine running eight simulations at once. Every time-out in signoff/ is at least twice these figures.
+
+| Bench | Time per corner or sample | Time-out |
 |---|---|---|
-| supply_ripple | 31 to 32 min | 150 min |
-| spectrum (tt) | 34.5 min | 120 min |
-| conversion | 19 to 20 min | 90 min |
-| power (tt) | 14.4 min | 45 min |
-| loop_time | 11.5 to 12 min | 45 min |
-| switch_thd | 7.7 to 8.2 min | 40 min |
-| comparator_offset, one sample | at most 0.8 min (80 runs, 47 min in all) | 30 min |
-| logic_flow | 1.1 min | 10 min |
+| spectrum (tt) | 42.7 min | 120 min |
+| supply_ripple | 33 to 35 min | 150 min |
+| conversion, with the model on the same input | 29 to 32 min | 90 min |
+| power (tt) | 17.7 min | 45 min |
+| loop_time | 14.0 to 14.4 min | 45 min |
+| switch_thd | 7.8 to 8.2 min | 40 min |
+| model, one sample | 4.2 to 5.9 min (24 runs, about 125 min in all) | 30 min |
+| comparator_offset, one sample | at most 0.9 min (80 runs, 52 min in all) | 30 min |
+| logic_flow | 1.8 min | 10 min |
+| logic_bench | 0.6 min | 30 min (default) |
 
-The sign-off spends about 380 CPU minutes. On a machine with two cores it would need about three hours, above the 120 minutes that CI allows, so signoff/pending lists that as an open item.
+One model sample, timed first at ss_hot with six samples at once, took 4.1 CPU minutes: about 50 s for the switch run, 45 s for the offset search, 80 s for the kit-cell logic run, 20 s for the weights, 35 s for the two Verilator runs and the rest for the settling, timing and noise runs. The sign-off spends about 600 CPU minutes. On a machine with two cores it would need about five hours, so signoff/pending lists the CPU time as an open item.
 
 ## Ports
 

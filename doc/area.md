@@ -13,5 +13,5 @@ The device area of each schematic block is summed from its netlist in circuits/.
 | ref_decap | 1 | 4,320.0 | 9 MOS (gate 3,600.0, drain and source 720.0) |
 | vdd_decap | 1 | 14,461.2 | 15 MOS (gate 12,000.0, drain and source 2,400.0), 1 rppd (body 22.5, contact heads 38.7) |
 | sar_dac | 1 | 25,813.3 | drawn layout, cell area from build/signoff/sar_dac/report.json |
-| sar_logic | 1 | 2,391.4 | kit cells after Yosys synthesis, before placement, from build/logic/sar_logic_cells.stat |
-| Total | | 48,402.1 | schematic estimates times their instances, with the drawn sar_dac and the cell area of sar_logic |
+| sar_logic | 1 | 2,507.5 | kit cells after Yosys synthesis, before placement, from build/logic/sar_logic_cells.stat |
+| Total | | 48,518.2 | schematic estimates times their instances, with the drawn sar_dac and the cell area of sar_logic |

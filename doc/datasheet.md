@@ -22,7 +22,7 @@ ARESMA converts a differential input of 1.8 Vpp full scale around 0.45 V into a 
 | clk | in | Sample clock. The falling edge samples |
 | rst_n | in | Asynchronous reset, active low |
 | dout9..dout0 | out | Code, offset binary (vinp above vinn reads 512 or more), valid from the rising eoc for one period |
-| eoc | out | End of conversion, rises at least 0.26 ns after the last dout change and falls at the next falling clk |
+| eoc | out | End of conversion, rises at least 0.30 ns after the last dout change and falls at the next falling clk |
 | vdd, vss | supply | Supply and ground |
 
 ## Timing
@@ -31,18 +31,18 @@ The conversion starts at the falling clk. Each decision takes the comparator tim
 
 ![One conversion of the loop_time bench at tt](loop_timing_tt.png)
 
-The figure shows the first conversion after the warm-up period of the loop_time bench at tt, with the input 0.5 LSB above mid-scale (code 512). It comes from the CI run of commit 06b5dc0, with the analog blocks as schematics, sar_logic as kit cells and the extracted sar_dac, and is drawn by scripts/plot_loop_timing.py from the bench's loop.txt. Each dashed line is a falling ready, which marks a decision. After each of the first nine decisions one more switch line is asserted, and the top plate of that side drops by the weight of its capacitor. The decisions are 5.0 to 5.3 ns apart, the tenth is taken 48.9 ns after the falling clk, and eoc rises at 50.9 ns.
+The figure shows the first conversion after the warm-up period of the loop_time bench at tt, with the input 0.5 LSB above mid-scale (code 512). It comes from the CI run of commit 913e665, with the analog blocks as schematics, sar_logic as kit cells and the extracted sar_dac, and is drawn by scripts/plot_loop_timing.py from the bench's loop.txt (`make plots`). Each dashed line is a falling ready, which marks a decision. After each of the first nine decisions one more switch line is asserted, and the top plate of that side drops by the weight of its capacitor. The decisions are about 5.1 ns apart, the tenth is taken 48.7 ns after the falling clk, and eoc rises about 2 ns later.
 
 ## Performance
 
-Figures are from the CI run of this release (`bash .ci/run` on a clean clone), except those marked with a bench command, which were run with `signoff sim` on the same netlists in the same session.
+Figures are from the CI run of commit 913e665 (`bash .ci/run` on a clean clone), except those marked with a bench command, which were run with `signoff sim` on the same netlists in the same session.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Limit |
 |---|---|---|---|---|---|
 | SINAD, 32 samples at 15/32 of fs (dB) | 61.5 | 62.4 | 61.0 | 62.4 | at least 55 |
 | SFDR, same record (dBc) | 62.8 | 65.8 | 65.7 | 65.8 | |
 | SNDR, 64 samples at 31/64 of fs (dB) | 59.4 | | | | at least 55 |
-| Conversion time, ten decisions (ns) | 49.1 | 65.4 | 40.4 | 59.7 | at most 70 |
+| Conversion time, ten decisions (ns) | 49.0 | 65.2 | 40.3 | 59.4 | at most 70 |
 | Switch THD at 61/128 of fs (dBc) | -82.2 | -76.8 | -86.5 | -73.7 | at most -66 |
 | Switch Ron near full scale (ohm) | 35 | 56 | 27 | 50 | |
 | Largest abs(Vgs) in the switch (V) | 1.28 | 1.15 | 1.39 | 1.16 | design target 1.32 |
@@ -51,11 +51,35 @@ Figures are from the CI run of this release (`bash .ci/run` on a clean clone), e
 | Lowest top plate in a conversion (mV) | -2.8 | -1.3 | -6.0 | -0.8 | at least -34 |
 | Settling wait after the driver edge, shortest (ns) | 3.33 | 3.82 | 3.11 | 3.04 | |
 | Comparator output ahead of falling ready (ns) | 0.44 | 0.70 | 0.30 | 0.63 | at least 0.3 |
+| Last dout change ahead of rising eoc (ns) | 0.46 | 0.73 | 0.30 | 0.72 | at least 0.2 |
 | Falling ready to driver input, kit cells (ns) | 0.46 | 0.72 | 0.30 | 0.74 | |
 | Off-switch droop at 125 C over 75 ns (LSB) | | 0.040 | 1.65 | | at most 0.1 |
-| Power, supply plus reference (uW) | 226 | | | | at most 300 |
+| Power, supply plus reference (uW) | 228 | | | | at most 300 |
 
-The droop row runs the ss_hot and ff_cold device corners at 125 C. The power splits into 194 uW from vdd and 32 uW from vref.
+The droop row runs the ss_hot and ff_cold device corners at 125 C. The power splits into 196 uW from vdd and 32 uW from vref.
+
+### Model figures
+
+The model bench runs at every corner on six mismatch samples. The table gives the worst sample of each figure (the lowest SNDR and SFDR, the largest DNL and INL magnitude), from the CI run of commit 913e665. The record is 4096 points of a -0.5 dBFS sine at 61/128 of fs, and the histogram is 2^20 conversions of a sine 3.6 % beyond full scale, with the end codes excluded.
+
+| Figure, model, worst of 6 samples | tt | ss_hot | ff_cold | ss_cold | Limit |
+|---|---|---|---|---|---|
+| SNDR (dB) | 60.0 | 59.7 | 60.2 | 60.5 | at least 55 (stretch 58) |
+| SFDR (dBc) | 75.9 | 73.9 | 73.5 | 71.6 | stretch 66 |
+| DNL (LSB) | 0.41 | 0.36 | 0.50 | 0.28 | at most 0.6 |
+| INL (LSB) | 0.37 | 0.30 | 0.44 | 0.32 | at most 1.0 |
+| DNL at codes 511 and 512 (LSB) | -0.30 to 0.41 | -0.26 to 0.36 | -0.37 to 0.50 | -0.26 to 0.28 | |
+| DNL at codes 255, 256, 767, 768 (LSB) | -0.16 to 0.32 | -0.17 to 0.31 | -0.19 to 0.36 | -0.14 to 0.27 | |
+| Largest model difference from the transistors, 32 samples (LSB) | 1 | 1 | 1 | 1 | at most 2 |
+| Model SINAD on those 32 samples (dB) | 61.4 | 61.1 | 61.3 | 61.7 | |
+
+With the offset shift forced to 1.0 mV, the model at tt without mismatch reads -0.62 LSB of DNL at code 511 and +0.60 LSB at code 512, against -0.04 and +0.03 LSB with its measured shift of 0.04 mV (`make model-offset-shift`, run once outside CI). An offset shift at the specification's 1.0 mV limit would therefore use the whole DNL limit at mid-scale by itself. The shifts that the model bench measures in its 24 samples reach 0.74 mV, and the DNL at codes 511 and 512 stays within 0.50 LSB.
+
+![Model spectrum at tt](model_spectrum_tt.png)
+
+![Model DNL and INL at tt](model_linearity_tt.png)
+
+Both curves come from mismatch sample 1 at tt of the CI run and are drawn by scripts/plot_model.py (`make plots`).
 
 | Figure, block benches | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
@@ -87,13 +111,13 @@ The model follows these equations, with times in ns from the falling clk pin and
 | Loop | ready falls t_dec after the compare start and rises t_reset later; the next compare starts t_timer after that, while en is high |
 | Completion | sar_logic RTL: the tenth decision loads dout, or rising clks loads the bits decided so far |
 
-The weights w_k are the small-signal gains from vref to each held top plate with both switches off, the comparator attached and the plates at 0.45 V. At a compare both plates sit at the same level, so only these capacitor ratios set a code transition. Weights taken from large steps would fold the voltage dependence of the switch and comparator capacitance into the bits: on the extracted array at ss_hot, large steps gave an MSB 1.1 LSB heavier than the rest and a mid-scale DNL of 1.4 LSB that the charge balance does not have. The settling residual r(t) is the measured MSB step of the same array, driven as the logic drives it, and the compare takes its input at the compare start, where the array has settled least.
+The weights w_k are the small-signal gains from vref to each held top plate with both switches off, the comparator attached and the plates at 0.45 V. At a compare both plates sit at the same level, so only these capacitor ratios set a code transition. Each bit is switched on one side at a time, and the 0.14 to 0.18 % of its step that reaches the other side's plate is subtracted, because a conversion moves one side at a time. Weights taken from large steps would fold the voltage dependence of the switch and comparator capacitance into the bits: on the extracted array at ss_hot, large steps gave an MSB 1.1 LSB heavier than the rest and a mid-scale DNL of 1.4 LSB that the charge balance does not have. The settling residual r(t) is the measured MSB step of the same array, driven as the logic drives it, and the compare takes its input at the compare start, where the array has settled least.
 
 | Parameter | Block bench in the model bench |
 |---|---|
 | t_a, g, c0, c2, c3, delta_cm, buffer delay | switch: both bootstrapped switches with the array, comparator and decoupling, 12 held samples of the 61/128 tone, least-squares fit of the held difference on the source at t_s + its slope, iterated on t_a |
 | w_p,k, w_n,k, C_t | weights: AC gain of vref to the held top plates for every bit switched alone, 10 MHz, top plates held at 0.45 V through 10 Mohm |
-| r(t), lambda | settling: MSB step of each side in hold, residual at 0.5 to 5 ns after the driver input, then the drift of both plates near ground over 80 ns |
+| r(t), lambda | settling: MSB step of each side in hold, residual at 0.5 to 5 ns after the driver input, then the drift of both plates near ground over 40 ns, in the second hold after a power-up from zero |
 | V_os at 0.45, 0.225, 0.1125 and 0.02 V | comparator: bisection of the first decision in the comparator's own timed loop, 11 steps over plus and minus 40 mV, loaded by 3.24 pF a side |
 | t_1mV, tau, t_reset, t_timer | comparator timing: the same loop at 10 mV and 0.3 mV beyond the offset, at 0.45 and 0.02 V |
 | sigma_n | comparator_noise: .noise of the preamplifier at its integration bias, an estimate because ngspice has no periodic noise analysis |
@@ -108,16 +132,16 @@ The held value equals the source voltage 0.136 ns (tt) and 0.132 ns (ff_cold) af
 | Block | Area | Source |
 |---|---|---|
 | sar_dac | 25,813 um2 | drawn layout, `signoff run signoff/sar_dac.toml` |
-| sar_logic | 2,391 um2 of kit cells | Yosys synthesis, before placement |
+| sar_logic | 2,508 um2 of kit cells | Yosys synthesis, before placement |
 | bootstrap_switch, two | 621 um2 each of devices | estimate from the schematic |
 | comparator | 98 um2 of devices | estimate from the schematic |
 | compare_timer | 58 um2 of devices | estimate from the schematic |
 | clock_buffer | 19 um2 of devices | estimate from the schematic |
 | ref_decap | 4,320 um2 of devices | estimate from the schematic |
 | vdd_decap | 14,461 um2 of devices | estimate from the schematic |
-| Total | 48,402 um2 | drawn, synthesised and estimated areas added |
+| Total | 48,518 um2 | drawn, synthesised and estimated areas added |
 
-The estimates add up the device areas of each schematic block: MOS gates with the drain and source areas of their lines, cap_cmim plates, and rppd bodies with their contact heads. They leave out wiring, spacing, wells and substrate ties, so a drawn block will be larger, and the total is a lower bound for the macro. [area.md](area.md) gives what each figure contains. It is written by scripts/device_area.py (`make area`) from circuits/, the kit's standard-cell LEF, and the sar_dac and sar_logic figures of the CI run of commit 06b5dc0.
+The estimates add up the device areas of each schematic block: MOS gates with the drain and source areas of their lines, cap_cmim plates, and rppd bodies with their contact heads. They leave out wiring, spacing, wells and substrate ties, so a drawn block will be larger, and the total is a lower bound for the macro. [area.md](area.md) gives what each figure contains. It is written by scripts/device_area.py (`make area`) from circuits/, the kit's standard-cell LEF, and the sar_dac and sar_logic figures of the CI run of commit 913e665.
 
 ![sar_dac layout](sar_dac_layout.png)
 
