@@ -149,4 +149,18 @@ The picture is made by scripts/plot_layout.py from the GDS that layout/sar_dac.t
 
 ## Error budget
 
-The error budget is in [error_budget.md](error_budget.md), which scripts/error_budget.py (`make budget`) writes from the run folder of `signoff run signoff/aresma.toml`. Each term is its largest value over the corners and mismatch samples, in LSB rms, and the table ends with the root sum of squares, the SNDR that it implies for a full-scale sine and the lowest SNDR of the model. The terms are quantization, kT/C of the extracted array, the comparator noise (a .noise estimate), the capacitor weights and mismatch, settling, switch distortion, off-switch leakage and supply coupling. They come from the model bench, except the supply coupling, which comes from the supply_ripple bench. The THD of the switch_thd bench, converted to LSB rms, is shown beside the model's switch term for comparison. The offset shift with common mode is listed apart as a static term, because it moves the mid-scale transitions rather than adding noise. The model bench has not run yet, so error_budget.md has not been generated, and the script stops with an error on a run folder without it.
+| Term, worst corner and sample | LSB rms |
+|---|---|
+| Quantization | 0.289 |
+| Comparator noise, .noise estimate (ss_hot) | 0.169 |
+| Capacitor weights and mismatch, extracted (ff_cold) | 0.098 |
+| Switch distortion (ss_cold) | 0.077 |
+| Off-switch leakage over a conversion (ss_hot) | 0.044 |
+| kT/C of the extracted array (ss_hot) | 0.032 |
+| Settling at the decision (ss_cold) | 0.019 |
+| Supply coupling, 40 mVpp at 1.7 MHz | 0.000 |
+| Root sum of squares | 0.362 |
+| Implied SNDR for a full-scale sine | 60.0 dB |
+| Lowest model SNDR (ss_hot, sample 4) | 59.7 dB |
+
+Each term is its largest value over the corners and mismatch samples of the CI run of commit 913e665, so the sum bounds the corners rather than describing one of them. The model's SNDR sits 0.3 dB below the implied figure, which is for a full-scale sine, while the model's record is a -0.5 dBFS sine. The settling and leakage terms are peak values counted as rms, which makes the sum pessimistic. The comparator noise, an estimate because ngspice has no periodic noise analysis, is the largest term after quantization. Two terms are kept out of the sum. The offset shift with common mode (at most 0.74 mV, 0.42 LSB, ff_cold) is static and moves the mid-scale transitions, which the DNL rows hold. The off-switch droop at fast devices and 125 C (1.65 LSB over 75 ns with the plate at 0.02 V and the input at 0.9 V) lies outside the specification's corners and stays open in signoff/pending. The full table with each source is in [error_budget.md](error_budget.md), which scripts/error_budget.py writes from the run folder of `signoff run signoff/aresma.toml` (`make budget`).
