@@ -123,6 +123,17 @@ module logic_bench_tb;
     else if (observed != '0) fail(RESET, $sformatf("output not cleared in %s", phase));
   endtask
 
+  // Convert the held input and one more after a reset released with clk high
+  // Both conversions must give their code and an eoc.
+  task automatic convert_after_release();
+    code_check = CHECK_FULL;
+    codes_checked = 0;
+    clk = 1'b0;
+    #(LOW_TIME);
+    convert(random_difference(-0.9, 0.9), LOW_TIME);
+    if (codes_checked != 2) fail(RESET, $sformatf("%0d eoc pulses after release with clk high", codes_checked));
+  endtask
+
   task automatic start_watch();
     watching = 1'b1;
     change_pending = 1'b0;
@@ -327,13 +338,7 @@ module logic_bench_tb;
     if (eoc_count != eoc_before) fail(RESET, "eoc before the first sample after reset");
 
     // The next full conversion after release
-    code_check = CHECK_FULL;
-    codes_checked = 0;
-    clk = 1'b0;
-    #(LOW_TIME);
-    difference = random_difference(-0.9, 0.9);
-    convert(difference, LOW_TIME);
-    if (codes_checked != 2) fail(RESET, $sformatf("%0d eoc pulses after release with clk high", codes_checked));
+    convert_after_release();
 
     // Reset with clk high, while dout holds a code
     code_check = CHECK_NONE;
@@ -347,12 +352,7 @@ module logic_bench_tb;
     #1 check_cleared("released, clk high");
     #(HIGH_TIME - 17.0);
     if (eoc_count != eoc_before) fail(RESET, "eoc before the first sample after reset");
-    code_check = CHECK_FULL;
-    codes_checked = 0;
-    clk = 1'b0;
-    #(LOW_TIME);
-    convert(random_difference(-0.9, 0.9), LOW_TIME);
-    if (codes_checked != 2) fail(RESET, $sformatf("%0d eoc pulses after release with clk high", codes_checked));
+    convert_after_release();
     $display("case 4: %0d failures", failures[RESET]);
 
     // Case 5: rst_n released while clk is low
