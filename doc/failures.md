@@ -145,3 +145,15 @@ In the first form of the converting flag, finish rose at rising clks through clk
 ## Logic flow timed the converting flag against en
 
 With the first form of the converting flag in sar_logic, where en and the enable window took the flag from load_phase, `make logic-flow` read -1.465 ns of setup slack at the slow corner and -0.355 ns at the fast corner. The path ran from load_phase to the en output, which is timed against the driver budget of 1.0 ns after a falling ready. That path is false in operation, because load_phase toggles only at a load, when en is already held low by last (after decision 9) or by clks (at rising clks). The final form takes en and the window from flag_phase, one register later (see the note on the finish pulse). flag_phase is clocked by the end of converting, which STA does not trace as a clock, so that path is not timed, and it is false in operation for the same reason. The flow then needs no exception and reads 0.098 ns of setup slack and 0.153 ns of hold slack with no route violation.
+
+## Model block benches lost their operating point at ss_cold
+
+Two of six mismatch samples of the model bench at ss_cold stopped in the switch run with "Transient op failed, timestep too small" at node xsupply.mid (`signoff sim signoff/aresma.toml model --corner tt,ff_cold,ss_cold`). The operating point with the boost capacitors and floating top plates has no unique solution, and some mismatch draws left ngspice without one. The switch and settling runs now power up from zero (supply and reference ramped in 2 ns, `uic`), and they use only the holds after a full precharge of the boost capacitors, from 105 ns on. The six ss_cold samples then ran, and the rerun of the failing sample's switch run gave an aperture of 0.22 ns.
+
+## Model faults found by the logic bench
+
+The first logic bench around the model showed three faults of the model itself. A parameter file missing timer_delay_ns was accepted with the timer at 0, because the reader only counted lines (a run then read settling_error_lsb = 179 LSB). The clock buffer copied clk into clks in an initial block, so a testbench that set clk at time zero could leave clks low until the first edge and convert a sample never taken. A compare cut short by a brief drop of en waited for en to fall again, which stalled the loop until rising clk. The reader now requires every parameter exactly once, the buffer copies clk in its first pass, and an interrupted compare restarts as soon as en is high again. logic_bench then read 0 failures.
+
+## CI run of the model rows took 151 minutes
+
+The clean-clone CI run of commit 913e665 took 9039 s. Its rows took 90 minutes, but the faults check reran the dnl row for the planted array fault, 24 model runs at two at a time, for 59 minutes. The fault is now aimed at dnl_typical, the same DNL of the model at tt without mismatch, which reruns one model run and fails at 4.03 LSB with the fault (against 0.13 LSB without it).
