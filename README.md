@@ -55,7 +55,7 @@ The last line of signoff/sar_dac.toml's run was SIGNOFF PASS, and that of signof
 
 ## CI time
 
-The CI run of commit 913e665 spent 90 minutes in the models configuration's rows on 8 cores. Its faults check then reran the dnl row for the planted array fault, 24 model runs two at a time, which took the whole run to 9039 s (151 minutes), past the 120 minutes that CI allows. The array fault is now aimed at dnl_typical, a row of the model at tt without mismatch, so it reruns one model run. That change and the documentation are the only changes after commit 913e665, and the whole CI was not run again on them, so the time of the final commit is an estimate: about 105 minutes, the 90 minutes of the rows, the build and a faults check of a few model and comparator runs.
+The CI run of commit 913e665 spent 90 minutes in the models configuration's rows on 8 cores. Its faults check then reran the dnl row for the planted array fault, 24 model runs two at a time, which took the whole run to 9039 s (151 minutes), past the 120 minutes that CI allows. The array fault is now aimed at dnl_typical, a row of the model at tt without mismatch, so it reruns one model run. That change, a refactor of the logic bench and the documentation are the only changes after commit 913e665. A clean-clone CI run of the final commit was started but had not finished when this README was written, so the time of the final commit is an estimate: about 105 minutes, the 90 minutes of the rows, the build and a faults check of a few model and comparator runs.
 
 The table gives each bench's wall time per corner or sample in that run, on a machine running eight simulations at once. Every time-out in signoff/ is at least twice these figures.
 
