@@ -12,7 +12,7 @@ xcsettle boost_bottom vss cap_cmim w=11.5u l=11.5u $ 200 fF takes the gate charg
 * the bottom plate, still at vin, before the plate is grounded, so no device
 * sees more than the boost while boost_top is at vin plus the boost.
 xmdrive gate control boost_top boost_top sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.765p as=0.765p pd=5.52u ps=5.52u $ charges the 45 fF gate within 1 ns, small to keep control light
-xmrelease gate control boost_bottom vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.02p as=1.02p pd=7.02u ps=7.02u $ drops the gate to the bottom plate within 100 ps at ss_cold
+xmrelease gate release boost_bottom vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.02p as=1.02p pd=7.02u ps=7.02u $ drops the gate to the bottom plate within 100 ps at ss_cold
 xmpullup control gate boost_top boost_top sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ latches control high once the gate falls, weak so track can start at ss_cold
 xmkeeper control gate boost_bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, so the turn-off kick overrides it
 
@@ -26,11 +26,23 @@ xmkick control kick boost_top boost_top sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.7p a
 xmarm kick control boost_top boost_top sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ parks kick at boost_top during track
 xmrearm kick gate boost_top boost_top sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ parks kick at boost_top in hold, so the rising driver cannot lift it above boost_top
 xmguard control vdd guard vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.51p as=0.51p pd=4.02u ps=4.02u $ cascode, control reaches 2.2 V
-xmstart guard clks boost_bottom vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.51p as=0.51p pd=4.02u ps=4.02u $ pulls control to the grounded bottom plate when track starts, overrides xmpullup
+xmstart guard clks startmid vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.765p as=0.765p pd=5.52u ps=5.52u $ pulls control to the grounded bottom plate when track starts, overrides xmpullup
+xmstartlate startmid tracklate boost_bottom vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.765p as=0.765p pd=5.52u ps=5.52u $ waits for tracklate, so the boost starts after the gate has left the rail
 
-* Hold the gate at the bottom plate
+* Release the gate with its own control
+* xmrelease must let go in late hold, while control stays high to keep xmdrive
+* off, so its gate is kicked up beside control and later pulled to the hold rail.
+xmkickrelease release kick boost_top boost_top sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ lifts the 8 fF release node with control
+xmreleasecas release vdd releasemid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cascode, release reaches 2.2 V
+xmreleasetrack releasemid negtrack releasestack vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ brings release up from the rail at track start and holds it at the bottom plate, as control
+xmreleaseclock releasestack clks boost_bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ lets go with clks, before negtrack falls, so it never fights the turn-off kick
+xmreleasehold releasemid neghold vneg vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cuts xmrelease once the bottom plate is grounded
+
+* Hold the gate on the negative rail
+* The held switch leaks about 114 nA at fast devices and 125 C with its gate at
+* 0 V. With the gate 0.2 V below the top plate it leaks about 2 nA.
 xmholdcas gate vdd holdmid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cascode, the gate reaches 2.2 V
-xmhold holdmid clksb boost_bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ to the bottom plate, so the cascode sees at most the boost
+xmhold holdmid neghold vneg vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ late in hold, after the gate has followed the bottom plate to ground
 
 * Recharge the boost capacitor
 xmcharge vdd gate boost_top boost_top sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ recharges 600 fF within 5 ns
@@ -47,6 +59,65 @@ xmdelayn2 late early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102
 xmdelayp2 late early vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ weak, into 12 fF for about 80 ps
 xclate late vss cap_cmim w=2.8u l=2.8u $ 12 fF with the gate of xmground
 
+* Delay the track clock
+* tracklate starts the boost 0.4 ns late, so that neghold has cut the gate's
+* path to the rail first. holddelayed keeps the rail's hold devices off for
+* about 2 ns of hold, while the bottom plate is grounded.
+xmtrack1n trackearly_b clks vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, into 12 fF
+xmtrack1p trackearly_b clks vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ weak, into 12 fF
+xctrack1 trackearly_b vss cap_cmim w=2.8u l=2.8u $ 12 fF, about 0.2 ns
+xmtrack2n tracklate trackearly_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, into 12 fF
+xmtrack2p tracklate trackearly_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ weak, into 12 fF
+xctrack2 tracklate vss cap_cmim w=2.8u l=2.8u $ 12 fF, about 0.2 ns
+xmtrack3n trackslow_b tracklate vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long channel, into 20 fF for about 0.8 ns
+xmtrack3p trackslow_b tracklate vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ long channel, into 20 fF for about 0.8 ns
+xctrack3 trackslow_b vss cap_cmim w=3.6u l=3.6u $ 20 fF
+xmtrack4n trackslow trackslow_b vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long channel, into 20 fF for about 0.8 ns
+xmtrack4p trackslow trackslow_b vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ long channel, into 20 fF for about 0.8 ns
+xctrack4 trackslow vss cap_cmim w=3.6u l=3.6u $ 20 fF
+
+* Mark late hold
+* holdlate is high from about 2 ns after the sampling edge until track starts.
+xmlaten1 holdlate clks vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ falls as soon as track starts
+xmlaten2 holdlate trackslow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ NOR input
+xmlatep1 latestack clks vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NOR, series pair
+xmlatep2 holdlate trackslow latestack vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NOR, series pair
+xmlateinvn holdlate_b holdlate vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ complement for the level shifter
+xmlateinvp holdlate_b holdlate vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ complement for the level shifter
+
+* Shift track and late hold down to the rail
+* Every NMOS with a terminal on the rail needs its gate on the rail when off,
+* because 0 V on its gate is 0.2 V of forward drive at fast devices and 125 C.
+* Each pull-down has an input device in series that turns off with the same
+* edge that turns its pull-up on, so the shifters flip without contention at
+* ss_cold and draw no crowbar charge from the rail.
+xmtrackup negtrack clksb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ lifts 6 fF within 0.1 ns
+xmtrackdown negtrack negtrack_b trackcut vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ cross-coupled holder
+xmtrackcut trackcut clksb vneg vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ input, off while xmtrackup lifts
+xmtrackupb negtrack_b clks vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ lifts 3 fF within 0.1 ns
+xmtrackdownb negtrack_b negtrack trackcut_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ cross-coupled holder
+xmtrackcutb trackcut_b clks vneg vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ input, off while xmtrackupb lifts
+xmholdup neghold holdlate_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ lifts 6 fF within 0.1 ns
+xmholddown neghold neghold_b holdcut vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ cross-coupled holder
+xmholdcut holdcut holdlate_b vneg vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ input, off while xmholdup lifts
+xmholdupb neghold_b holdlate vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ lifts 3 fF within 0.1 ns
+xmholddownb neghold_b neghold holdcut_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ cross-coupled holder
+xmholdcutb holdcut_b holdlate vneg vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ input, off while xmholdupb lifts
+
+* Pump the hold rail
+* pump resets to ground in late hold and falls by a fifth of vdd when pumpdrive
+* falls in track, so vneg settles near -0.2 vdd less its load and stays within
+* 1.6 V of vdd at 1.32 V. Every capacitor on pump and vneg goes to ground,
+* because a MOS capacitor to vdd would lift them with the supply ramp and hold
+* the gate above ground for the first conversions.
+xmdriven pumpdrive tracklate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ moves 0.5 pF within 2 ns
+xmdrivep pumpdrive tracklate vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ moves 0.5 pF within 2 ns
+xcpump pump pumpdrive cap_cmim w=19.5u l=19.5u $ 0.6 pF
+xcdivider pump vss cap_cmim w=39u l=39u $ 2.4 pF, a fifth of vdd on pump and 3 pF to recharge the rail each period
+xmpumpreset pump neghold vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.51p as=0.51p pd=4.02u ps=4.02u $ resets 3 pF within 3 ns, also before the first track phase
+xmpumptransfer pump negtrack vneg vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.51p as=0.51p pd=4.02u ps=4.02u $ shares 3 pF with the rail within 10 ns
+xcrail vneg vss cap_cmim w=43.6u l=43.6u $ 3 pF, steps by about 20 mV when the hold devices switch
+
 * Add estimated wire loads
 cwiregate gate vss 5f $ estimate
 cwiretop boost_top vss 5f $ estimate, with the wells of the PMOS devices on boost_top
@@ -56,4 +127,7 @@ cwirekick kick vss 1f $ estimate
 cwirekickdrive kickdrive vss 1f $ estimate
 cwirein vin vss 5f $ estimate
 cwireout vout vss 5f $ estimate
+cwirerelease release vss 2f $ estimate
+cwirerail vneg vss 10f $ estimate, rail to both hold paths
+cwirepump pump vss 5f $ estimate
 .ends bootstrap_switch

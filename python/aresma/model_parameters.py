@@ -23,13 +23,14 @@ WEIGHT_FREQUENCY = 10e6
 
 # Transient runs power up from zero, because the operating point with the
 # boost capacitors fails at ss_cold in some mismatch samples. The first hold
-# precharges the boost capacitors, so the runs use the holds from 105 ns on.
+# precharges the boost capacitors, and the hold rails need four periods to
+# reach their level, so the settling run uses the hold from 405 ns on.
 # MSB steps in that hold, p side first, then both plates leak near ground
-# until the next track phase at 180 ns.
-MSB_STEP = {"p": 112.0, "n": 120.0}
+# until the next track phase at 480 ns.
+MSB_STEP = {"p": 412.0, "n": 420.0}
 SETTLING_LAGS = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0)
-LEAK_FROM = 135.0
-LEAK_TO = 175.0
+LEAK_FROM = 435.0
+LEAK_TO = 475.0
 
 # Switch run: hold edges 1 to 12 of the 61/128 tone
 SWITCH_SAMPLES = 12
