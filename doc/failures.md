@@ -66,13 +66,27 @@ The first turn-off kick from clksb through a capacitor was too weak, the gate fe
 
 switch_droop reads 1.68 LSB over 75 ns at ff_cold moved to 125 C, against 0.1 LSB (`signoff sim signoff/aresma.toml switch_droop --corner ss_hot,ff_cold --at temp=125`). switch_leakage measures the held switch there at 114 nA with the top plate at +14 mV and 566 nA at -50 mV, where the droop budget allows 7.6 nA. On the 24 um sampling device alone (fast devices, 125 C, 0.875 V across) the leakage is 114 nA with the gate at 0 V, 14.4 nA at -0.1 V and 1.9 nA at -0.2 V, so the gate must sit near -0.13 V or lower in hold. A longer channel leaks more in this kit (490 nA at 0.26 um).
 
-Three attempts are recorded, and none meets the row.
+The first three attempts are recorded here, and none met the row.
 
 1. Sizing alone. The budget allows only about 1.5 um of sampling width, far below the Ron that switch_thd needs at ss_cold.
 2. A sampling gate split from the bootstrap gate by a 6 um PMOS, with a cap_cmim kick below ground in hold (scratch copies of the switch_droop deck at fast devices, 125 C, 1.32 V). The PMOS pulls the gate down only to its own threshold (about 0.19 V), and the floating gate then follows the input step through the overlap capacitance, so droop read 29.6 to 30.9 LSB. A 12 um driver with a 5 by 5 um kick capacitor took the gate to -0.14 V only 45 ns after turn-off, and the held plate moved by about 20 LSB. A negative gate also puts 1.52 V across xmcharge, xmpullup and xmrearm, whose gates are on the gate node, so a working version needs its own level-shifted release and hold path.
 3. A T-switch of two 48 um devices with the middle node grounded in hold. It leaked 33 nA at +14 mV (0.43 LSB over 75 ns) and doubled the hold capacitance to 36 fF, which lowers the boost and the Ron margin at ss_cold.
 
-The row stays open with its best figure, 1.68 LSB. The same measurement sets the lowest allowed top plate: at -34 mV the held switch passes 380 nA, which loses 0.1 LSB in a 1.5 ns dip, so the whole-circuit rows hold every top plate at or above -34 mV.
+The row stayed open with its best figure, 1.68 LSB, until the hold rail below. The same measurement, with the gate at ground, set the lowest allowed top plate: at -34 mV the held switch passes 380 nA, which loses 0.1 LSB in a 1.5 ns dip, so the whole-circuit rows hold every top plate at or above -34 mV.
+
+## Linearity at fast devices and 125 C
+
+The model bench with the ff_cold device corner moved to 125 C, on the release before the hold rail, read DNL 1.089 LSB at 1.08 V and 1.107 LSB at 1.32 V against 0.6, and INL 0.990 and 0.993 LSB against 1.0 (`signoff sim signoff/aresma.toml model --corner ff_cold --at temp=125 --at vdd=1.08`, then 1.32, no mismatch). The conversion bench there read both mid-scale samples one code off (code error 2) at a SINAD of 58.2 dB (`signoff sim signoff/aresma.toml conversion --corner ff_cold --at temp=125`). The cause is the held switch's off current of about 114 nA with its gate at ground, and these cases are now the rows dnl_fast_hot, inl_fast_hot and conversion_mid_scale_fast_hot.
+
+## Hold rail for the sampling gate
+
+The sampling gate is now held on a rail near -0.2 vdd in hold, pumped from the clock in every track phase. Each attempt below ran switch_droop with the ff_cold device corner at 125 C (`signoff sim signoff/aresma.toml switch_droop --corner ff_cold --at temp=125 --at vdd=1.08,1.32`).
+
+1. A 0.3 pF pump capacitor over a 1.2 pF divider and a 1 pF rail, with plain cross-coupled level shifters, and four 200 ns periods before the droop window. The rail stepped up by 75 mV when the hold devices switched, because the release node falls from about 1.2 V to the rail and the gate from ground to the rail, and it had not settled in four periods. The gate sat at -0.094 V and droop read 0.283 LSB at 1.32 V.
+2. A 0.6 pF pump capacitor over a 2.4 pF PMOS divider to vdd and a 2 pF rail. The gate sat at -0.119 V (1.08 V) and -0.143 V (1.32 V), and droop read 0.157 and 0.111 LSB.
+3. 0.9 pF over 3.6 pF, a 3 pF rail and eight periods before the droop window. Droop read 0.099 LSB at 1.08 V, just inside the row.
+
+hold_rail then stopped with "timestep too small" at ss_cold. The waveform showed neghold stuck near 0.6 V while its 1 um pull-up fought the 0.3 um cross-coupled NMOS, and the crowbar current lifted the rail to +0.09 V. Each pull-down of the level shifters now has an input NMOS in series that turns off with the edge that turns its pull-up on, so they flip without contention and draw no crowbar charge from the rail. The same run showed the rail at +0.24 V at the end of the first hold after power-up, because the PMOS divider to vdd lifted the pump node with the supply ramp before its first reset, which would have left the gate above ground for the first conversions. The divider is now a cap_cmim to ground, and the rail never rises above -0.05 V after power-up. With that, the gate sits at -0.163 V (1.08 V) and -0.194 V (1.32 V), droop reads 0.070 and 0.047 LSB, and switch_leakage reads 4.0 and 2.4 nA with the plate at +14 mV against 114 nA before, all at fast devices and 125 C.
 
 ## Gate stress at ff_cold
 
