@@ -8,11 +8,11 @@ Off-switch droop of a top plate near ground
 .include ../circuits/ref_decap.spice
 
 * Feed supplies, reference, clock and input
-* The clock starts high, so the operating point is found in track. Eight
-* track phases charge the hold rails and both top plates to 0.02 V, then the
-* input pins step to 0.9 V 3 ns into a hold phase of 175 ns.
-xsupply vdd 0 supply_source level={vdd}
-xreference vref 0 reference_source level={vref}
+* The run powers up from zero with the clock high. Eight track phases charge
+* the hold rails and both top plates to 0.02 V, then the input pins step to
+* 0.9 V 3 ns into a hold phase of 175 ns.
+xsupply vdd 0 supply_source level={vdd} ramp=2n
+xreference vref 0 reference_source level={vref} ramp=2n
 xclock clk 0 clock_source level={vdd} period=200n high=25n delay=-20n
 xlow lowp lown 0 dc_input cm=0.02 difference=0
 xstepp vinp lowp step_source level=0.88 delay=1608n
@@ -35,7 +35,7 @@ cloadn outn 0 10f
 
 .control
 save v(topp) v(topn) v(vinp) v(vinn) v(xswitchp.gate) v(xswitchn.gate) v(xswitchp.vneg) v(xswitchn.vneg)
-tran 0.1n 1686n
+tran 0.1n 1686n 0 1n uic
 
 * Read the held level and the input after the step
 meas tran top_v find v(topp) at=1610n

@@ -8,9 +8,11 @@ Bootstrapped switch distortion with the DAC load
 .include ../circuits/ref_decap.spice
 
 * Feed supplies, reference, clock and input
-* The clock starts high so that the operating point is found in track.
-xsupply vdd 0 supply_source level={vdd}
-xreference vref 0 reference_source level={vref}
+* The run powers up from zero, because the hold rails have no operating
+* point of their own. The clock starts high, so the first hold ends at 105 ns
+* and the record starts in the second.
+xsupply vdd 0 supply_source level={vdd} ramp=2n
+xreference vref 0 reference_source level={vref} ramp=2n
 xclock clk 0 clock_source level={vdd} period=100n high=25n delay=-20n
 xinput vinp vinn 0 sine_input cm=0.45 amplitude=0.9 freq={61/128*10meg}
 
@@ -37,7 +39,7 @@ save v(clk) v(vinp) v(vinn) v(topp) v(topn) v(xinput.rawp) v(clks) v(clksb) v(vd
 + v(xswitchn.guard) v(xswitchn.holdmid) v(xswitchn.early) v(xswitchn.late) v(xswitchn.kickdrive)
 * Cap the step at 1 ns, not 0.1 ns. Gear's own step control resolves the
 * edges, and the held samples moved by at most 24 uV at ss_cold.
-tran 0.1n 12.82u 0 1n
+tran 0.1n 12.82u 0 1n uic
 
 * Measure Ron near full scale from the source resistor current in one track phase
 let switch_v = v(vinp) - v(topp)

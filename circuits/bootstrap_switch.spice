@@ -60,24 +60,25 @@ xmdelayp2 late early vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204
 xclate late vss cap_cmim w=2.8u l=2.8u $ 12 fF with the gate of xmground
 
 * Delay the track clock
-* tracklate starts the boost 0.4 ns late, so that neghold has cut the gate's
-* path to the rail first. holddelayed keeps the rail's hold devices off for
-* about 2 ns of hold, while the bottom plate is grounded.
+* tracklate starts the boost about 0.3 ns late, so that neghold has cut the
+* gate's path to the rail first. trackslow keeps the rail's hold devices off
+* for 1 to 2.5 ns of hold, until the bottom plate is grounded, so that the
+* gate's charge goes to ground and not into the rail.
 xmtrack1n trackearly_b clks vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, into 12 fF
 xmtrack1p trackearly_b clks vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ weak, into 12 fF
 xctrack1 trackearly_b vss cap_cmim w=2.8u l=2.8u $ 12 fF, about 0.2 ns
 xmtrack2n tracklate trackearly_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, into 12 fF
 xmtrack2p tracklate trackearly_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ weak, into 12 fF
 xctrack2 tracklate vss cap_cmim w=2.8u l=2.8u $ 12 fF, about 0.2 ns
-xmtrack3n trackslow_b tracklate vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long channel, into 20 fF for about 0.8 ns
-xmtrack3p trackslow_b tracklate vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ long channel, into 20 fF for about 0.8 ns
-xctrack3 trackslow_b vss cap_cmim w=3.6u l=3.6u $ 20 fF
-xmtrack4n trackslow trackslow_b vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long channel, into 20 fF for about 0.8 ns
-xmtrack4p trackslow trackslow_b vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ long channel, into 20 fF for about 0.8 ns
-xctrack4 trackslow vss cap_cmim w=3.6u l=3.6u $ 20 fF
+xmtrack3n trackslow_b tracklate vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ longer channel, into 12 fF
+xmtrack3p trackslow_b tracklate vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ longer channel, into 12 fF
+xctrack3 trackslow_b vss cap_cmim w=2.8u l=2.8u $ 12 fF
+xmtrack4n trackslow trackslow_b vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ longer channel, into 12 fF
+xmtrack4p trackslow trackslow_b vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ longer channel, into 12 fF
+xctrack4 trackslow vss cap_cmim w=2.8u l=2.8u $ 12 fF
 
 * Mark late hold
-* holdlate is high from about 2 ns after the sampling edge until track starts.
+* holdlate is high from 1 to 2.5 ns after the sampling edge until track starts.
 xmlaten1 holdlate clks vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ falls as soon as track starts
 xmlaten2 holdlate trackslow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ NOR input
 xmlatep1 latestack clks vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NOR, series pair
