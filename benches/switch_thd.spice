@@ -138,10 +138,11 @@ print max_vgs_v max_vgd_v max_vds_v
 let half = mean(v(vdd)) / 2
 let low = 0.2 * half
 let high = 1.8 * half
-meas tran clks_rise trig v(clks) val=$&low rise=2 targ v(clks) val=$&high rise=2
-meas tran clks_fall trig v(clks) val=$&high fall=2 targ v(clks) val=$&low fall=2
-meas tran clksb_rise trig v(clksb) val=$&low rise=2 targ v(clksb) val=$&high rise=2
-meas tran clksb_fall trig v(clksb) val=$&high fall=2 targ v(clksb) val=$&low fall=2
+* Skip the power-up ramp, which crosses the low level without a full edge.
+meas tran clks_rise trig v(clks) val=$&low rise=1 td=150n targ v(clks) val=$&high rise=1 td=150n
+meas tran clks_fall trig v(clks) val=$&high fall=1 td=150n targ v(clks) val=$&low fall=1 td=150n
+meas tran clksb_rise trig v(clksb) val=$&low rise=1 td=150n targ v(clksb) val=$&high rise=1 td=150n
+meas tran clksb_fall trig v(clksb) val=$&high fall=1 td=150n targ v(clksb) val=$&low fall=1 td=150n
 let clks_rise_ps = clks_rise * 1e12
 let clks_fall_ps = clks_fall * 1e12
 let clksb_rise_ps = clksb_rise * 1e12
