@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
-from aresma import records  # noqa: E402
+from aresma import records, stress  # noqa: E402
 
 EXPECTED_CODES = [512, 511, 514]
 LSB = 1.8 / 1024
@@ -37,12 +37,21 @@ difference = columns["v(xadc.topp)"] - columns["v(xadc.topn)"]
 if holds.size < len(EXPECTED_CODES) + 1:
     sys.exit(f"only {holds.size} hold edges in the run")
 
-conversion_times, settle_times, top_errors, data_leads = [], [], [], []
+conversion_times, settle_times, top_errors, data_leads, tenth_common_modes = [], [], [], [], []
 for number, hold in enumerate(holds[1:len(EXPECTED_CODES) + 1]):
     end = records.first_after(tracks, hold) or hold + PERIOD
     decisions = ready_falls[(ready_falls > hold) & (ready_falls < end)]
     print(f"conversion {number}: {decisions.size} decisions", file=sys.stderr)
     conversion_times.append((decisions[9] if decisions.size >= 10 else end) - hold)
+
+    # Comparator input common mode at the tenth compare
+    compares = clkc_rises[(clkc_rises > hold) & (clkc_rises < end)]
+    if compares.size >= 10:
+        common = (records.value_at(time, columns["v(xadc.topp)"], compares[9])
+                  + records.value_at(time, columns["v(xadc.topn)"], compares[9])) / 2
+        tenth_common_modes.append(common)
+    else:
+        tenth_common_modes.append(float("nan"))
 
     # Data ahead of each falling ready
     for decision in decisions:
@@ -105,6 +114,15 @@ print(f"top_error_max_lsb = {max(top_errors):.4f}" if top_errors else "top_error
 print(f"data_lead_min_ns = {min(data_leads) * 1e9:.3f}" if data_leads else "data_lead_min_ns = nan")
 print(f"eoc_lead_ns = {min(eoc_leads) * 1e9:.3f}" if eoc_leads else "eoc_lead_ns = nan")
 print(f"top_min_mv = {top_min * 1e3:.2f}")
+for number, common in enumerate(tenth_common_modes):
+    print(f"tenth_common_mode_{number}_mv = {common * 1e3:.2f}")
+print(f"tenth_common_mode_min_mv = {np.min(tenth_common_modes) * 1e3:.2f}")
 print(f"ready_low_min_ns = {min(ready_lows) * 1e9:.3f}" if ready_lows else "ready_low_min_ns = nan")
 print(f"ready_low_level_v = {ready[after].min():.3f}")
 print(f"ready_fall_max_ns = {max(ready_transitions) * 1e9:.3f}" if ready_transitions else "ready_fall_max_ns = nan")
+
+# Count the excesses of the kit's device-voltage check
+print(f"reading {folder / 'run.log'}", file=sys.stderr)
+found = stress.excesses(folder / "run.log", folder / "run.sp")
+for name, value in stress.report(found, "xmsentinel", sys.stderr).items():
+    print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")

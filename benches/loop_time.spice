@@ -3,6 +3,15 @@ Conversion loop timing, logic as kit cells
 .include ../circuits/sar_adc.spice
 .include ../build/logic/sar_logic_cells.spice
 
+* Turn on the kit's device-voltage check
+* SWSOA must be set after the model library, whose own .param SWSOA=0 wins
+* otherwise. signoff puts the library ahead of the deck, so any deck line will do.
+.param SWSOA=1
+
+* Overstress a lone sentinel device for 2 ns, so that a run without the check fails
+vsentinel sentinel 0 pwl(0 1.7 1n 1.7 2n 0)
+xmsentinel 0 sentinel 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ smallest device, its lines only prove the check
+
 * Trapezoidal steps at reltol 1e-3 run 2.5 times faster than gear at 1e-4, and
 * moved the held top-plate difference by less than 0.02 LSB at tt. The step is
 * capped at 20 ps in tran, because the latch regenerates in about 40 ps at

@@ -1,0 +1,54 @@
+Bootstrapped switch device voltages with the DAC load
+.include sources.spice
+.include ../circuits/clock_buffer.spice
+.include ../circuits/bootstrap_switch.spice
+.include ../circuits/sar_dac.spice
+.include ../circuits/comparator.spice
+.include ../circuits/vdd_decap.spice
+.include ../circuits/ref_decap.spice
+
+* Turn on the kit's device-voltage check
+* SWSOA must be set after the model library, whose own .param SWSOA=0 wins
+* otherwise. signoff puts the library ahead of the deck, so any deck line will do.
+.param SWSOA=1
+
+* Overstress a lone sentinel device for 2 ns, so that a run without the check fails
+vsentinel sentinel 0 pwl(0 1.7 1n 1.7 2n 0)
+xmsentinel 0 sentinel 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ smallest device, its lines only prove the check
+
+* Feed supplies, reference, clock and input
+* The input is the one of switch_thd. Its peaks fall inside the track phases
+* of periods 7 to 11, on alternate sides, so 1.2 us reaches the extremes of
+* the whole 12.8 us record.
+xsupply vdd 0 supply_source level={vdd}
+xreference vref 0 reference_source level={vref}
+xclock clk 0 clock_source level={vdd} period=100n high=25n delay=-20n
+xinput vinp vinn 0 sine_input cm=0.45 amplitude=0.9 freq={61/128*10meg}
+
+* Build the sampling network with its loads
+xbuffer clk clks clksb vdd 0 clock_buffer
+xswitchp vinp topp clks clksb vdd 0 bootstrap_switch
+xswitchn vinn topn clks clksb vdd 0 bootstrap_switch
+xdac topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref 0 sar_dac
+xcomparator topp topn 0 outp outn vdd 0 comparator
+xvdddecap vdd 0 vdd_decap
+xrefdecap vref 0 ref_decap
+
+* Load the clocks and comparator outputs, estimates
+clogicclks clks 0 30f
+clogicclksb clksb 0 10f
+cloadp outp 0 10f
+cloadn outn 0 10f
+
+.control
+save v(vinp) v(vinn) v(topp) v(topn)
+tran 0.1n 1.2u 0 1n
+
+* Check that both sides reached both ends of the input
+meas tran vinp_max max v(vinp)
+meas tran vinp_min min v(vinp)
+meas tran vinn_max max v(vinn)
+meas tran vinn_min min v(vinn)
+print vinp_max vinp_min vinn_max vinn_min
+.endc
+.end
