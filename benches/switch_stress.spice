@@ -12,10 +12,6 @@ Bootstrapped switch device voltages with the DAC load
 * otherwise. signoff puts the library ahead of the deck, so any deck line will do.
 .param SWSOA=1
 
-* Overstress a lone sentinel device for 2 ns, so that a run without the check fails
-vsentinel sentinel 0 pwl(0 1.7 1n 1.7 2n 0)
-xmsentinel 0 sentinel 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ smallest device, its lines only prove the check
-
 * Feed supplies, reference, clock and input
 * The input is the one of switch_thd. Its peaks fall inside the track phases
 * of periods 7 to 11, on alternate sides, so 1.2 us reaches the extremes of
@@ -39,6 +35,13 @@ clogicclks clks 0 30f
 clogicclksb clksb 0 10f
 cloadp outp 0 10f
 cloadn outn 0 10f
+
+* Overstress a lone sentinel device for 2 ns, so that a run without the check fails
+* Keep it after the circuit. Placed ahead of it, the device order alone made
+* the operating point fail at ss_cold (gmin and source stepping, then a
+* transient op with timestep too small).
+vsentinel sentinel 0 pwl(0 1.7 1n 1.7 2n 0)
+xmsentinel 0 sentinel 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ smallest device, its lines only prove the check
 
 .control
 save v(vinp) v(vinn) v(topp) v(topn)
