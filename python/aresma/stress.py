@@ -24,7 +24,7 @@ class Safe:
 
 # The model prints each pair with the sign of an NMOS (a PMOS has its signs
 # turned), so a positive Vgb is the gate above the bulk of an NMOS and a
-# positive Vdb is a reverse-biased drain diode. The 2.5 V ceiling is the
+# positive Vdb or Vsb is a reverse-biased diode. The 2.5 V ceiling is the
 # 1.6 V limit above the 0.9 V top of the input, beyond which no node of the
 # switch goes.
 SAFE = (
@@ -34,9 +34,12 @@ SAFE = (
     Safe("bootstrap_switch", ("xmrelease",), "Vgb", 1.6, 2.5,
          "control is above 1.6 V only at turn-off, while the source (boost_bottom) is still at vin, "
          "so the channel is inverted and the oxide holds Vgs and Vgd, which are counted on their own"),
-    Safe("bootstrap_switch", ("xmholdcas", "xmrelease", "xmguard", "xmkeeper"), "Vdb", 1.6, 2.5,
-         "drain diode on the boosted gate or control node, reverse biased far below its 12 V junction "
-         "breakdown; the 2.0 V drain breakdown is guarded by Vds and Vgd, which are counted on their own"),
+    Safe("bootstrap_switch", ("xmholdcas", "xmrelease", "xmguard", "xmkeeper", "xmhold"), "Vdb", 1.6, 2.5,
+         "drain diode on the boosted gate or control node or on holdmid, reverse biased far below its 12 V "
+         "junction breakdown; the 2.0 V drain breakdown is guarded by Vds and Vgd, which are counted on their own"),
+    Safe("bootstrap_switch", ("xmholdcas",), "Vsb", 1.6, 2.5,
+         "source diode on holdmid, which the clksb edge lifts to 1.61 V at turn-off with fast devices at 125 C, "
+         "reverse biased far below its 12 V junction breakdown"),
 )
 
 
