@@ -127,6 +127,23 @@ The weights w_k are the small-signal gains from vref to each held top plate with
 
 The held value equals the source voltage 0.136 ns (tt) and 0.132 ns (ff_cold) after the start of the clk pin's 0.5 ns falling edge, which puts it 0.12 ns ahead of the pin's half-supply crossing, as switch_thd also fits it. The switch gate falls through vin + 0.5 V 0.61 ns (tt) and 0.50 ns (ff_cold) after the start of that edge. The gap of 0.47 ns at tt between the two is the tracking lag of the switch. Its on-state part, (50 ohm + Ron) times the top-plate capacitance with Ron = 30 ohm and 3.29 pF, is 0.26 ns, a little over half the gap. The rest comes from the switch's resistance rising while its gate falls, so the plate stops following the source before the gate reaches vin + 0.5 V. These figures come from the switch run of the model bench (`signoff sim signoff/aresma.toml model --corner tt,ff_cold`, sample 1, extracted sar_dac), and the model uses its own fitted aperture at each corner and sample. The conversion bench measures the same instant separately, 0.12 ns at tt, before it places its mid-scale samples. The previous release reported the held value 0.52 ns ahead of the pin's crossing at tt, with the same gate crossing. That figure is reproduced neither by switch_thd nor by the model bench's fit, and its cause has not been traced.
 
+## Device voltages
+
+The kit's PSP model cards limit every terminal pair of the sg13_lv devices (Vgs, Vgd, Vds, Vgb, Vsb, Vdb) to 1.6 V, and the model prints each excess when the parameter SWSOA is 1. Two benches run with that check. switch_stress is switch_thd's sampling network and input over its first 1.2 us, in which the full-scale input peaks inside the track phase on alternate sides. loop_time is the whole circuit over three conversions near mid-scale. Their post scripts count the excesses by device and terminal pair, and every excess that is not listed below counts against the rows device_voltage_switch and device_voltage_loop, which allow none.
+
+The listed excesses are all in bootstrap_switch, on the boosted gate and control nodes, and they hold only where the sign and the range (up to 2.5 V, the 1.6 V limit above the top of the input) are as given. The largest values come from `signoff sim signoff/aresma.toml switch_stress --corner tt,ss_hot,ff_cold,ss_cold` and `--corner ff_cold --at temp=125` (schematic blocks, extracted sar_dac).
+
+| Devices | Pair | tt | ss_hot | ff_cold | ss_cold | ff_cold at 125 C | Reason |
+|---|---|---|---|---|---|---|---|
+| xmsample, xminput, xmkeeper | gate to bulk | 1.99 | 1.89 | 2.08 | 1.90 | 2.08 | The gate is above 1.6 V only in track, with the source near vin and the channel inverted, so the oxide sees Vgs and Vgd, which stay below 1.6 V and are counted on their own |
+| xmrelease | gate to bulk | 2.00 | 1.89 | 2.10 | 1.90 | 2.08 | control is above 1.6 V only at turn-off, while boost_bottom (the source) is still at vin, so the channel is inverted |
+| xmguard, xmkeeper, xmholdcas, xmrelease | drain to bulk | 2.00 | 1.89 | 2.11 | 1.90 | 2.08 | Reverse-biased drain diode on the control or gate node, far below the 12 V junction breakdown of the SG13G2 Process Specification (section 2.1). The 2.0 V drain breakdown of that section is measured with gate and bulk at the source, and Vds and Vgd, which it depends on, are counted on their own |
+| xmhold (drain), xmholdcas (source) | diode to bulk on holdmid | | | | | 1.61 | The rising clksb edge lifts holdmid from 1.21 V to 1.61 V for about 0.1 ns at turn-off, a reverse-biased diode far below its breakdown |
+
+All figures are in volts. switch_stress reads none of the other pairs above 1.6 V at any of these conditions, so the largest gate-source voltage stays below the kit's limit and below the 1.65 V of the process specification.
+
+loop_time does not meet its row. With slow devices (ss_hot, ss_cold) it prints no excess at all. At tt it prints 11 excesses and at ff_cold 523, nearly all of them one to four lines long, in the kit's flip-flops, the comparator's inverters and the switch's kick path at clock edges. The kit's check prints at every Newton iteration, not only at accepted time points. Copies of those two runs that also save the inner nodes of the printed devices reproduce the same lines, and where their accepted waveforms were examined they stay below the printed values. The flip-flop x_84_ of sar_logic prints a gate-drain voltage of 1.66 V at tt and 2.30 V at ff_cold, and its accepted waveform never exceeds 1.27 V and 1.40 V. The flip-flops x_61_ and x_73_ print 1.63 V at tt and reach 1.27 V. At ff_cold the comparator inverter xmbnp prints 1.84 V and reaches 1.41 V, the first inverter xmhnp prints 1.91 V and reaches 1.41 V, and the timer's clock-gate device xmgp3 prints 1.64 V and reaches 1.57 V. One excess at ff_cold is real: when the asynchronous reset of the flip-flop x_73_ (the last bit) sets its master latch at the clk rise, the falling internal node net4 couples the floating stack node net9 to -0.33 V, and the off NMOS xn5 holds 1.63 V from drain to source for about 1.1 ns. That node is inside the kit's sg13g2_dfrbpq_1 cell, so no resize in the project can mend it.
+
 ## Area
 
 | Block | Area | Source |
