@@ -142,7 +142,7 @@ The listed excesses are all in bootstrap_switch, on the boosted gate and control
 
 All figures are in volts. switch_stress reads none of the other pairs above 1.6 V at any of these conditions, so the largest gate-source voltage stays below the kit's limit and below the 1.65 V of the process specification.
 
-loop_time does not meet its row. With slow devices (ss_hot, ss_cold) it prints no excess at all. At tt it prints 11 excesses, at ff_cold 523 and at ff_cold moved to 125 C 90, and 611 of those 624 are one to four lines long. They sit in the kit's flip-flops, the comparator's inverters and the switch's kick path, at clock edges. The kit's check prints at every Newton iteration, not only at accepted time points. Copies of those two runs that also save the inner nodes of the printed devices reproduce the same lines, and where their accepted waveforms were examined they stay below the printed values. The flip-flop x_84_ of sar_logic prints a gate-drain voltage of 1.66 V at tt and 2.30 V at ff_cold, and its accepted waveform never exceeds 1.27 V and 1.40 V. The flip-flops x_61_ and x_73_ print 1.63 V at tt and reach 1.27 V. At ff_cold the comparator inverter xmbnp prints 1.84 V and reaches 1.41 V, the first inverter xmhnp prints 1.91 V and reaches 1.41 V, and the timer's clock-gate device xmgp3 prints 1.64 V and reaches 1.57 V. One excess at ff_cold is real: when the asynchronous reset of the flip-flop x_73_ (the last bit) sets its master latch at the clk rise, the falling internal node net4 couples the floating stack node net9 to -0.33 V, and the off NMOS xn5 holds 1.63 V from drain to source for about 1.1 ns. That node is inside the kit's sg13g2_dfrbpq_1 cell, so no resize in the project can mend it.
+loop_time does not meet its row. With slow devices (ss_hot, ss_cold) it prints no excess at all. At tt it prints 11 excesses, at ff_cold 523 and at ff_cold moved to 125 C 90, and 611 of those 624 are one to four lines long. They sit in the kit's flip-flops, the comparator's inverters and the switch's kick path, at clock edges. The kit's check prints at every Newton iteration, not only at accepted time points. Copies of the tt and ff_cold runs that also save the inner nodes of the printed devices reproduce the same lines, and where their accepted waveforms were examined they stay below the printed values. The flip-flop x_84_ of sar_logic prints a gate-drain voltage of 1.66 V at tt and 2.30 V at ff_cold, and its accepted waveform never exceeds 1.27 V and 1.40 V. The flip-flops x_61_ and x_73_ print 1.63 V at tt and reach 1.27 V. At ff_cold the comparator inverter xmbnp prints 1.84 V and reaches 1.41 V, the first inverter xmhnp prints 1.91 V and reaches 1.41 V, and the timer's clock-gate device xmgp3 prints 1.64 V and reaches 1.57 V. One excess at ff_cold is in the accepted waveform. In the flip-flop x_73_ (the last bit), net6 rises from 0 to 1.32 V about 0.8 ns after the clk rise while the cell's clkpos stays low, and the stack node net9 below the off NMOS xn5 falls to -0.33 V at the same moment, so xn5 holds 1.63 V from drain to source for about 1.1 ns. The path that pulls net9 below ground has not been isolated. The node is inside the kit's sg13g2_dfrbpq_1 cell, so no resize of a project block reaches it.
 
 ## Area
 
