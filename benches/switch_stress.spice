@@ -16,8 +16,10 @@ Bootstrapped switch device voltages with the DAC load
 * The input is the one of switch_thd. Its peaks fall inside the track phases
 * of periods 7 to 11, on alternate sides, so 1.2 us reaches the extremes of
 * the whole 12.8 us record.
-xsupply vdd 0 supply_source level={vdd}
-xreference vref 0 reference_source level={vref}
+* The run powers up from zero, as switch_thd does, because the hold rails
+* have no operating point of their own.
+xsupply vdd 0 supply_source level={vdd} ramp=2n
+xreference vref 0 reference_source level={vref} ramp=2n
 xclock clk 0 clock_source level={vdd} period=100n high=25n delay=-20n
 xinput vinp vinn 0 sine_input cm=0.45 amplitude=0.9 freq={61/128*10meg}
 
@@ -45,7 +47,7 @@ xmsentinel 0 sentinel 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p 
 
 .control
 save v(vinp) v(vinn) v(topp) v(topn)
-tran 0.1n 1.2u 0 1n
+tran 0.1n 1.2u 0 1n uic
 
 * Check that both sides reached both ends of the input
 meas tran vinp_max max v(vinp)

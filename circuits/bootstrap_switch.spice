@@ -26,8 +26,7 @@ xmkick control kick boost_top boost_top sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.7p a
 xmarm kick control boost_top boost_top sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ parks kick at boost_top during track
 xmrearm kick gate boost_top boost_top sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ parks kick at boost_top in hold, so the rising driver cannot lift it above boost_top
 xmguard control vdd guard vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.51p as=0.51p pd=4.02u ps=4.02u $ cascode, control reaches 2.2 V
-xmstart guard clks startmid vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.765p as=0.765p pd=5.52u ps=5.52u $ pulls control to the grounded bottom plate when track starts, overrides xmpullup
-xmstartlate startmid tracklate boost_bottom vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.765p as=0.765p pd=5.52u ps=5.52u $ waits for tracklate, so the boost starts after the gate has left the rail
+xmstart guard clks boost_bottom vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.51p as=0.51p pd=4.02u ps=4.02u $ pulls control to the grounded bottom plate when track starts, overrides xmpullup
 
 * Release the gate with its own control
 * xmrelease must let go in late hold, while control stays high to keep xmdrive
@@ -36,13 +35,15 @@ xmkickrelease release kick boost_top boost_top sg13_lv_pmos w=2u l=0.13u ng=1 ad
 xmreleasecas release vdd releasemid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cascode, release reaches 2.2 V
 xmreleasetrack releasemid negtrack releasestack vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ brings release up from the rail at track start and holds it at the bottom plate, as control
 xmreleaseclock releasestack clks boost_bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ lets go with clks, before negtrack falls, so it never fights the turn-off kick
-xmreleasehold releasemid neghold vneg vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cuts xmrelease once the bottom plate is grounded
+xmreleasehold releasemid neghold releasecut vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cuts xmrelease once the bottom plate is grounded
+xmreleasecut releasecut clksb vneg vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ lets go with clksb at track start, ahead of neghold
 
 * Hold the gate on the negative rail
 * The held switch leaks about 114 nA at fast devices and 125 C with its gate at
 * 0 V. With the gate 0.2 V below the top plate it leaks about 2 nA.
 xmholdcas gate vdd holdmid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cascode, the gate reaches 2.2 V
-xmhold holdmid neghold vneg vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ late in hold, after the gate has followed the bottom plate to ground
+xmhold holdmid neghold holdcutmid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ late in hold, after the gate has followed the bottom plate to ground
+xmholdclock holdcutmid clksb vneg vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ lets go with clksb at track start, so the boost never drains into the rail
 
 * Recharge the boost capacitor
 xmcharge vdd gate boost_top boost_top sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ recharges 600 fF within 5 ns
@@ -60,8 +61,7 @@ xmdelayp2 late early vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204
 xclate late vss cap_cmim w=2.8u l=2.8u $ 12 fF with the gate of xmground
 
 * Delay the track clock
-* tracklate starts the boost about 0.3 ns late, so that neghold has cut the
-* gate's path to the rail first. trackslow keeps the rail's hold devices off
+* tracklate moves the pump drive after the level shifters. trackslow keeps the rail's hold devices off
 * for 1 to 2.5 ns of hold, until the bottom plate is grounded, so that the
 * gate's charge goes to ground and not into the rail.
 xmtrack1n trackearly_b clks vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, into 12 fF
