@@ -127,6 +127,43 @@ The weights w_k are the small-signal gains from vref to each held top plate with
 
 The held value equals the source voltage 0.136 ns (tt) and 0.132 ns (ff_cold) after the start of the clk pin's 0.5 ns falling edge, which puts it 0.12 ns ahead of the pin's half-supply crossing, as switch_thd also fits it. The switch gate falls through vin + 0.5 V 0.61 ns (tt) and 0.50 ns (ff_cold) after the start of that edge. The gap of 0.47 ns at tt between the two is the tracking lag of the switch. Its on-state part, (50 ohm + Ron) times the top-plate capacitance with Ron = 30 ohm and 3.29 pF, is 0.26 ns, a little over half the gap. The rest comes from the switch's resistance rising while its gate falls, so the plate stops following the source before the gate reaches vin + 0.5 V. These figures come from the switch run of the model bench (`signoff sim signoff/aresma.toml model --corner tt,ff_cold`, sample 1, extracted sar_dac), and the model uses its own fitted aperture at each corner and sample. The conversion bench measures the same instant separately, 0.12 ns at tt, before it places its mid-scale samples. The previous release reported the held value 0.52 ns ahead of the pin's crossing at tt, with the same gate crossing. That figure is reproduced neither by switch_thd nor by the model bench's fit, and its cause has not been traced.
 
+## Power
+
+At 10 MS/s and tt the macro takes 227.9 uW, 196.1 uW from vdd and 31.8 uW from vref. The table splits it by block and sets it against the budget of the architecture.
+
+| Block | Budget (uW) | tt (uW) |
+|---|---|---|
+| sar_dac, switching from vref | 15 | 31.5 |
+| comparator, both stages | 50 | 67.3 |
+| bootstrap_switch, both | 30 | 4.8 |
+| compare_timer | 20 with clock_buffer | 45.1 |
+| clock_buffer | | 2.0 |
+| sar_logic, kit cells | 40 | 70.5 |
+| vdd_decap | | 6.4 |
+| ref_decap | | 0.3 |
+| Total | 155 | 227.9 (limit 300) |
+
+The figures come from `signoff sim signoff/aresma.toml power --corner tt` on commit e5cb104, with the extracted sar_dac, the other blocks as schematics and sar_logic as kit cells, converting a 31/64 of fs sine. The bench runs a copy of the top level (benches/sar_adc_supplies.spice) in which every block's vdd or vref pin is fed through its own zero-volt source, and the power_netlist row fails if that copy and circuits/sar_adc.spice differ. Each share is the block's average current over the four periods after the first, times the source level (1.2 V or 0.9 V) as for the total, so the shares add up to the total. The residue at tt was 2e-11 uW. The total is the same measurement as before the split, 227.92 uW against 227.93 uW without the sensing sources. The clock pin, the input and rst_n are driven by the bench and are not counted.
+
+Four blocks are above their budget: sar_dac by 16.5 uW, comparator by 17.3 uW, compare_timer with clock_buffer by 27.1 uW and sar_logic by 30.5 uW. Both switches take 25 uW less than their budget. The total stays 72 uW below its limit. A hold-rail pump inside bootstrap_switch will appear in the bootstrap_switch row, because the shares are sensed at the block pins.
+
+### Idle current
+
+When you stop clk, the macro draws only static current. The table gives the average currents from vdd and vref over 100 ns, starting 80 ns after clk rises and stays high (tracking), and starting 200 ns after clk falls and stays low, once that sample's conversion has ended.
+
+| Condition | clk high, vdd (uA) | clk high, vref (uA) | clk low, vdd (uA) | clk low, vref (uA) |
+|---|---|---|---|---|
+| tt, 1.20 V, 27 C | 5.41 | 0.32 | 5.40 | 0.32 |
+| ss_hot, 1.08 V, 125 C | 1.72 | 0.15 | 1.71 | 0.16 |
+| ff_cold, 1.32 V, -40 C | 19.24 | 0.70 | 19.24 | 0.70 |
+| ss_cold, 1.08 V, -40 C | 0.45 | 0.05 | 0.45 | 0.05 |
+| fast devices, 1.08 V, 125 C | 25.68 | 2.47 | 26.23 | 2.34 |
+| fast devices, 1.32 V, 125 C | 70.39 | 2.47 | 71.03 | 2.32 |
+
+Most of the idle current is the gate current of the MOS capacitors in vdd_decap and ref_decap, which does not depend on the clock. vdd_decap draws 5.36 uA at tt, both with clk stopped and in the power bench, and 64.6 uA with fast devices at 1.32 V and 125 C, where ref_decap draws 2.3 uA and the rest of the macro 6.4 uA (sar_logic 3.9 uA and the comparator 2.0 uA with clk low). Over each window the supply current moved by less than 0.01 uA between its two halves.
+
+The figures come from `signoff sim signoff/aresma.toml power_idle` on commit 16ca9fd, run with `--corner tt`, with `--corner ss_hot,ff_cold,ss_cold -j 1` and with `--corner ff_cold --at temp=125 --at vdd=1.08,1.32 -j 1`, on the same netlists as the power bench. The bench holds sar_logic as kit cells, because the d_cosim view draws no supply current, and it reads every current from a solved source branch, because at these currents the drop across the bench's source resistors, a few microvolts, is far below the solver's voltage tolerance.
+
 ## Area
 
 | Block | Area | Source |
