@@ -1,7 +1,8 @@
 * ARESMA top level, a supply pin per block
+
 * The connections of circuits/sar_adc.spice, except that each block's vdd or
 * vref pin comes out on its own port, so that a bench can sense every block's
-* current in a zero-volt source. The power_netlist bench fails when the two
+* current in a zero-volt source. The power_netlist row fails when the two
 * files disagree.
 .subckt sar_adc_supplies vinp vinn clk rst_n dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc
 + vdd_clock vdd_switchp vdd_switchn vdd_comparator vdd_timer vdd_logic vdd_decap vref_dac vref_decap vss
