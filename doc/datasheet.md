@@ -144,6 +144,43 @@ All figures are in volts. switch_stress reads none of the other pairs above 1.6 
 
 loop_time does not meet its row. With slow devices (ss_hot, ss_cold) it prints no excess at all. At tt it prints 11 excesses, at ff_cold 523 and at ff_cold moved to 125 C 90, and 611 of those 624 are one to four lines long. They sit in the kit's flip-flops, the comparator's inverters and the switch's kick path, at clock edges. The kit's check prints at every Newton iteration, not only at accepted time points. Copies of the tt and ff_cold runs that also save the inner nodes of the printed devices reproduce the same lines, and where their accepted waveforms were examined they stay below the printed values. The flip-flop x_84_ of sar_logic prints a gate-drain voltage of 1.66 V at tt and 2.30 V at ff_cold, and its accepted waveform never exceeds 1.27 V and 1.40 V. The flip-flops x_61_ and x_73_ print 1.63 V at tt and reach 1.27 V. At ff_cold the comparator inverter xmbnp prints 1.84 V and reaches 1.41 V, the first inverter xmhnp prints 1.91 V and reaches 1.41 V, and the timer's clock-gate device xmgp3 prints 1.64 V and reaches 1.57 V. One excess at ff_cold is in the accepted waveform. In the flip-flop x_73_ (the last bit), net6 rises from 0 to 1.32 V about 0.8 ns after the clk rise while the cell's clkpos stays low, and the stack node net9 below the off NMOS xn5 falls to -0.33 V at the same moment, so xn5 holds 1.63 V from drain to source for about 1.1 ns. The path that pulls net9 below ground has not been isolated. The node is inside the kit's sg13g2_dfrbpq_1 cell, so no resize of a project block reaches it.
 
+## Power
+
+At 10 MS/s and tt the macro takes 227.9 uW, 196.1 uW from vdd and 31.8 uW from vref. The table splits it by block and sets it against the budget of the architecture.
+
+| Block | Budget (uW) | tt (uW) |
+|---|---|---|
+| sar_dac, switching from vref | 15 | 31.5 |
+| comparator, both stages | 50 | 67.3 |
+| bootstrap_switch, both | 30 | 4.8 |
+| compare_timer | 20 with clock_buffer | 45.1 |
+| clock_buffer | | 2.0 |
+| sar_logic, kit cells | 40 | 70.5 |
+| vdd_decap | | 6.4 |
+| ref_decap | | 0.3 |
+| Total | 155 | 227.9 (limit 300) |
+
+The figures come from `signoff sim signoff/aresma.toml power --corner tt` on commit e5cb104, with the extracted sar_dac, the other blocks as schematics and sar_logic as kit cells, converting a 31/64 of fs sine. The bench runs a copy of the top level (benches/sar_adc_supplies.spice) in which every block's vdd or vref pin is fed through its own zero-volt source, and the power_netlist row fails if that copy and circuits/sar_adc.spice differ. Each share is the block's average current over the four periods after the first, times the source level (1.2 V or 0.9 V) as for the total, so the shares add up to the total. The residue at tt was 2e-11 uW. The total is the same measurement as before the split, 227.92 uW against 227.93 uW without the sensing sources. The clock pin, the input and rst_n are driven by the bench and are not counted.
+
+Four blocks are above their budget: sar_dac by 16.5 uW, comparator by 17.3 uW, compare_timer with clock_buffer by 27.1 uW and sar_logic by 30.5 uW. Both switches take 25 uW less than their budget. The total stays 72 uW below its limit. A hold-rail pump inside bootstrap_switch will appear in the bootstrap_switch row, because the shares are sensed at the block pins.
+
+### Idle current
+
+When you stop clk, the macro draws only static current. The table gives the average currents from vdd and vref over 100 ns, starting 80 ns after clk rises and stays high (tracking), and starting 200 ns after clk falls and stays low, once that sample's conversion has ended.
+
+| Condition | clk high, vdd (uA) | clk high, vref (uA) | clk low, vdd (uA) | clk low, vref (uA) |
+|---|---|---|---|---|
+| tt, 1.20 V, 27 C | 5.41 | 0.32 | 5.40 | 0.32 |
+| ss_hot, 1.08 V, 125 C | 1.72 | 0.15 | 1.71 | 0.16 |
+| ff_cold, 1.32 V, -40 C | 19.24 | 0.70 | 19.24 | 0.70 |
+| ss_cold, 1.08 V, -40 C | 0.45 | 0.05 | 0.45 | 0.05 |
+| fast devices, 1.08 V, 125 C | 25.68 | 2.47 | 26.23 | 2.34 |
+| fast devices, 1.32 V, 125 C | 70.39 | 2.47 | 71.03 | 2.32 |
+
+Most of the idle current is the gate current of the MOS capacitors in vdd_decap and ref_decap, which does not depend on the clock. vdd_decap draws 5.36 uA at tt, both with clk stopped and in the power bench, and 64.6 uA with fast devices at 1.32 V and 125 C, where ref_decap draws 2.3 uA and the rest of the macro 6.4 uA (sar_logic 3.9 uA and the comparator 2.0 uA with clk low). Over each window the supply current moved by less than 0.01 uA between its two halves.
+
+The figures come from `signoff sim signoff/aresma.toml power_idle` on commit 16ca9fd, run with `--corner tt`, with `--corner ss_hot,ff_cold,ss_cold -j 1` and with `--corner ff_cold --at temp=125 --at vdd=1.08,1.32 -j 1`, on the same netlists as the power bench. The bench holds sar_logic as kit cells, because the d_cosim view draws no supply current, and it reads every current from a solved source branch, because at these currents the drop across the bench's source resistors, a few microvolts, is far below the solver's voltage tolerance.
+
 ## Area
 
 | Block | Area | Source |
