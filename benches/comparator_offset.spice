@@ -81,7 +81,9 @@ end
 let offset_045_mv = 1000*results[0]
 let offset_002_mv = 1000*results[1]
 let shift_mv = abs(offset_045_mv - offset_002_mv)
+let offset_045_lsb = offset_045_mv/1.7578125
 echo "offset_045_mv = $&offset_045_mv"
+echo "offset_045_lsb = $&offset_045_lsb"
 echo "offset_002_mv = $&offset_002_mv"
 echo "shift_mv = $&shift_mv"
 .endc

@@ -30,4 +30,9 @@ xdac topp topn sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw vref 0 sar_
 .meas tran cp_p_pct param='100*(total_p_pf/array_p_pf-1)'
 .meas tran cp_n_pct param='100*(total_n_pf/array_n_pf-1)'
 .meas tran cp_over_ct_pct param='max(cp_p_pct,cp_n_pct)'
+
+* each side in fF
+.meas tran cp_p_ff param='1000*(total_p_pf-array_p_pf)'
+.meas tran cp_n_ff param='1000*(total_n_pf-array_n_pf)'
+.meas tran cp_p_minus_n_ff param='cp_p_ff-cp_n_ff'
 .end

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Real-number model of ARESMA at one corner and mismatch sample"""
 
+import argparse
 import os
 import re
 import subprocess
@@ -45,18 +46,33 @@ def run_model(bench, name, parameters, conversions, cycles, record, amplitude, s
     return spectrum.read_record(codes, expected=conversions).astype(int), figures
 
 
+parser = argparse.ArgumentParser(description=__doc__)
+parser.add_argument("--top-plate", action="store_true",
+                    help="run the weights bench alone and print each side's top-plate figures")
+arguments = parser.parse_args()
+bench = Bench.from_environment()
+
+# Top-plate figures alone, for the side-balance row
+if arguments.top_plate:
+    _, figures = model_parameters.weights(bench)
+    for name in ("cp_p_ff", "cp_n_ff", "cp_p_minus_n_ff", "cp_difference_ff", "cp_over_ct_p_pct",
+                 "cp_over_ct_n_pct", "cp_over_ct_pct", "full_scale_vpp", "top_plate_pf"):
+        print(f"{name} = {figures[name]:.4f}")
+    sys.exit(0)
+
 if not SIMULATOR.exists():
     sys.exit(f"{SIMULATOR} is missing; run make model")
-bench = Bench.from_environment()
 sample = int(os.environ.get("SIGNOFF_SEED") or 0)
 path, parameters, figures = model_parameters.extract(bench)
 
 # Force the offset shift, outside CI, to show its DNL term
 forced = os.environ.get("MODEL_OFFSET_SHIFT_MV")
 if forced:
-    extra = float(forced) * 1e-3 - (parameters["offset3_v"] - parameters["offset0_v"])
+    high, low = (model_parameters.OFFSET_LEVELS.index(level) for level in model_parameters.SHIFT_LEVELS)
+    extra = float(forced) * 1e-3 - (parameters[f"offset{low}_v"] - parameters[f"offset{high}_v"])
     with path.open("a") as handle:
         handle.write(f"forced_offset_shift_v {extra:.9g}\n")
+        handle.write(f"forced_offset_cm_v {model_parameters.SHIFT_LEVELS[1]}\n")
     print(f"offset shift forced to {forced} mV", file=sys.stderr)
 
 # Convert the coherent record and the histogram sine
@@ -64,6 +80,8 @@ record, _ = run_model(bench, "record", path, RECORD, RECORD_CYCLES, RECORD, RECO
 histogram, loop = run_model(bench, "histogram", path, HISTOGRAM, HISTOGRAM_CYCLES, HISTOGRAM, HISTOGRAM_AMPLITUDE,
                             HISTOGRAM_SEED + sample)
 dnl, inl = spectrum.histogram_linearity(histogram)
+transitions = spectrum.histogram_transitions(histogram, HISTOGRAM_AMPLITUDE)
+offset_error, span_error = spectrum.end_point_errors(transitions, LSB)
 codes = np.arange(1, 1023)
 with (bench.folder / "linearity.txt").open("w") as handle:
     handle.write("# code dnl_lsb inl_lsb\n")
@@ -79,6 +97,12 @@ print(f"dnl_lsb = {np.max(np.abs(dnl)):.4f}")
 print(f"inl_lsb = {np.max(np.abs(inl)):.4f}")
 for code in DNL_CODES:
     print(f"dnl_code_{code} = {dnl[code - 1]:.4f}")
+print(f"offset_error_lsb = {offset_error:.4f}")
+print(f"offset_error_mv = {offset_error * LSB * 1e3:.4f}")
+print(f"mid_scale_transition_mv = {transitions[511] * 1e3:.4f}")
+print(f"gain_error_lsb = {span_error:.4f}")
+print(f"gain_error_mv = {span_error * LSB * 1e3:.4f}")
+print(f"full_scale_transfer_vpp = {1.8 * (1 + span_error / 1022):.5f}")
 print(f"ktc_noise_lsb = {parameters['ktc_rms_v'] / LSB:.4f}")
 print(f"comparator_noise_lsb_estimate = {parameters['noise_rms_v'] / LSB:.4f}")
 print(f"weights_error_lsb = {transfer.inl_rms(weights_p, weights_n):.4f}")

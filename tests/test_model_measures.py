@@ -81,3 +81,30 @@ def test_fit_recovers_aperture_gain_and_cube(aperture):
 def test_fit_reports_the_common_mode_shift():
     times, held = held_samples(0.1e-9, 1.0, 0.0)
     assert model_parameters._fit_held(times, held, np.full(times.size, 0.447))[3] == pytest.approx(-0.003)
+
+
+# Top-plate figures: 2 % on the p side and 1.75 % on the n side of a 3.24 pF array
+def test_top_plate_figures_of_each_side():
+    unit = 3.24e-12 / 512
+    figures = model_parameters.top_plate_figures(511 / 1.02, 511 / 1.0175, unit)
+    print(f"top plate: cp_p {figures['cp_p_ff']:.2f} fF, cp_n {figures['cp_n_ff']:.2f} fF")
+    assert figures["cp_p_ff"] == pytest.approx(64.8, rel=1e-6)
+    assert figures["cp_n_ff"] == pytest.approx(56.7, rel=1e-6)
+    assert figures["cp_p_minus_n_ff"] == pytest.approx(8.1, rel=1e-6)
+    assert figures["cp_difference_ff"] == pytest.approx(8.1, rel=1e-6)
+    assert figures["cp_over_ct_pct"] == pytest.approx(1.875, rel=1e-6)
+    assert figures["full_scale_vpp"] == pytest.approx(1.8 / 1.01875, rel=1e-6)
+
+
+def test_top_plate_difference_keeps_its_size_when_the_sides_swap():
+    unit = 3.24e-12 / 512
+    swapped = model_parameters.top_plate_figures(511 / 1.0175, 511 / 1.02, unit)
+    assert swapped["cp_p_minus_n_ff"] == pytest.approx(-8.1, rel=1e-6)
+    assert swapped["cp_difference_ff"] == pytest.approx(8.1, rel=1e-6)
+
+
+def test_top_plate_figures_refuse_a_missing_side():
+    with pytest.raises(ValueError):
+        model_parameters.top_plate_figures(0.0, 511.0, 3.24e-12 / 512)
+    with pytest.raises(ValueError):
+        model_parameters.top_plate_figures(511.0, 511.0, 0.0)

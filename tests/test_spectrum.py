@@ -141,3 +141,41 @@ def test_garbled_file_fails(tmp_path):
         spectrum.read_record(empty)
     with pytest.raises(ValueError, match="finite"):
         spectrum.sndr_db([1.0, math.nan] * 8, 3)
+
+
+# End points of a histogram with a known input: a quantizer with a gain of
+# 1.02 and 3 codes added reaches its end codes 2 % early, and needs 3/1.02 LSB
+# less input at every transition.
+def gain_and_offset_codes(gain, added, amplitude=1.1):
+    length, cycles = 1 << 17, 13001
+    levels = sine(length, cycles, amplitude) * gain * 512 + 512 + added
+    return np.clip(np.floor(levels), 0, 1023)
+
+
+def test_end_points_give_gain_and_offset():
+    codes = gain_and_offset_codes(1.02, 3)
+    transitions = spectrum.histogram_transitions(codes, 1.1)
+    offset, span = spectrum.end_point_errors(transitions, 1 / 512)
+    print(f"gain 1.02, 3 codes added: offset {offset:.3f} LSB, span {span:.2f} LSB")
+    assert offset == pytest.approx(-3 / 1.02, abs=0.05)
+    assert span == pytest.approx(1022 / 1.02 - 1022, abs=0.2)
+    assert transitions[511] == pytest.approx(-3 / 1.02 / 512, abs=0.05 / 512)
+
+
+def test_end_points_of_ideal_quantizer_and_swapped_sign():
+    ideal = spectrum.end_point_errors(spectrum.histogram_transitions(gain_and_offset_codes(1.0, 0), 1.1), 1 / 512)
+    assert ideal == pytest.approx((0, 0), abs=0.05)
+    offset, _ = spectrum.end_point_errors(spectrum.histogram_transitions(gain_and_offset_codes(1.0, -3), 1.1), 1 / 512)
+    assert offset == pytest.approx(3, abs=0.05)
+
+
+def test_end_points_refuse_bad_inputs():
+    codes = gain_and_offset_codes(1.0, 0)
+    with pytest.raises(ValueError, match="amplitude"):
+        spectrum.histogram_transitions(codes, 0.0)
+    with pytest.raises(ValueError, match="end codes"):
+        spectrum.histogram_transitions(gain_and_offset_codes(1.0, 0, amplitude=0.9), 0.9)
+    with pytest.raises(ValueError, match="finite"):
+        spectrum.end_point_errors([0.1, math.nan, 0.3], 1 / 512)
+    with pytest.raises(ValueError, match="LSB"):
+        spectrum.end_point_errors([0.1, 0.2, 0.3], -1.0)

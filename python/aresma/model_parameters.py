@@ -42,19 +42,26 @@ HELD_AFTER = 3.0
 LOGIC_STOP = 46e-9
 
 # Comparator runs
-OFFSET_LEVELS = (0.45, 0.225, 0.1125, 0.02)
+# The last compares of a conversion meet a common mode near 0 V (down to
+# -6 mV on the lowest plates at ff_cold), so the offset is searched below
+# 0.02 V too. The offset shift stays defined between 0.45 and 0.02 V.
+OFFSET_LEVELS = (0.45, 0.225, 0.1125, 0.02, 0.0, -0.01)
+SHIFT_LEVELS = (0.45, 0.02)
 TIMING_LEVELS = (0.45, 0.02)
 SEARCH_WINDOW = 0.04
 SEARCH_STEPS = 11
 FAST_OVERDRIVE = 10e-3
 SLOW_OVERDRIVE = 0.3e-3
 
-FRONT_END = """xsupply vdd 0 supply_source level={vdd} ramp=2n
+# The top-plate routes come from the top level, so that the weights and Cp/Ct
+# see the same wire estimate as the whole-circuit benches.
+FRONT_END = f'.include "{ROOT}/circuits/sar_adc.spice"\n' + """xsupply vdd 0 supply_source level={vdd} ramp=2n
 xreference vref 0 reference_source level={vref} ramp=2n
 xbuffer clk clks clksb vdd 0 clock_buffer
 xswitchp vinp topp clks clksb vdd 0 bootstrap_switch
 xswitchn vinn topn clks clksb vdd 0 bootstrap_switch
 xcomparator topp topn 0 outp outn vdd 0 comparator
+xroutes topp topn 0 top_plate_routes
 cloadp outp 0 10f
 cloadn outn 0 10f
 clogicclks clks 0 30f
@@ -263,24 +270,47 @@ def _settling_deck(bench):
                            stop=LEAK_TO + 3, measures="\n".join(measures))
 
 
-def array(bench):
-    """Weights of both sides in differential LSB, the MSB settling residuals, hold leakage and kT/C."""
-    log = weights_log = bench.simulate("weights", _weights_deck(bench))
+def top_plate_figures(switched_p, switched_n, unit):
+    """Cp of each side, Cp/Ct and the full scale, from each side's summed own-side gains (511/512 of Ct over the plate)."""
+    if min(switched_p, switched_n) <= 0 or unit <= 0:
+        raise ValueError("the switched shares and the unit capacitance must be positive")
+    array_f = 512 * unit
+    ratio_p = (2 ** BITS - 1) / switched_p - 1
+    ratio_n = (2 ** BITS - 1) / switched_n - 1
+    ratio = 0.5 * (ratio_p + ratio_n)
+    return {"cp_p_ff": ratio_p * array_f * 1e15, "cp_n_ff": ratio_n * array_f * 1e15,
+            "cp_over_ct_p_pct": 100 * ratio_p, "cp_over_ct_n_pct": 100 * ratio_n, "cp_over_ct_pct": 100 * ratio,
+            "cp_p_minus_n_ff": (ratio_p - ratio_n) * array_f * 1e15,
+            "cp_difference_ff": abs(ratio_p - ratio_n) * array_f * 1e15,
+            "full_scale_vpp": 1.8 / (1 + ratio)}
+
+
+def weights(bench):
+    """Weights of both sides in differential LSB, kT/C, and the top-plate figures of each side."""
+    log = bench.simulate("weights", _weights_deck(bench))
     parameters = {}
     other = {"p": "n", "n": "p"}
     cross = []
-    switched = 0.0
+    switched = {"p": 0.0, "n": 0.0}
     for side in "pn":
         for bit in range(BITS):
             own = measure(log, f"gain_{side}_none") - measure(log, f"gain_{side}_{side}{bit}")
             coupled = measure(log, f"gain_{other[side]}_none") - measure(log, f"gain_{other[side]}_{side}{bit}")
             parameters[f"weight_{side}{bit}"] = 512 * (own - coupled)
             cross.append(coupled / own)
-            if side == "p":
-                switched += 512 * own
+            switched[side] += 512 * own
     unit = measure(log, "unit_f")
-    total = (2 ** BITS - 1) * unit * 512 / switched
+    total = (2 ** BITS - 1) * unit * 512 / switched["p"]
     parameters["ktc_rms_v"] = math.sqrt(2 * BOLTZMANN * (bench.temp + 273.15) / total)
+    figures = {"top_plate_pf": total * 1e12, "cross_coupling_pct": 100 * max(cross),
+               "weights_level_v": measure(log, "held_level_p")}
+    figures.update(top_plate_figures(switched["p"], switched["n"], unit))
+    return parameters, figures
+
+
+def array(bench):
+    """Weights, the MSB settling residuals, hold leakage and kT/C."""
+    parameters, figures = weights(bench)
 
     log = bench.simulate("settling", _settling_deck(bench))
     for index, lag in enumerate(SETTLING_LAGS):
@@ -288,10 +318,7 @@ def array(bench):
         parameters[f"settling_residual{index}"] = 0.5 * (measure(log, f"residual{index}_p{BITS - 1}")
                                                          + measure(log, f"residual{index}_n{BITS - 1}"))
     parameters["leak_rate_per_ns"] = 0.5 * (measure(log, "leak_rate_p") + measure(log, "leak_rate_n"))
-    figures = {"top_plate_pf": total * 1e12, "cp_over_ct_pct": 100 * (511 / switched - 1),
-               "cross_coupling_pct": 100 * max(cross),
-               "weights_level_v": measure(weights_log, "held_level_p"),
-               "leak_level_v": 0.5 * (measure(log, "leak_start_p") + measure(log, "leak_start_n"))}
+    figures["leak_level_v"] = 0.5 * (measure(log, "leak_start_p") + measure(log, "leak_start_n"))
     return parameters, figures
 
 
@@ -400,7 +427,10 @@ def comparator(bench):
         parameters[f"decision_base_{names[level]}_ns"] = times["fast"] + tau * math.log(FAST_OVERDRIVE / 1e-3)
     parameters["reset_time_ns"] = max(resets)
     parameters["timer_delay_ns"] = min(timers)
-    figures = {"offset_shift_mv": 1e3 * (offsets[-1] - offsets[0])}
+    high, low = (offsets[OFFSET_LEVELS.index(level)] for level in SHIFT_LEVELS)
+    figures = {"offset_045_mv": 1e3 * high, "offset_shift_mv": 1e3 * (low - high),
+               "offset_shift_0v_mv": 1e3 * (offsets[OFFSET_LEVELS.index(0.0)] - high),
+               "offset_shift_minus_10mv_mv": 1e3 * (offsets[OFFSET_LEVELS.index(-0.01)] - high)}
     return parameters, figures
 
 

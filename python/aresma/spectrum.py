@@ -96,8 +96,7 @@ def sine_fit_sinad_db(samples, cycles, locked_record=False):
     return math.inf if error == 0 else 20 * math.log10(amplitude / math.sqrt(2) / error)
 
 
-def histogram_linearity(codes, code_count=CODE_COUNT):
-    """DNL of codes 1 to code_count - 2 and INL of every transition, in LSB, from a sine histogram with end codes excluded."""
+def _histogram_counts(codes, code_count):
     values = np.asarray(codes)
     if values.ndim != 1 or values.size < 16 * code_count:
         raise ValueError(f"a histogram needs at least {16 * code_count} codes, got {values.size}")
@@ -106,6 +105,12 @@ def histogram_linearity(codes, code_count=CODE_COUNT):
     counts = np.bincount(values.astype(int), minlength=code_count).astype(float)
     if counts[0] == 0 or counts[-1] == 0:
         raise ValueError("the sine does not reach both end codes, so the histogram can't be normalised")
+    return counts
+
+
+def histogram_linearity(codes, code_count=CODE_COUNT):
+    """DNL of codes 1 to code_count - 2 and INL of every transition, in LSB, from a sine histogram with end codes excluded."""
+    counts = _histogram_counts(codes, code_count)
 
     # Transition levels of the arcsine distribution, from the cumulative count
     cumulative = np.cumsum(counts)[:-1] / counts.sum()
@@ -114,6 +119,34 @@ def histogram_linearity(codes, code_count=CODE_COUNT):
     dnl = np.diff(transitions) / lsb - 1
     inl = (transitions - transitions[0]) / lsb - np.arange(transitions.size)
     return dnl, inl
+
+
+def histogram_transitions(codes, amplitude, code_count=CODE_COUNT):
+    """Transition levels k - 1 to k, k = 1 to code_count - 1, in the input's unit, from the histogram of a centred sine of known peak."""
+    if not math.isfinite(amplitude) or amplitude <= 0:
+        raise ValueError(f"the sine's peak amplitude must be positive, got {amplitude}")
+    counts = _histogram_counts(codes, code_count)
+    cumulative = np.cumsum(counts)[:-1] / counts.sum()
+    return -amplitude * np.cos(math.pi * cumulative)
+
+
+def end_point_errors(transitions, lsb):
+    """Offset error and span error in LSB, from the first and last transitions.
+
+    The ideal transition k lies at (k - code_count/2) LSB, so the ideal end
+    points are symmetric about zero and 2^N - 2 LSB apart. The offset error is
+    the mean of the two end points, positive when the transfer needs more
+    input. The span error is their distance less the ideal one, negative when
+    the converter reaches its end codes before the nominal full scale.
+    """
+    levels = np.asarray(transitions, dtype=float)
+    if levels.ndim != 1 or levels.size < 3 or not np.all(np.isfinite(levels)):
+        raise ValueError("the transitions must be a finite list of at least three levels")
+    if not math.isfinite(lsb) or lsb <= 0:
+        raise ValueError(f"the LSB must be positive, got {lsb}")
+    offset = 0.5 * (levels[0] + levels[-1]) / lsb
+    span = (levels[-1] - levels[0]) / lsb - (levels.size - 1)
+    return float(offset), float(span)
 
 
 def read_record(path, expected=None):

@@ -13,7 +13,7 @@ module sar_adc_model (
 );
 
   localparam int BITS = 9;
-  localparam int OFFSET_POINTS = 4;
+  localparam int OFFSET_POINTS = 6;
   localparam int SETTLING_POINTS = 8;
   localparam real LSB = 1.8 / 1024.0;
   localparam string REQUIRED [19] = '{
@@ -42,6 +42,7 @@ module sar_adc_model (
   real reset_time;
   real timer_delay;
   real forced_offset_shift;
+  real forced_offset_cm;
 
   // Loop signals between the analog part and sar_logic
   logic       clks;
@@ -82,7 +83,8 @@ module sar_adc_model (
   real worst_drift;
 
   // Read the parameter file named by +model_parameters=
-  // Every parameter but forced_offset_shift_v must be given exactly once.
+  // Every parameter but the forced offset shift and its common mode must be
+  // given exactly once. A forced shift needs its common mode.
   function automatic void load_parameters();
     string path;
     string name;
@@ -95,6 +97,7 @@ module sar_adc_model (
     handle = $fopen(path, "r");
     if (handle == 0) $fatal(1, "can't open %s", path);
     forced_offset_shift = 0.0;
+    forced_offset_cm = 0.0;
     while (!$feof(handle)) begin
       count = $fscanf(handle, "%s %f\n", name, value);
       if (count != 2) begin
@@ -119,6 +122,8 @@ module sar_adc_model (
       if (!seen.exists($sformatf("offset_cm%0d_v", i))) missing = {missing, $sformatf(" offset_cm%0d_v", i)};
       if (!seen.exists($sformatf("offset%0d_v", i))) missing = {missing, $sformatf(" offset%0d_v", i)};
     end
+    if (seen.exists("forced_offset_shift_v") != seen.exists("forced_offset_cm_v"))
+      missing = {missing, " forced_offset_shift_v and forced_offset_cm_v together"};
     if (missing != "") $fatal(1, "%s lacks the model parameters%s", path, missing);
   endfunction
 
@@ -145,6 +150,7 @@ module sar_adc_model (
       "reset_time_ns":       reset_time = value;
       "timer_delay_ns":      timer_delay = value;
       "forced_offset_shift_v": forced_offset_shift = value;
+      "forced_offset_cm_v":  forced_offset_cm = value;
       default: begin
         if ($sscanf(name, "weight_p%d", index) == 1 && index >= 0 && index < BITS) weight_p[index] = value;
         else if ($sscanf(name, "weight_n%d", index) == 1 && index >= 0 && index < BITS) weight_n[index] = value;
@@ -226,6 +232,9 @@ module sar_adc_model (
   endfunction
 
   // Comparator offset at the common mode of a compare
+  // The measured points are interpolated, and held below the lowest. A forced
+  // shift grows linearly from the highest point and reaches its value at
+  // forced_offset_cm.
   function automatic real offset(real cm);
     real value;
     if (cm >= offset_cm[0]) value = offset_value[0];
@@ -237,7 +246,8 @@ module sar_adc_model (
           value = offset_value[i] + (offset_value[i-1] - offset_value[i])
                   * (cm - offset_cm[i]) / (offset_cm[i-1] - offset_cm[i]);
     end
-    return value + forced_offset_shift * (offset_cm[0] - cm) / (offset_cm[0] - offset_cm[OFFSET_POINTS-1]);
+    if (forced_offset_shift == 0.0) return value;
+    return value + forced_offset_shift * (offset_cm[0] - cm) / (offset_cm[0] - forced_offset_cm);
   endfunction
 
   // Regeneration time of the latch for an input of overdrive volts
