@@ -90,7 +90,7 @@ Both curves come from mismatch sample 1 at tt of the CI run and are drawn by scr
 | Off current of the held switch at 125 C, plate at +14 mV (nA) | | 3.6 | 114 | |
 | Top-plate parasitic Cp/Ct, extracted (%) | 1.21 | 1.10 | 1.33 | |
 
-The comparator figures come from `signoff sim signoff/aresma.toml comparator_polarity`, `comparator_noise`, `comparator_offset --samples 20` and `comparator_headroom` at each corner. The noise is a .noise estimate of the preamplifier at its integration bias, because ngspice has no periodic noise analysis. The off current comes from `signoff sim signoff/aresma.toml switch_leakage --corner ss_hot,ff_cold --at temp=125`, and the held switch adds 21 fF to each top plate. Cp/Ct comes from `signoff run signoff/sar_dac.toml`, so the full scale is 1.8 Vpp/(1 + Cp/Ct), at least 1.776 Vpp.
+The comparator figures come from `signoff sim signoff/aresma.toml comparator_polarity`, `comparator_noise`, `comparator_offset --samples 20` and `comparator_headroom` at each corner. The noise is a .noise estimate of the preamplifier at its integration bias, because ngspice has no periodic noise analysis. The off current comes from `signoff sim signoff/aresma.toml switch_leakage --corner ss_hot,ff_cold --at temp=125`, and the held switch adds 21 fF to each top plate. This Cp/Ct is the array's alone, from `signoff run signoff/sar_dac.toml`. The full scale also counts the switches, the comparator and the routes, and is given under Full scale, offset and gain.
 
 ## Real-number model
 
@@ -118,7 +118,7 @@ The weights w_k are the small-signal gains from vref to each held top plate with
 | t_a, g, c0, c2, c3, delta_cm, buffer delay | switch: both bootstrapped switches with the array, comparator and decoupling, 12 held samples of the 61/128 tone, least-squares fit of the held difference on the source at t_s + its slope, iterated on t_a |
 | w_p,k, w_n,k, C_t | weights: AC gain of vref to the held top plates for every bit switched alone, 10 MHz, top plates held at 0.45 V through 10 Mohm |
 | r(t), lambda | settling: MSB step of each side in hold, residual at 0.5 to 5 ns after the driver input, then the drift of both plates near ground over 40 ns, in the second hold after a power-up from zero |
-| V_os at 0.45, 0.225, 0.1125 and 0.02 V | comparator: bisection of the first decision in the comparator's own timed loop, 11 steps over plus and minus 40 mV, loaded by 3.24 pF a side |
+| V_os at 0.45, 0.225, 0.1125, 0.02, 0 and -0.01 V | comparator: bisection of the first decision in the comparator's own timed loop, 11 steps over plus and minus 40 mV, loaded by 3.24 pF a side. The model interpolates between the points and holds the -0.01 V value below it |
 | t_1mV, tau, t_reset, t_timer | comparator timing: the same loop at 10 mV and 0.3 mV beyond the offset, at 0.45 and 0.02 V |
 | sigma_n | comparator_noise: .noise of the preamplifier at its integration bias, an estimate because ngspice has no periodic noise analysis |
 | t_logic | kit-cell netlist of sar_logic on the forced-decision stimulus, falling ready to the driver input, worst bit |
@@ -126,6 +126,41 @@ The weights w_k are the small-signal gains from vref to each held top plate with
 ## Aperture
 
 The held value equals the source voltage 0.136 ns (tt) and 0.132 ns (ff_cold) after the start of the clk pin's 0.5 ns falling edge, which puts it 0.12 ns ahead of the pin's half-supply crossing, as switch_thd also fits it. The switch gate falls through vin + 0.5 V 0.61 ns (tt) and 0.50 ns (ff_cold) after the start of that edge. The gap of 0.47 ns at tt between the two is the tracking lag of the switch. Its on-state part, (50 ohm + Ron) times the top-plate capacitance with Ron = 30 ohm and 3.29 pF, is 0.26 ns, a little over half the gap. The rest comes from the switch's resistance rising while its gate falls, so the plate stops following the source before the gate reaches vin + 0.5 V. These figures come from the switch run of the model bench (`signoff sim signoff/aresma.toml model --corner tt,ff_cold`, sample 1, extracted sar_dac), and the model uses its own fitted aperture at each corner and sample. The conversion bench measures the same instant separately, 0.12 ns at tt, before it places its mid-scale samples. The previous release reported the held value 0.52 ns ahead of the pin's crossing at tt, with the same gate crossing. That figure is reproduced neither by switch_thd nor by the model bench's fit, and its cause has not been traced.
+
+## Full scale, offset and gain
+
+The input is sampled on the top plates, so every DAC step is scaled by Ct/(Ct + Cp), where Cp is the capacitance of one top plate to fixed nets (the held switch, the comparator input, the routes and the array's own wiring) and Ct is the array. The input full scale is therefore 1.8 Vpp/(1 + Cp/Ct), and the -0.5 dBFS test tone (1.70 Vpp) stays inside it at every corner. The table gives Cp/Ct from the small-signal weights of the model bench, with the switches, the comparator and the route estimate attached, and without mismatch (`signoff sim signoff/aresma.toml top_plate`, extracted sar_dac, schematic blocks).
+
+| Corner | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| Cp/Ct, each side (%) | 2.06 | 1.90 | 2.26 | 1.89 |
+| Full scale, 1.8 Vpp/(1 + Cp/Ct) (Vpp) | 1.764 | 1.767 | 1.760 | 1.767 |
+
+The model bench also measures the end points of the model's transfer from its histogram, whose sine has a known peak of 0.92 V. The offset error is the mean of the first and last transitions (0 to 1 and 1022 to 1023), positive when the converter needs more input than ideal. The gain error is the distance between them less the ideal 1022 LSB, negative when the end codes are reached before 1.8 Vpp. An LSB is 1.8 V/1024 (1.758 mV).
+
+| Figure, model | tt | ff_cold |
+|---|---|---|
+| Gain error, no mismatch (LSB) | -19.9 (-34.9 mV) | |
+| Gain error, mismatch samples (LSB) | -19.86 and -19.84 (samples 1 and 2) | -21.75 to -21.83 (samples 1 to 6) |
+| Full scale from the end points (Vpp) | 1.765 | 1.762 |
+| Offset error, no mismatch (mV) | -0.01 | |
+| Offset error, mismatch samples (mV) | 8.11 and -0.28 | -1.37 to 8.51 |
+| Comparator offset at 0.45 V, same samples (mV) | 7.52 and 0.02 | -1.43 to 7.91 |
+
+The offset error is set by the comparator's own offset, read at the low common mode of the last decisions, and differs from the offset at 0.45 V only by the offset shift. It varies from part to part, so its spread is taken from comparator_offset over 20 mismatch samples at each corner (offset_045_mv and offset_045_lsb). The gain error is nearly the same in every sample, because it comes from Cp/Ct and the held gain of the switch (0.998), not from mismatch. The figures come from `signoff sim` of the model bench at tt (2 samples and no mismatch) and ff_cold (6 samples) on commit cb81362.
+
+## Side balance
+
+With monotonic switching the width of code 512 is 256 p-side steps less 255 n-side steps, and that of code 511 the reverse. A relative gain difference δ between the two sides therefore gives a DNL of about +255.5δ at code 512 and -255.5δ at code 511. A side holds 3.30 pF at tt and 2.99 pF at ff_cold, so 1 fF more on one top plate moves each of these codes by 0.077 to 0.085 LSB.
+
+The two halves of sar_dac are mirror images about the array's centre line, and the extraction gives both top plates the same capacitance to every other net. The routes to the switches and the comparator follow a floorplan that is mirrored about the same line. The comparator sits on the centre line to the right of the array, each switch sits beyond the right end of its own top-plate bus, and both routes run on TopMetal2, 2 um wide, at 68.8 aF/um (the kit's Magic extraction table, nominal variant).
+
+| Route, each side | Length | Capacitance to substrate |
+|---|---|---|
+| End of the top-plate bus to the switch output | 17 um | 1.17 fF |
+| Switch output to the comparator input | 60 um | 4.13 fF |
+
+The row top_plate_balance holds the difference between the two sides' Cp, measured with the switches, the comparator and the routes attached and without mismatch, to at most 0.8 fF. It reads 0.000 fF at every corner. dac_parasitic prints each side of the array alone in the sar_dac configuration: 41.15 and 41.17 fF at tt, 40.84 and 40.87 fF at ss_hot, 41.34 and 41.35 fF at ff_cold. The extracted netlist gives both plates identical capacitances, so the 0.01 to 0.03 fF between these two figures is not in the drawing. Note that this bench steps the two plates in opposite directions.
 
 ## Area
 
