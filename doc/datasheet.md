@@ -140,18 +140,25 @@ The model bench also measures the end points of the model's transfer from its hi
 
 | Figure, model | tt | ff_cold |
 |---|---|---|
-| Gain error, no mismatch (LSB) | -19.9 (-34.9 mV) | |
+| Gain error, no mismatch (LSB) | -19.9 (-34.9 mV) | -21.8 (-38.3 mV) |
 | Gain error, mismatch samples (LSB) | -19.86 and -19.84 (samples 1 and 2) | -21.75 to -21.83 (samples 1 to 6) |
 | Full scale from the end points (Vpp) | 1.765 | 1.762 |
-| Offset error, no mismatch (mV) | -0.01 | |
+| Offset error, no mismatch (mV) | -0.01 | 0.02 |
 | Offset error, mismatch samples (mV) | 8.11 and -0.28 | -1.37 to 8.51 |
 | Comparator offset at 0.45 V, same samples (mV) | 7.52 and 0.02 | -1.43 to 7.91 |
 
-The offset error is set by the comparator's own offset, read at the low common mode of the last decisions, and differs from the offset at 0.45 V only by the offset shift. It varies from part to part, so its spread is taken from comparator_offset over 20 mismatch samples at each corner (offset_045_mv and offset_045_lsb). The gain error is nearly the same in every sample, because it comes from Cp/Ct and the held gain of the switch (0.998), not from mismatch. The figures come from `signoff sim` of the model bench at tt (2 samples and no mismatch) and ff_cold (6 samples) on commit cb81362.
+These figures come from `signoff sim` of the model bench at tt (2 samples and no mismatch) and ff_cold (6 samples and no mismatch) on commit cb81362. The gain error is nearly the same in every sample, because it comes from Cp/Ct and the held gain of the switch (0.998), not from mismatch. The offset error is set by the comparator's own offset, read at the low common mode of the last decisions, and differs from the offset at 0.45 V only by the offset shift. It varies from part to part, so its spread is taken from comparator_offset over 20 mismatch samples at each corner (offset_045_mv and offset_045_lsb).
+
+| Comparator offset at 0.45 V, 20 samples | tt |
+|---|---|
+| Sigma (mV) | 4.2 (2.4 LSB) |
+| Extremes (mV) | -8.62 and +8.76 (5.0 LSB) |
+
+These come from `signoff sim signoff/aresma.toml comparator_offset --corner tt --samples 20` (schematic).
 
 ## Side balance
 
-With monotonic switching the width of code 512 is 256 p-side steps less 255 n-side steps, and that of code 511 the reverse. A relative gain difference δ between the two sides therefore gives a DNL of about +255.5δ at code 512 and -255.5δ at code 511. A side holds 3.30 pF at tt and 2.99 pF at ff_cold, so 1 fF more on one top plate moves each of these codes by 0.077 to 0.085 LSB.
+With monotonic switching the width of code 512 is 256 p-side steps less 255 n-side steps, and that of code 511 the reverse. A relative gain difference δ between the two sides (the p-side gain less the n-side gain, over their mean) therefore gives a DNL of about +255.5δ at code 512 and -255.5δ at code 511. A side holds 3.30 pF at tt and 2.99 pF at ff_cold, so 1 fF more on one top plate moves each of these codes by 0.077 to 0.085 LSB.
 
 The two halves of sar_dac are mirror images about the array's centre line, and the extraction gives both top plates the same capacitance to every other net. The routes to the switches and the comparator follow a floorplan that is mirrored about the same line. The comparator sits on the centre line to the right of the array, each switch sits beyond the right end of its own top-plate bus, and both routes run on TopMetal2, 2 um wide, at 68.8 aF/um (the kit's Magic extraction table, nominal variant).
 
@@ -161,6 +168,8 @@ The two halves of sar_dac are mirror images about the array's centre line, and t
 | Switch output to the comparator input | 60 um | 4.13 fF |
 
 The row top_plate_balance holds the difference between the two sides' Cp, measured with the switches, the comparator and the routes attached and without mismatch, to at most 0.8 fF. It reads 0.000 fF at every corner. dac_parasitic prints each side of the array alone in the sar_dac configuration: 41.15 and 41.17 fF at tt, 40.84 and 40.87 fF at ss_hot, 41.34 and 41.35 fF at ff_cold. The extracted netlist gives both plates identical capacitances, so the 0.01 to 0.03 fF between these two figures is not in the drawing. Note that this bench steps the two plates in opposite directions.
+
+A trial with 1 fF added to the p route alone, in a scratch copy at tt without mismatch, read 0.95 fF on the row's figure and moved the model's DNL at code 511 from -0.028 to +0.044 LSB and at code 512 from +0.016 to -0.071 LSB, against the 0.077 LSB that 255.5δ predicts.
 
 ## Area
 
