@@ -149,12 +149,13 @@ The model bench also measures the end points of the model's transfer from its hi
 
 These figures come from `signoff sim` of the model bench at tt (2 samples and no mismatch) and ff_cold (6 samples and no mismatch) on commit cb81362. The gain error is nearly the same in every sample, because it comes from Cp/Ct and the held gain of the switch (0.998), not from mismatch. The offset error is set by the comparator's own offset, read at the low common mode of the last decisions, and differs from the offset at 0.45 V only by the offset shift. It varies from part to part, so its spread is taken from comparator_offset over 20 mismatch samples at each corner (offset_045_mv and offset_045_lsb).
 
-| Comparator offset at 0.45 V, 20 samples | tt |
-|---|---|
-| Sigma (mV) | 4.2 (2.4 LSB) |
-| Extremes (mV) | -8.62 and +8.76 (5.0 LSB) |
+| Comparator offset at 0.45 V, 20 samples | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Sigma (mV) | 4.20 (2.39 LSB) | 3.93 (2.23 LSB) | 4.49 (2.55 LSB) |
+| Extremes (mV) | -8.62 and +8.76 | -7.89 and +7.59 | -9.20 and +9.59 |
+| Worst sample (LSB) | 4.99 | 4.49 | 5.46 |
 
-These come from `signoff sim signoff/aresma.toml comparator_offset --corner tt --samples 20` (schematic).
+These come from `signoff sim signoff/aresma.toml comparator_offset --corner CORNER --samples 20` on the schematic comparator. ss_cold was not run for this table.
 
 ## Side balance
 
