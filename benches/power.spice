@@ -1,5 +1,6 @@
 Supply and reference power at 10 MS/s, logic as kit cells
 .include sources.spice
+.include ../circuits/sar_adc.spice
 .include sar_adc_supplies.spice
 .include ../build/logic/sar_logic_cells.spice
 

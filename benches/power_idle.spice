@@ -1,5 +1,6 @@
 Idle current with the clock stopped, logic as kit cells
 .include sources.spice
+.include ../circuits/sar_adc.spice
 .include sar_adc_supplies.spice
 .include ../build/logic/sar_logic_cells.spice
 
