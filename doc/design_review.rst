@@ -177,3 +177,33 @@ The plan went through four independent reviews before design work, each reading 
      - minor
      - A converting flag, toggled on falling clk and cleared by rst_n and by the load, gates the load at rising clk and the enable window. The load and the window both wait until eoc has risen, so the self-timed load pulse spans two registers and a conversion that ends at rising clk loads once.
      - logic_reset releases rst_n while clk is low and reads spurious_eoc = 0, spurious_codes = 0 and unknown_outputs = 0 on the RTL and the kit-cell netlist, where the previous RTL gave 1 and 1. logic_bench releases rst_n at 2, 30 and 70 ns after a falling clk and reads 0 failures, where the previous RTL gave 6. The planted fault tests/faults/sar_logic_flag_not_reset.patch fails logic_reset with 1 unknown output. loop_time at tt with the kit-cell logic reads codes 512, 511 and 514 and an eoc lead of 0.457 ns, and logic_flow 0 violations, 0.098 ns setup and 0.153 ns hold slack (CI run).
+   * - DR-30
+     - With monotonic switching the width of code 512 is about 256 times the P-side step less 255 times the N-side step, so a gain difference δ between the sides gives a mid-scale DNL of about 255.5·δ, 0.08 LSB per fF of top plate. The routes from the array to the switches and the comparator were not estimated, and dac_parasitic printed only the larger side.
+     - major
+     - dac_parasitic, the model bench and the new top_plate bench print each side's parasitic (cp_p, cp_n) and Cp/Ct. sar_adc holds top_plate_routes, 17 plus 60 um of 2 um TopMetal2 a side at 68.8 aF/um (the kit's Magic extraction table, nominal), from a floorplan mirrored about the array's centre line, and the model's decks use the same subcircuit. The row top_plate_balance holds the difference at 0.8 fF: 255.5/2990 fF is 0.085 LSB per fF at ff_cold, and the worst model DNL of 0.53 LSB leaves 0.07 LSB.
+     - `signoff sim signoff/aresma.toml top_plate` reads 0.000 fF at all four corners (extracted sar_dac, schematic blocks), and dac_parasitic reads 41.15 and 41.17 fF at tt. A scratch copy with 1 fF added to the p route read 0.95 fF and moved the model's DNL at codes 511 and 512 by +0.072 and -0.086 LSB against the predicted 0.077 LSB. That copy was not committed.
+   * - DR-31
+     - The common mode at the last decisions is near 0 V, while the model held the comparator offset at its 0.02 V value below 0.02 V, so its mid-scale DNL was optimistic.
+     - major
+     - The model bench also searches the offset at 0 V and -10 mV, and the model interpolates over the six points. loop_time prints the common mode at the tenth compare. offset_shift stays defined between 0.45 V and 0.02 V.
+     - loop_time reads the lowest common mode at the tenth compare as 1.22 mV (tt), 2.46 mV (ss_hot), -0.31 mV (ff_cold), 2.12 mV (ss_cold) and 1.47 mV (ff_cold at 125 C), on the switch before the hold rail. With the low offset points the worst model DNL at ff_cold rose from 0.504 to 0.532 LSB (sample 6) and INL from 0.437 to 0.484 LSB, both within their rows (model, scratch runs of the model bench at tt and ff_cold before the hold rail).
+   * - DR-36
+     - The datasheet quoted the full scale from the array's own Cp/Ct, without the held switch, the comparator and the routes.
+     - minor
+     - Cp/Ct with the switches, the comparator and the routes, from the model bench and the top_plate bench, and the full scale 1.8 Vpp/(1 + Cp/Ct) from it.
+     - `signoff sim signoff/aresma.toml top_plate`: Cp/Ct 2.06 % (tt), 1.90 % (ss_hot), 2.26 % (ff_cold) and 1.89 % (ss_cold), a full scale of 1.764, 1.767, 1.760 and 1.767 Vpp (extracted sar_dac, schematic blocks, switch before the hold rail).
+   * - DR-37
+     - The switch's gate stress was held to a 1.32 V design target that is not the kit's limit, and no bench looked at the other blocks' device voltages. The kit allows 1.6 V on every terminal pair in its model cards and 1.65 V gate-source at 125 C in the SG13G2 Process Specification (sections 2.1 and 2.2).
+     - major
+     - The 1.32 V target is dropped. The kit's own check (SWSOA=1) runs in switch_stress (switch_thd's sampling network over 1.2 us) and in loop_time, and python/aresma/stress.py counts every excess by device and terminal pair against a short safe list with its reasons (datasheet, Device voltages). The rows device_voltage_switch and device_voltage_loop allow no other excess, at every corner, and device_voltage_switch_fast_hot at fast devices and 125 C.
+     - On the switch before the hold rail, switch_stress read no unlisted excess at tt, ss_hot, ff_cold, ss_cold and ff_cold at 125 C. loop_time read 11, 0, 523, 0 and 90, almost all lines that the check prints at Newton iterations which the accepted waveforms do not reach, and one real excess inside the kit flip-flop x_73_ at ff_cold (1.63 V drain to source for 1.1 ns). device_voltage_loop stays in signoff/pending. The hold rail's span from vdd is 1.554 V at ff_cold (hold_rail).
+   * - DR-38
+     - With fast devices at 125 C the held switch leaked about 114 nA with its gate at 0 V. The model read DNL 1.089 and 1.107 LSB at 1.08 and 1.32 V and INL 0.990 and 0.993 LSB, and the whole circuit converted both mid-scale samples one code off at 58.2 dB SINAD.
+     - critical
+     - The sampling gate is held in hold on a rail near -0.2 vdd, pumped from the clock in every track phase (a 0.6 pF capacitor over a 2.4 pF divider, a 3 pF rail, all cap_cmim to ground), through cascoded NMOS devices whose gates come from level shifters down to the rail. The release device has its own control node, cut in late hold, and the hold paths let go with clksb at track start. Rows dnl_fast_hot, inl_fast_hot and conversion_mid_scale_fast_hot hold the case, switch_droop runs at both ends of the supply, and rail_start_periods holds the rail's start-up at every corner.
+     - On the schematic: switch_leakage reads 4.0 nA (1.08 V) and 2.4 nA (1.32 V) with the plate at +14 mV at fast devices and 125 C, against 114 nA before. switch_droop reads at most 0.076 LSB (ff_cold device corner at 125 C and 1.08 V). The model reads DNL 0.144 and 0.143 LSB and INL 0.226 and 0.199 LSB at 1.08 and 1.32 V there (`signoff sim signoff/aresma.toml model --corner ff_cold --at temp=125 --at vdd=1.08,1.32 --samples 0`), and the conversion bench there reads code error 0 at mid-scale and 62.8 dB SINAD. The rail holds its level after 4 periods at every corner and at fast devices and 125 C (hold_rail). switch_thd reads -72.8 dBc at ss_cold, conversion_time 65.2 ns at ss_hot. The figures of the last CI run are in the README.
+   * - DR-39
+     - The datasheet gave no static offset or gain error, which a user of an uncalibrated converter needs.
+     - minor
+     - The model bench prints the end-point offset and gain errors in LSB and mV, and comparator_offset prints the offset at 0.45 V per sample.
+     - Model, no mismatch: gain error -19.9 LSB (tt) and -21.8 LSB (ff_cold), full scale from the end points 1.765 and 1.762 Vpp. comparator_offset with 20 samples: offset at 0.45 V of sigma 4.20, 3.93 and 4.49 mV, worst 4.99, 4.49 and 5.46 LSB at tt, ss_hot and ff_cold (schematic). ss_cold has not run.

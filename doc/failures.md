@@ -86,7 +86,31 @@ The sampling gate is now held on a rail near -0.2 vdd in hold, pumped from the c
 2. A 0.6 pF pump capacitor over a 2.4 pF PMOS divider to vdd and a 2 pF rail. The gate sat at -0.119 V (1.08 V) and -0.143 V (1.32 V), and droop read 0.157 and 0.111 LSB.
 3. 0.9 pF over 3.6 pF, a 3 pF rail and eight periods before the droop window. Droop read 0.099 LSB at 1.08 V, just inside the row.
 
-hold_rail then stopped with "timestep too small" at ss_cold. The waveform showed neghold stuck near 0.6 V while its 1 um pull-up fought the 0.3 um cross-coupled NMOS, and the crowbar current lifted the rail to +0.09 V. Each pull-down of the level shifters now has an input NMOS in series that turns off with the edge that turns its pull-up on, so they flip without contention and draw no crowbar charge from the rail. The same run showed the rail at +0.24 V at the end of the first hold after power-up, because the PMOS divider to vdd lifted the pump node with the supply ramp before its first reset, which would have left the gate above ground for the first conversions. The divider is now a cap_cmim to ground, and the rail never rises above -0.05 V after power-up. With that, the gate sits at -0.163 V (1.08 V) and -0.194 V (1.32 V), droop reads 0.070 and 0.047 LSB, and switch_leakage reads 4.0 and 2.4 nA with the plate at +14 mV against 114 nA before, all at fast devices and 125 C.
+hold_rail then stopped with "timestep too small" at ss_cold. The waveform showed neghold stuck near 0.6 V while its 1 um pull-up fought the 0.3 um cross-coupled NMOS, and the crowbar current lifted the rail to +0.09 V. Each pull-down of the level shifters now has an input NMOS in series that turns off with the edge that turns its pull-up on, so they flip without contention and draw no crowbar charge from the rail. The same run showed the rail at +0.24 V at the end of the first hold after power-up, because the PMOS divider to vdd lifted the pump node with the supply ramp before its first reset, which would have left the gate above ground for the first conversions. The divider is now a cap_cmim to ground, and the rail reads at most -0.05 V at the end of the first hold after power-up. With that, the gate sits at -0.163 V (1.08 V) and -0.194 V (1.32 V), droop reads 0.070 and 0.047 LSB, and switch_leakage reads 4.0 and 2.4 nA with the plate at +14 mV against 114 nA before, all at fast devices and 125 C.
+
+## Hold rail engaged late at ss_hot
+
+switch_droop at the ss_hot device corner, 125 C and 1.08 V read 0.269 LSB with the top plate moving down, not up toward the input. The waveform showed holdlate rising 4.7 ns after the sampling edge, inside the droop window, and the gate's step from ground to the rail coupled 0.5 mV into both plates through the sampling device's overlap capacitance. The step is common to both sides, but it came later than the bottom plate needs (grounded within 1 ns there). The two long-channel delay stages are now 0.5 um long into 12 fF, holdlate rises 0.8 ns after the edge at ff_cold and within 2.5 ns at ss_hot, and droop there reads 0.001 LSB.
+
+## switch_thd found no operating point at ss_cold
+
+With the hold rail, switch_thd at ss_cold stopped in the operating point ("timestep too small"), because the rail, the pump node and the level shifters' stack nodes have no DC state of their own. switch_thd, switch_droop and switch_stress now power up from zero with uic, as the whole-circuit benches do. The clock still starts high, so the record keeps its sample instants. THD at ss_cold then read -72.8 dBc against -73.7 dBc before the rail. The power-up ramp crossed the low level of clksb without a full edge, so the buffer edge times read 100 ns until they were measured after 150 ns.
+
+## Top plates dipped at track start
+
+The first rail design held the boost off for about 0.3 ns after clks rose, until neghold had cut the gate's path to the rail. The conversion bench at fast devices and 125 C then read a lowest top plate of -27.4 mV (-4.6 mV before the rail). A copy of its deck over the first 620 ns showed the dip at each rising clk, while every bottom plate returned to vref and the reference sagged with the plates still floating. The hold and release paths to the rail now have a series NMOS on clksb, which lets go one buffer delay after clks rises, so the boost starts with clks again, and the same copy reads -6.7 mV.
+
+## Device-voltage check
+
+`.param SWSOA=1` had no effect ahead of the model library, whose own `.param SWSOA=0` comes later. The operating point's Newton iterations printed absurd values (4.97e6 V), so the counting drops every line before the initial transient solution. switch_thd with the check wrote a 70 MB log, so the check runs in switch_stress, the first 1.2 us of the same network, which reaches the extremes of the whole record. The model prints with %g, so a line reads `Vdb=1.6 has exceeded Vdb_max=1.6`, and the counting compares with at least, not above. The check also prints at Newton iterations during the transient. In loop_time those lines name flip-flops, comparator inverters and the timer's clock gate, whose accepted waveforms stay below the printed values, so device_voltage_loop counts lines that are not in the circuit, and the row stays in signoff/pending. With the hold rail the level shifters' stack nodes swing in the iterations too.
+
+## Model offset below 0.02 V and one-sided Cp/Ct
+
+The model held the comparator offset at its 0.02 V value below 0.02 V, while the last decisions are taken near 0 V. With points at 0 V and -10 mV the worst model DNL rose from 0.50 to 0.53 LSB (ff_cold sample 6). The model bench took Cp/Ct from the p side alone, and sar_adc had no route wiring, so the datasheet quoted the full scale of the array alone (at least 1.776 Vpp). With the switches, the comparator and the routes it is 1.760 to 1.767 Vpp.
+
+## Power above the block budgets
+
+The per-block power bench reads sar_dac, comparator, compare_timer with clock_buffer and sar_logic above the architecture's budgets at tt. In compare_timer the timing capacitor is recharged with 153 fC at each falling ready, about 18 uW, and its detector draws a steady 10.4 uA while the timing node is above the detector's threshold, about 40 % of the time (a scratch copy of the timer with its PMOS sources sensed apart, not committed). vdd_decap draws 5.36 uA of gate current at tt and 64.6 uA at fast devices, 1.32 V and 125 C, which is most of the idle current. The total meets its row, and the block budgets are listed in signoff/pending.
 
 ## Gate stress at ff_cold
 
