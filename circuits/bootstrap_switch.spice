@@ -91,19 +91,26 @@ xmlateinvp holdlate_b holdlate vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204
 * because 0 V on its gate is 0.2 V of forward drive at fast devices and 125 C.
 * Each pull-down has an input device in series that turns off with the same
 * edge that turns its pull-up on, so the shifters flip without contention at
-* ss_cold and draw no crowbar charge from the rail.
+* ss_cold and draw no crowbar charge from the rail. A cross-coupled PMOS keeps
+* each high output at vdd while its input pull-up has let go and the other
+* side has not yet risen, because a floating output was kicked up to 1.77 V
+* at ff_cold by the other side's rising edge.
 xmtrackup negtrack clksb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ lifts 6 fF within 0.1 ns
 xmtrackdown negtrack negtrack_b trackcut vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ cross-coupled holder
 xmtrackcut trackcut clksb vneg vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ input, off while xmtrackup lifts
+xmtrackkeep negtrack negtrack_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ keeper, off once negtrack_b rises
 xmtrackupb negtrack_b clks vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ lifts 3 fF within 0.1 ns
 xmtrackdownb negtrack_b negtrack trackcut_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ cross-coupled holder
 xmtrackcutb trackcut_b clks vneg vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ input, off while xmtrackupb lifts
+xmtrackkeepb negtrack_b negtrack vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ keeper, off once negtrack rises
 xmholdup neghold holdlate_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ lifts 6 fF within 0.1 ns
 xmholddown neghold neghold_b holdcut vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ cross-coupled holder
 xmholdcut holdcut holdlate_b vneg vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ input, off while xmholdup lifts
+xmholdkeep neghold neghold_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ keeper, off once neghold_b rises
 xmholdupb neghold_b holdlate vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ lifts 3 fF within 0.1 ns
 xmholddownb neghold_b neghold holdcut_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ cross-coupled holder
 xmholdcutb holdcut_b holdlate vneg vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ input, off while xmholdupb lifts
+xmholdkeepb neghold_b neghold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ keeper, off once neghold rises
 
 * Pump the hold rail
 * pump resets to ground in late hold and falls by a fifth of vdd when pumpdrive

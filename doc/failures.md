@@ -104,6 +104,10 @@ The first rail design held the boost off for about 0.3 ns after clks rose, until
 
 `.param SWSOA=1` had no effect ahead of the model library, whose own `.param SWSOA=0` comes later. The operating point's Newton iterations printed absurd values (4.97e6 V), so the counting drops every line before the initial transient solution. switch_thd with the check wrote a 70 MB log, so the check runs in switch_stress, the first 1.2 us of the same network, which reaches the extremes of the whole record. The model prints with %g, so a line reads `Vdb=1.6 has exceeded Vdb_max=1.6`, and the counting compares with at least, not above. The check also prints at Newton iterations during the transient. In loop_time those lines name flip-flops, comparator inverters and the timer's clock gate, whose accepted waveforms stay below the printed values, so device_voltage_loop counts lines that are not in the circuit, and the row stays in signoff/pending. With the hold rail the level shifters' stack nodes swing in the iterations too.
 
+## Level shifters of the hold rail above the device limits
+
+switch_stress confirms each line of the kit's check against the accepted waveform, which it saves. With the series input devices, the level shifters' high outputs floated while the input pull-up had let go and the other side had not yet risen, and the other side's rising edge kicked them to 1.64 V at tt and 1.77 V at ff_cold, 0.45 V above vdd, so xmtrackdownb read 1.95 V from drain to source (`signoff sim signoff/aresma.toml switch_stress --corner tt,ss_hot,ff_cold,ss_cold`, 32 unsafe pairs at ff_cold). A cross-coupled PMOS keeper on each output now holds it at vdd through the hand-over, and the count fell to 0 at tt, ss_hot and ss_cold and to 12 at ff_cold (8 at ff_cold moved to 125 C). The rest are kicks of 0.12 to 0.16 V above vdd at the clock edges, through the gate-drain capacitance of the devices that the other output drives, while the rail sits at -0.23 V, so xmpumptransfer reads 1.671 V gate-source for a few hundred ps. Input pull-ups of half the width left the figures within 5 mV. These are the three recorded attempts at the row device_voltage_switch, after the plain cross-coupled shifters of the first rail, and the row stays in signoff/pending. A shallower rail at 1.32 V would remove the excess but raise the droop at 1.08 V above its row.
+
 ## Model offset below 0.02 V and one-sided Cp/Ct
 
 The model held the comparator offset at its 0.02 V value below 0.02 V, while the last decisions are taken near 0 V. With points at 0 V and -10 mV the worst model DNL rose from 0.50 to 0.53 LSB (ff_cold sample 6). The model bench took Cp/Ct from the p side alone, and sar_adc had no route wiring, so the datasheet quoted the full scale of the array alone (at least 1.776 Vpp). With the switches, the comparator and the routes it is 1.760 to 1.767 Vpp.
