@@ -106,7 +106,7 @@ The first rail design held the boost off for about 0.3 ns after clks rose, until
 
 ## Level shifters of the hold rail above the device limits
 
-switch_stress confirms each line of the kit's check against the accepted waveform, which it saves. With the series input devices, the level shifters' high outputs floated while the input pull-up had let go and the other side had not yet risen, and the other side's rising edge kicked them to 1.64 V at tt and 1.77 V at ff_cold, 0.45 V above vdd, so xmtrackdownb read 1.95 V from drain to source (`signoff sim signoff/aresma.toml switch_stress --corner tt,ss_hot,ff_cold,ss_cold`, 32 unsafe pairs at ff_cold). A cross-coupled PMOS keeper on each output now holds it at vdd through the hand-over, and the count fell to 0 at tt, ss_hot and ss_cold and to 12 at ff_cold (8 at ff_cold moved to 125 C). The rest are kicks of 0.12 to 0.16 V above vdd at the clock edges, through the gate-drain capacitance of the devices that the other output drives, while the rail sits at -0.23 V, so xmpumptransfer reads 1.671 V gate-source for a few hundred ps. Input pull-ups of half the width left the figures within 5 mV. These are the three recorded attempts at the row device_voltage_switch, after the plain cross-coupled shifters of the first rail, and the row stays in signoff/pending. A shallower rail at 1.32 V would remove the excess but raise the droop at 1.08 V above its row.
+switch_stress confirms each line of the kit's check against the accepted waveform, which it saves. With the series input devices, the level shifters' high outputs floated while the input pull-up had let go and the other side had not yet risen, and the other side's rising edge kicked them to 1.64 V at tt and 1.77 V at ff_cold, 0.45 V above vdd, so xmtrackdownb read 1.95 V from drain to source (`signoff sim signoff/aresma.toml switch_stress --corner tt,ss_hot,ff_cold,ss_cold`, 32 unsafe pairs at ff_cold). A cross-coupled PMOS keeper on each output now holds it at vdd through the hand-over, and the count fell to 0 at tt, ss_hot and ss_cold and to 12 at ff_cold (8 at ff_cold moved to 125 C). The rest are kicks of 0.12 to 0.16 V above vdd at the clock edges, through the gate-drain capacitance of the devices that the other output drives, while the rail sits at -0.23 V, so xmpumptransfer reads 1.671 V gate-source for a few hundred ps. Input pull-ups of half the width left the figures within 5 mV. These are the three recorded attempts at the row device_voltage_switch, after the plain cross-coupled shifters of the first rail, and the row stays in signoff/pending. A rail about 70 mV shallower would remove the excess, but because the rail scales with vdd it would leave the gate near -0.1 V at 1.08 V, where the switch leaks about 14 nA, so droop at 1.08 V would pass its row (an estimate from the leakage figures above, not run).
 
 ## Model offset below 0.02 V and one-sided Cp/Ct
 
