@@ -2,6 +2,20 @@
 
 ARESMA converts a differential input of 1.8 Vpp full scale around 0.45 V into a 10-bit offset-binary code at 10 MS/s. It is built from sg13_lv devices of IHP SG13G2 and runs from 1.08 to 1.32 V over -40 to 125 C with a 0.9 V reference. The capacitor array (sar_dac) is drawn, and every figure of a bench that holds it comes from the extracted array (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. DNL, INL and the long-record SNDR come from the real-number model, whose parameters are measured on those netlists at each corner and mismatch sample.
 
+## Hold rail and start-up
+
+Each bootstrapped switch holds its sampling gate near -0.2 vdd while the input is converted, on a rail that a small capacitor pump inside the switch refreshes in every track phase. With fast devices at 125 C the held switch would leak about 114 nA with its gate at ground, and on the rail it leaks 4.0 nA at 1.08 V and 2.4 nA at 1.32 V (switch_leakage, plate at +14 mV, input at 0.875 V). Every capacitor of the pump and the rail goes to ground, so the supply ramp cannot lift the rail above ground, and the rail stays within 1.56 V of vdd at 1.32 V.
+
+The rail needs the clock. After the supply ramp it holds its level (within 10 mV) from the fifth clock period on, at every corner and with fast devices at 125 C (row rail_start_periods, hold_rail bench). Until then the gate sits between ground and the rail. At the locked corners the switch then leaks no more than it did with its gate at ground, which met every row, but with fast devices at 125 C that costs up to 1.6 LSB of droop. Discard the first four conversions after power-up, and after the clock has been stopped, because the rail is refreshed only in track phases.
+
+| Figure, schematic | tt | ss_hot | ff_cold | ss_cold | ff_cold at 125 C |
+|---|---|---|---|---|---|
+| Rail at the end of a hold phase (V) | -0.195 | -0.180 | -0.208 | -0.180 | -0.194 |
+| Deepest rail (V) | -0.214 | -0.195 | -0.231 | -0.195 | -0.224 |
+| Periods until the rail holds its level | 4 | 4 | 4 | 4 | 4 |
+
+The rail figures come from `signoff sim signoff/aresma.toml hold_rail --corner tt,ss_hot,ff_cold,ss_cold`, which also runs each corner at 125 C, on commit 8abc51b.
+
 ## Operating conditions
 
 | Parameter | Value |
