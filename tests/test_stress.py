@@ -13,14 +13,19 @@ CASES = Path(__file__).resolve().parent / "cases"
 DECK = CASES / "soa_switch_deck.spice"
 
 
-# Known log: two safe gate-bulk excesses, a safe and an unsafe drain-bulk
-# excess and a gate-source excess, after an operating point that is dropped
-def test_known_log_counts():
-    found = stress.excesses(CASES / "soa_switch_known.log", DECK)
+def report(found):
     table = io.StringIO()
     figures = stress.report(found, "xmsentinel", table)
     print(table.getvalue())
     print(figures)
+    return figures
+
+
+# Known log: two safe gate-bulk excesses, a safe and an unsafe drain-bulk
+# excess and a gate-source excess, after an operating point that is dropped
+def test_known_log_counts():
+    found = stress.excesses(CASES / "soa_switch_known.log", DECK)
+    figures = report(found)
     assert figures["soa_lines"] == 7
     assert figures["soa_safe"] == 3
     assert figures["soa_unsafe"] == 2
@@ -108,10 +113,7 @@ def test_stop_time():
 # was not saved
 def test_confirmed_on_waveform():
     found = stress.excesses(CONFIRM_LOG, CONFIRM_DECK, waveform=NODES, stop=4e-9)
-    table = io.StringIO()
-    figures = stress.report(found, "xmsentinel", table)
-    print(table.getvalue())
-    print(figures)
+    figures = report(found)
     assert figures["soa_lines"] == 5
     assert figures["soa_safe"] == 1
     assert figures["soa_unsafe"] == 2
