@@ -18,14 +18,14 @@ def report(found):
     figures = stress.report(found, "xmsentinel", table)
     print(table.getvalue())
     print(figures)
-    return figures
+    return figures, table.getvalue()
 
 
 # Known log: two safe gate-bulk excesses, a safe and an unsafe drain-bulk
 # excess and a gate-source excess, after an operating point that is dropped
 def test_known_log_counts():
     found = stress.excesses(CASES / "soa_switch_known.log", DECK)
-    figures = report(found)
+    figures, table = report(found)
     assert figures["soa_lines"] == 7
     assert figures["soa_safe"] == 3
     assert figures["soa_unsafe"] == 2
@@ -113,7 +113,7 @@ def test_stop_time():
 # was not saved
 def test_confirmed_on_waveform():
     found = stress.excesses(CONFIRM_LOG, CONFIRM_DECK, waveform=NODES, stop=4e-9)
-    figures = report(found)
+    figures, table = report(found)
     assert figures["soa_lines"] == 5
     assert figures["soa_safe"] == 1
     assert figures["soa_unsafe"] == 2
@@ -132,7 +132,7 @@ def test_confirmed_on_waveform():
     assert by_device["xmholddownb"].confirmed is False
     assert by_device["xmholddownb"].waveform[2] == pytest.approx(1.4)
     assert by_device["xmhidden"].unconfirmed and by_device["xmhidden"].unsafe
-    assert "UNSAFE, unconfirmed" in table.getvalue()
+    assert "UNSAFE, unconfirmed" in table
 
 
 def test_safe_list_judged_on_waveform(tmp_path):
