@@ -61,9 +61,9 @@ xmdelayp2 late early vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204
 xclate late vss cap_cmim w=2.8u l=2.8u $ 12 fF with the gate of xmground
 
 * Delay the track clock
-* tracklate moves the pump drive after the level shifters. trackslow keeps the rail's hold devices off
-* for 1 to 2.5 ns of hold, until the bottom plate is grounded, so that the
-* gate's charge goes to ground and not into the rail.
+* tracklate moves the pump drive after the level shifters. trackslow keeps
+* the rail's hold devices off for 1 to 2.5 ns of hold, until the bottom plate
+* is grounded, so that the gate's charge goes to ground and not into the rail.
 xmtrack1n trackearly_b clks vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, into 12 fF
 xmtrack1p trackearly_b clks vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ weak, into 12 fF
 xctrack1 trackearly_b vss cap_cmim w=2.8u l=2.8u $ 12 fF, about 0.2 ns
