@@ -131,7 +131,7 @@ The weights w_k are the small-signal gains from vref to each held top plate with
 |---|---|
 | t_a, g, c0, c2, c3, delta_cm, buffer delay | switch: both bootstrapped switches with the array, comparator and decoupling, 12 held samples of the 61/128 tone, least-squares fit of the held difference on the source at t_s + its slope, iterated on t_a |
 | w_p,k, w_n,k, C_t | weights: AC gain of vref to the held top plates for every bit switched alone, 10 MHz, top plates held at 0.45 V through 10 Mohm |
-| r(t), lambda | settling: MSB step of each side in hold, residual at 0.5 to 5 ns after the driver input, then the drift of both plates near ground over 40 ns, in the second hold after a power-up from zero |
+| r(t), lambda | settling: MSB step of each side in hold, residual at 0.5 to 5 ns after the driver input, then the drift of both plates near ground over 40 ns, in the fifth hold after a power-up from zero, once the hold rails hold their level |
 | V_os at 0.45, 0.225, 0.1125, 0.02, 0 and -0.01 V | comparator: bisection of the first decision in the comparator's own timed loop, 11 steps over plus and minus 40 mV, loaded by 3.24 pF a side. The model interpolates between the points and holds the -0.01 V value below it |
 | t_1mV, tau, t_reset, t_timer | comparator timing: the same loop at 10 mV and 0.3 mV beyond the offset, at 0.45 and 0.02 V |
 | sigma_n | comparator_noise: .noise of the preamplifier at its integration bias, an estimate because ngspice has no periodic noise analysis |
