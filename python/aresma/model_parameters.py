@@ -19,6 +19,7 @@ UNIT_CAPACITANCE_NOTE = "cap_cmim 2.0 by 2.0 um, as the array's units"
 # switched on one side alone, because a bit also moves the other side's top
 # plate by about 0.15 % of its step, and the weight is the difference.
 WEIGHT_LEVEL = 0.45
+RAIL_FRACTION = 0.2
 WEIGHT_FREQUENCY = 10e6
 
 # Transient runs power up from zero, because the operating point with the
@@ -84,6 +85,12 @@ xdac topp topn {switches} vref 0 sar_dac
 vhold hold 0 {level}
 rholdp topp hold 10meg
 rholdn topn hold 10meg
+* Hold both switches' rails at the pump's level. Without a clock the rails
+* have no operating point of their own, and at -40 C a mismatch sample found
+* one that left a held switch partly on and moved its side's weights by up to
+* 6 LSB.
+vrailp xswitchp.vneg 0 {rail}
+vrailn xswitchn.vneg 0 {rail}
 * one unit alone
 xunit unit 0 cap_cmim w=2u l=2u
 vunit unit 0 dc 0 ac 1
@@ -237,7 +244,7 @@ def _weights_deck(bench):
     front_end = FRONT_END.format(vdd=bench.vdd, vref=bench.vref).replace("reference_source", "reference_source small_signal=1")
     return WEIGHTS.format(includes=bench.includes, front_end=front_end,
                           switches=_array_switches(), sources="\n".join(sources), level=WEIGHT_LEVEL,
-                          runs="\n".join(runs))
+                          rail=-RAIL_FRACTION * bench.vdd, runs="\n".join(runs))
 
 
 def _settling_deck(bench):

@@ -20,59 +20,62 @@ ARESMA is a 10-bit, 10 MS/s differential SAR ADC macro for IHP SG13G2, built fro
 
 ## Results
 
-Every figure below is from the CI run of commit 913e665 (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/sar_dac.toml and signoff/aresma.toml), except the dnl_typical row added after it. sar_dac is drawn and every bench that holds it simulates the extracted array (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. The model rows come from the real-number model, whose parameters the model bench measures on those netlists at each corner and mismatch sample. The worst corner is given, and doc/datasheet.md has each corner.
+Every figure below is from the CI run of commit 8abc51b (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/sar_dac.toml and signoff/aresma.toml), except the model rows dnl, inl and sndr, which that run could not judge (see below). sar_dac is drawn and every bench that holds it simulates the extracted array (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. The model rows come from the real-number model, whose parameters the model bench measures on those netlists at each corner and mismatch sample. The worst corner is given, and doc/datasheet.md has each corner.
 
 | Row | Limit | Result (worst corner) | Status |
 |---|---|---|---|
 | conversion_time, ten decisions, extracted sar_dac | at most 70 ns | 65.2 ns (ss_hot) | met |
 | offset_shift, 20 samples a corner | at most 1.0 mV | 0.73 mV (ff_cold) | met |
-| switch_thd, 1.8 Vpp at 61/128 of fs | at most -66 dBc | -73.7 dBc (ss_cold) | met |
+| switch_thd, 1.8 Vpp at 61/128 of fs | at most -66 dBc | -73.1 dBc (ss_cold) | met |
 | supply_rejection, 40 mVpp at 1.7 MHz | at most 0.5 LSB | 0 LSB at every corner | met |
-| power at 10 MS/s | at most 300 uW | 228 uW (tt): 196 uW supply, 32 uW reference | met |
-| sndr_transistors, 64 samples at 31/64 of fs | at least 55 dB | 59.4 dB (tt) | met |
-| conversion_sinad, 32 samples at 15/32 of fs | at least 55 dB | 61.0 dB (ff_cold) | met |
-| dnl, model, 6 samples a corner | at most 0.6 LSB | 0.50 LSB (ff_cold) | met, model |
-| inl, model, 6 samples a corner | at most 1 LSB | 0.44 LSB (ff_cold) | met, model |
-| sndr, model, 4096 points at 61/128 of fs | at least 55 dB | 59.7 dB (ss_hot) | met, model |
-| sndr_stretch, sfdr_stretch (printed) | 58 dB, 66 dBc | 59.7 dB (ss_hot), 71.6 dBc (ss_cold) | met, model |
-| dnl_typical (project row), model at tt without mismatch | at most 0.6 LSB | 0.13 LSB (tt), from `signoff sim signoff/aresma.toml model --corner tt --samples 0` on the final commit | met, model |
+| power at 10 MS/s | at most 300 uW | 248 uW (tt) | met |
+| sndr_transistors, 64 samples at 31/64 of fs | at least 55 dB | 62.8 dB (tt) | met |
+| conversion_sinad, 32 samples at 15/32 of fs | at least 55 dB | 60.5 dB (ss_cold) | met |
+| dnl, inl, sndr, model, 6 samples a corner | 0.6 LSB, 1 LSB, 55 dB | see below | not judged in that run, pending |
 | model_agreement, 32 samples | at most 2 LSB | 1 LSB at every corner | met |
-| logic_bench | 0 failures | 0 | met |
-| logic_reset | 0 unknown outputs | 0 | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | met |
 | logic_route, logic_setup, logic_hold | 0, at least 0 ns, at least 0 ns | 0 violations, 0.098 ns setup, 0.153 ns hold | met |
-| top_plate_parasitic (sar_dac configuration) | at most 3 % | 1.33 % (ff_cold) | met, extracted |
+| top_plate_parasitic (sar_dac configuration) | at most 3 % | passed in signoff/sar_dac.toml, extracted | met |
 | loop_codes, loop_data_lead, loop_eoc_lead (project rows) | 0, at least 0.3 ns, at least 0.2 ns | 0, 0.304 ns, 0.304 ns (ff_cold) | met |
-| loop_top_plate, conversion_top_plate (project rows) | at least -34 mV | -5.5 and -6.0 mV (ff_cold) | met |
-| conversion_mid_scale (project row) | 0 code error | 0 at every corner | met |
+| loop_top_plate, conversion_top_plate (project rows) | at least -34 mV | -6.4 and -7.2 mV (ff_cold) | met |
+| conversion_mid_scale (project row) | 0 code error | 2 at ss_hot, 0 elsewhere | missed, pending |
 | comparator_ready_reset, comparator_outputs_exclusive (project rows) | at least 0.97 V, at most 0.3 V | 1.08 V, 31 mV | met |
-| switch_droop (project row, 125 C) | at most 0.1 LSB | 1.65 LSB (ff_cold at 125 C) | missed, pending |
+| switch_droop (project row, 125 C, 1.08 and 1.32 V) | at most 0.1 LSB | 0.083 LSB (ff_cold device corner, 1.08 V) | met |
+| dnl_fast_hot, inl_fast_hot (project rows, fast devices at 125 C) | at most 0.6 LSB, 1 LSB | 0.158 LSB, 0.251 LSB (1.08 V) | met, model |
+| conversion_mid_scale_fast_hot (project row) | 0 code error | 0 | met |
+| rail_start_periods, rail_start_periods_fast_hot (project rows) | at most 10 periods | 4 at every corner and at fast devices and 125 C | met |
+| top_plate_balance (project row) | at most 0.8 fF | 0 fF at every corner | met |
+| device_voltage_switch, device_voltage_switch_fast_hot (project rows) | 0 pairs off the safe list | 12 (ff_cold), 8 (fast devices at 125 C), 0 at tt, ss_hot, ss_cold | missed, pending |
+| device_voltage_loop (project row) | 0 pairs off the safe list | 621 (ff_cold), mostly lines of Newton iterations | missed, pending |
+| power_netlist (project row) | 0 differences | 0 | met |
+| dnl_typical (project row), model at tt without mismatch | at most 0.6 LSB | 0.127 LSB | met, model |
 
-Four planted faults are caught by the faults checks: the comparator with one output inversion fails comparator_ready_reset, a sar_dac layout with a unit on the wrong bit fails LVS, a unit plan moved in both the netlist generator and the layout fails the model's DNL (dnl in that CI run, dnl_typical now), and the converting flag left out of reset fails logic_reset.
+The dnl, inl and sndr rows were not judged in that run. At ss_cold sample 4 and ff_cold sample 4 the model bench stopped, and several other samples at ff_cold and ss_cold read DNL of 2 to 15 LSB, while tt and ss_hot read at most 0.39 LSB and 59.9 dB. The weights of those samples were wrong by up to 6 LSB, because the weights bench is an AC analysis without a clock, where the new hold rails have no operating point of their own, and at -40 C some mismatch samples found one that left a held switch partly on. The weights bench now holds both rails at the pump's level, which gives the weights of ff_cold sample 4 back within 0.06 LSB of the other samples. The rows stay in signoff/pending until a whole sign-off has judged them again.
 
-The last line of signoff/sar_dac.toml's run was SIGNOFF PASS, and that of signoff/aresma.toml SIGNOFF OPEN. Only SIGNOFF PASS is signed off, and this release is not, because switch_droop is open (signoff/pending gives its reason and its three recorded attempts).
+Four planted faults are caught by the faults checks: the comparator with one output inversion fails comparator_ready_reset, a sar_dac layout with a unit on the wrong bit fails LVS, a unit plan moved in both the netlist generator and the layout fails dnl_typical, and the converting flag left out of reset fails logic_reset. All four were caught in that CI run.
+
+`signoff` is the project's sign-off tool, and you need it installed. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. In the CI run of commit 8abc51b, signoff/sar_dac.toml ended SIGNOFF PASS and signoff/aresma.toml SIGNOFF FAIL, because the model rows and conversion_mid_scale were not yet on the pending list. They are now, so the run ends SIGNOFF OPEN, and this release is not signed off.
 
 ![Spectrum at tt](doc/spectrum_tt.png)
 
 ## CI time
 
-The CI run of commit 913e665 spent 90 minutes in the models configuration's rows on 8 cores. Its faults check then reran the dnl row for the planted array fault, 24 model runs two at a time, which took the whole run to 9039 s (151 minutes), past the 120 minutes that CI allows. The array fault is now aimed at dnl_typical, a row of the model at tt without mismatch, so it reruns one model run. That change, a refactor of the logic bench and the documentation are the only changes after commit 913e665. A clean-clone CI run of the final commit was started but had not finished when this README was written, so the time of the final commit is an estimate: about 105 minutes, the 90 minutes of the rows, the build and a faults check of a few model and comparator runs.
+The CI run of commit 8abc51b took about 106 minutes on 8 cores: 5851 s for the rows of signoff/aresma.toml, 344 s for its faults and a few minutes for the build, the unit tests and signoff/sar_dac.toml. That is within CI's 120 minutes, but far above the budget of 60 minutes on 8 cores and 300 CPU minutes, which signoff/pending lists as ci_cpu_time. The hold rail added the rows at fast devices and 125 C (two model runs and one conversion run of about 30 minutes), the hold_rail, switch_droop and switch_stress runs, and about a minute to every model run, whose settling run now waits four periods for the rails.
 
-The table gives each bench's wall time per corner or sample in that run, on a machine running eight simulations at once. Every time-out in signoff/ is at least twice these figures.
-
-| Bench | Time per corner or sample | Time-out |
+| Bench | Runs in CI | Time-out |
 |---|---|---|
-| spectrum (tt) | 42.7 min | 120 min |
-| supply_ripple | 33 to 35 min | 150 min |
-| conversion, with the model on the same input | 29 to 32 min | 90 min |
-| power (tt) | 17.7 min | 45 min |
-| loop_time | 14.0 to 14.4 min | 45 min |
-| switch_thd | 7.8 to 8.2 min | 40 min |
-| model, one sample | 4.2 to 5.9 min (24 runs, about 125 min in all) | 30 min |
-| comparator_offset, one sample | at most 0.9 min (80 runs, 52 min in all) | 30 min |
-| logic_flow | 1.8 min | 10 min |
-| logic_bench | 0.6 min | 30 min (default) |
-
-One model sample, timed first at ss_hot with six samples at once, took 4.1 CPU minutes: about 50 s for the switch run, 45 s for the offset search, 80 s for the kit-cell logic run, 20 s for the weights, 35 s for the two Verilator runs and the rest for the settling, timing and noise runs. The sign-off spends about 600 CPU minutes. On a machine with two cores it would need about five hours, so signoff/pending lists the CPU time as an open item.
+| spectrum (tt) | 1 | 120 min |
+| supply_ripple | 4 | 150 min |
+| conversion, with the model on the same input | 5 | 90 min |
+| power (tt) | 1 | 45 min |
+| loop_time, with the kit's device-voltage check | 4 | 45 min |
+| switch_thd | 4 | 40 min |
+| model | 27, and one more in the faults check | 30 min |
+| comparator_offset | 80 | 30 min |
+| hold_rail | 5 | 20 min |
+| switch_droop | 4 | 20 min |
+| switch_stress | 5 | 10 min |
+| logic_flow, logic_bench | 1 each | 10 and 30 min |
 
 ## Ports
 
