@@ -50,7 +50,7 @@ Every figure below is from the CI run of commit 8abc51b (`bash .ci/run` on a cle
 | power_netlist (project row) | 0 differences | 0 | met |
 | dnl_typical (project row), model at tt without mismatch | at most 0.6 LSB | 0.127 LSB | met, model |
 
-The dnl, inl and sndr rows were not judged in that run. At ss_cold sample 4 and ff_cold sample 4 the model bench stopped, and several other samples at ff_cold and ss_cold read DNL of 2 to 15 LSB, while tt and ss_hot read at most 0.39 LSB and 59.9 dB. The weights of those samples were wrong by up to 6 LSB, because the weights bench is an AC analysis without a clock, where the new hold rails have no operating point of their own, and at -40 C some mismatch samples found one that left a held switch partly on. The weights bench now holds both rails at the pump's level. After that change `signoff sim signoff/aresma.toml model --corner ff_cold,ss_cold,tt,ss_hot --samples 6` read MODEL_SUMMARY. That is a run of the model bench alone on the final netlists, not a whole sign-off.
+The dnl, inl and sndr rows were not judged in that run. At ss_cold sample 4 and ff_cold sample 4 the model bench stopped, and several other samples at ff_cold and ss_cold read DNL of 2 to 15 LSB, while tt and ss_hot read at most 0.39 LSB and 59.9 dB. The weights of those samples were wrong by up to 6 LSB, because the weights bench is an AC analysis without a clock, where the new hold rails have no operating point of their own, and at -40 C some mismatch samples found one that left a held switch partly on. The weights bench now holds both rails at the pump's level. After that change `signoff sim signoff/aresma.toml model --corner ff_cold,ss_cold,tt,ss_hot --samples 6` read a largest DNL of 0.49 LSB (ff_cold sample 6), a largest INL of 0.47 LSB (ff_cold sample 6), a lowest SNDR of 59.8 dB (tt sample 6) and a lowest SFDR of 71.9 dBc (ss_cold sample 5) over the 24 samples, every row met. That is a run of the model bench alone on the final netlists, not a whole sign-off.
 
 Four planted faults are caught by the faults checks: the comparator with one output inversion fails comparator_ready_reset, a sar_dac layout with a unit on the wrong bit fails LVS, a unit plan moved in both the netlist generator and the layout fails dnl_typical, and the converting flag left out of reset fails logic_reset. All four were caught in that CI run.
 

@@ -49,7 +49,7 @@ The figure shows the first conversion after the warm-up period of the loop_time 
 
 ## Performance
 
-Figures are from the CI run of commit 913e665 (`bash .ci/run` on a clean clone), except those marked with a bench command, which were run with `signoff sim` on the same netlists in the same session.
+Figures in this section are from the CI run of commit 913e665 (`bash .ci/run` on a clean clone), before the hold rail, except those marked with a bench command, which were run with `signoff sim` on the same netlists in the same session. The README gives the rows of the CI run of commit 8abc51b, with the hold rail, and the sections on the hold rail, device voltages, power, full scale and side balance name their own runs.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Limit |
 |---|---|---|---|---|---|
