@@ -108,6 +108,14 @@ The first rail design held the boost off for about 0.3 ns after clks rose, until
 
 switch_stress confirms each line of the kit's check against the accepted waveform, which it saves. With the series input devices, the level shifters' high outputs floated while the input pull-up had let go and the other side had not yet risen, and the other side's rising edge kicked them to 1.64 V at tt and 1.77 V at ff_cold, 0.45 V above vdd, so xmtrackdownb read 1.95 V from drain to source (`signoff sim signoff/aresma.toml switch_stress --corner tt,ss_hot,ff_cold,ss_cold`, 32 unsafe pairs at ff_cold). A cross-coupled PMOS keeper on each output now holds it at vdd through the hand-over, and the count fell to 0 at tt, ss_hot and ss_cold and to 12 at ff_cold (8 at ff_cold moved to 125 C). The rest are kicks of 0.12 to 0.16 V above vdd at the clock edges, through the gate-drain capacitance of the devices that the other output drives, while the rail sits at -0.23 V, so xmpumptransfer reads 1.671 V gate-source for a few hundred ps. Input pull-ups of half the width left the figures within 5 mV. These are the three recorded attempts at the row device_voltage_switch, after the plain cross-coupled shifters of the first rail, and the row stays in signoff/pending. A rail about 70 mV shallower would remove the excess, but because the rail scales with vdd it would leave the gate near -0.1 V at 1.08 V, where the switch leaks about 14 nA, so droop at 1.08 V would pass its row (an estimate from the leakage figures above, not run).
 
+## Model weights at -40 C with the hold rail
+
+In the CI run of commit 8abc51b the model bench stopped at ff_cold sample 4 and ss_cold sample 4, and ff_cold samples 2, 5 and 6 and ss_cold samples 1 and 2 read DNL of 2 to 15 LSB. Their parameter files showed weights off by up to 6 LSB (weight_n0 to weight_n3 each 6.4 LSB high at ff_cold sample 4, every n weight 1.4 % low at ff_cold sample 2). The weights bench is an AC analysis without a clock, where the hold rails have no operating point of their own, and at -40 C the leakage that sets them is too small to pin them. The same weights deck with both rails held by a source read the weights of ff_cold sample 4 within 0.06 LSB of the others. The bench now holds both rails at -0.2 vdd, and the model bench at all four corners with six samples then met every row (`signoff sim signoff/aresma.toml model --corner ff_cold,ss_cold,tt,ss_hot --samples 6`).
+
+## Mid-scale codes at ss_hot with the hold rail
+
+The same CI run converted the two samples held at +0.258 and -0.26 LSB from mid-scale at ss_hot as 511 and 512, a code error of 2, where the release before the rail read 0. The cause has not been found. At ss_hot the gate steps from ground to the rail about 2.5 ns after the sampling edge, while the first compares run, which is one candidate, but no waveform has shown it yet. The row stays in signoff/pending.
+
 ## Model offset below 0.02 V and one-sided Cp/Ct
 
 The model held the comparator offset at its 0.02 V value below 0.02 V, while the last decisions are taken near 0 V. With points at 0 V and -10 mV the worst model DNL rose from 0.50 to 0.53 LSB (ff_cold sample 6). The model bench took Cp/Ct from the p side alone, and sar_adc had no route wiring, so the datasheet quoted the full scale of the array alone (at least 1.776 Vpp). With the switches, the comparator and the routes it is 1.760 to 1.767 Vpp.
