@@ -60,7 +60,7 @@ Four planted faults are caught by the faults checks: the comparator with one out
 
 ## CI time
 
-The CI run of commit 8abc51b took about 106 minutes on 8 cores: 5851 s for the rows of signoff/aresma.toml, 344 s for its faults and a few minutes for the build, the unit tests and signoff/sar_dac.toml. That is within CI's 120 minutes, but far above the budget of 60 minutes on 8 cores and 300 CPU minutes, which signoff/pending lists as ci_cpu_time. The hold rail added the rows at fast devices and 125 C (two model runs and one conversion run of about 30 minutes), the hold_rail, switch_droop and switch_stress runs, and about a minute to every model run, whose settling run now waits four periods for the rails.
+The CI run of commit 8abc51b took about 106 minutes on 8 cores: 5851 s for the rows of signoff/aresma.toml, 344 s for its faults and a few minutes for the build, the unit tests and signoff/sar_dac.toml. That is within CI's 120 minutes, but far above the budget of 60 minutes on 8 cores and 300 CPU minutes. The sign-off's CPU time was not measured per bench in that run. With the 8 cores busy for most of it, it is estimated at about 700 CPU minutes, and signoff/pending lists it as ci_cpu_time. The hold rail added the rows at fast devices and 125 C (two model runs and one conversion run of about 30 minutes), the hold_rail, switch_droop and switch_stress runs, and about a minute to every model run, whose settling run now waits four periods for the rails.
 
 | Bench | Runs in CI | Time-out |
 |---|---|---|
