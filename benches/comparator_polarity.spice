@@ -36,6 +36,7 @@ cflopn outn 0 10f $ flip-flop and wire, estimate
 * every reset clears the save list, so it follows each one
 let both = vector(2)
 let latch_dip = vector(2)
+let taus = vector(2)
 let index = 0
 
 * positive half LSB, outp must win
@@ -94,6 +95,12 @@ foreach level 0.45 0.02
   meas tran lower_max max lower from=4.5n to=22n
   let latch_upper = 0.5*(v(xcomparator.latp) + v(xcomparator.latn) + abs(v(xcomparator.latp) - v(xcomparator.latn)))
   meas tran latch_upper_min min latch_upper from=4.5n to=22n
+
+  * Time the latch split growing tenfold, for the regeneration time constant
+  let split = abs(v(xcomparator.latp) - v(xcomparator.latn))
+  meas tran split_small when split=0.02 rise=1 from=4.5n
+  meas tran split_large when split=0.2 rise=1 from=4.5n
+  let taus[index] = 1e12*(split_large - split_small)/ln(10)
   let both[index] = lower_max
   let latch_dip[index] = latch_upper_min
   let index = index + 1
@@ -104,5 +111,9 @@ let both_high_v = vecmax(both)
 let latch_dip_045_v = latch_dip[0]
 let latch_dip_002_v = latch_dip[1]
 print both_high_045_v both_high_002_v both_high_v latch_dip_045_v latch_dip_002_v
+let latch_tau_045_ps = taus[0]
+let latch_tau_002_ps = taus[1]
+let latch_tau_ps = vecmin(taus)
+print latch_tau_045_ps latch_tau_002_ps latch_tau_ps
 .endc
 .end

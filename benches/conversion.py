@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Whole-circuit conversion of a 32-sample sine"""
 
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from aresma import model_parameters, records, spectrum  # noqa: E402
+from aresma import model_parameters, records, spectrum, wholecircuit  # noqa: E402
 from aresma.benchkit import Bench, measure  # noqa: E402
 
 LSB = 1.8 / 1024
@@ -56,7 +55,9 @@ cloadn outn 0 10f
 .option method=trap reltol=1e-3 klu
 .control
 save v(topp) v(topn)
-tran 0.1n {stop} 0 20p uic
+* Take ngspice's own steps up to 100 ps, because the comparator is held in
+* reset and takes no decision here.
+tran 0.1n {stop} 0 100p uic
 let difference = v(topp) - v(topn)
 meas tran held find difference at={held_at}
 .endc
@@ -105,8 +106,8 @@ cloadeoc eoc 0 10f
 
 .control
 save v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vdd) v(vref)
-+ v(xadc.topp) v(xadc.topn)
-tran 0.1n {stop} 0 20p uic
++ v(xadc.topp) v(xadc.topn) v(xadc.clkc)
+tran 0.1n {stop} 0 {maximum_step} uic
 meas tran vdd_pp pp v(vdd) from=125n to=195n
 meas tran vref_pp pp v(vref) from=125n to=195n
 meas tran topp_min min v(xadc.topp) from=100n to={stop}
@@ -131,21 +132,13 @@ def phase_for(conversion, aperture):
     return (-360.0 * FREQUENCY * (hold_time(conversion) + aperture)) % 360.0
 
 
+# Cap the compare steps from the latch at this corner
+compare_cap = wholecircuit.compare_cap(bench)
+
 # Match the d_cosim loop delay to the kit cells at this corner
 if not MODEL.exists():
     sys.exit(f"{MODEL} is missing; run make model")
-cells_delay = bench.driver_delay("cells", ROOT / "build/logic/sar_logic_cells.spice")
-cosim_text = bench.cosim_netlist()
-cosim_delay = bench.driver_delay("cosim", folder / "sar_logic_cosim.spice")
-added = max(cells_delay - cosim_delay, 0.0)
-core_delay = re.search(r"d_cosim\s.*\bdelay=(\d+)p", cosim_text)
-if not core_delay:
-    sys.exit("the d_cosim model has no delay to lengthen")
-delay_ps = int(core_delay[1]) + round(added * 1e12)
-cosim_text = re.sub(r"(d_cosim\s.*\bdelay=)\d+p", rf"\g<1>{delay_ps}p", cosim_text)
-(folder / "sar_logic_cosim.spice").write_text(cosim_text)
-print(f"ready to driver: kit cells {cells_delay * 1e9:.3f} ns, d_cosim {cosim_delay * 1e9:.3f} ns, core delay {delay_ps} ps",
-      file=sys.stderr)
+cells_delay = wholecircuit.cosim_with_kit_delay(bench)
 
 # Find the aperture, then place one sample just above mid-scale
 nominal_aperture = -0.3e-9
@@ -162,10 +155,13 @@ print(f"aperture {aperture * 1e9:.3f} ns from the start of the clk pin's fall, p
 # Convert
 opposite = MID_SAMPLE + SAMPLES // 2
 stop = (SAMPLES + 1) * PERIOD + 30e-9
-log = bench.simulate("conversion", CONVERSION.format(samples=SAMPLES, cycles=CYCLES, includes=INCLUDES, root=ROOT, vdd=vdd,
-                                               vref=vref, amplitude=AMPLITUDE, frequency=FREQUENCY, phase=phase,
-                                               stop=stop, mid_held_at=hold_time(MID_SAMPLE) + HELD,
-                                               opposite_held_at=hold_time(opposite) + HELD))
+log = wholecircuit.simulate(bench, "conversion",
+                           CONVERSION.format(samples=SAMPLES, cycles=CYCLES, includes=INCLUDES, root=ROOT, vdd=vdd,
+                                             vref=vref, amplitude=AMPLITUDE, frequency=FREQUENCY, phase=phase,
+                                             stop=stop, mid_held_at=hold_time(MID_SAMPLE) + HELD,
+                                             opposite_held_at=hold_time(opposite) + HELD,
+                                             maximum_step=wholecircuit.TRANSIENT_CAP),
+                           compare_cap)
 codes = records.codes_at_eoc(records.read_wrdata(folder / "codes.txt"), vdd / 2)
 
 # Drop the warm-up conversion, whose track phase found the boost capacitors empty
@@ -219,8 +215,7 @@ print(f"top_min_mv = {1e3 * min(measure(log, 'topp_min'), measure(log, 'topn_min
 print(f"vdd_pp_mv = {1e3 * measure(log, 'vdd_pp'):.2f}")
 print(f"vref_pp_mv = {1e3 * measure(log, 'vref_pp'):.2f}")
 print(f"aperture_ns = {aperture * 1e9:.3f}")
-print(f"cells_driver_delay_ns = {cells_delay * 1e9:.3f}")
-print(f"cosim_core_delay_ps = {delay_ps}")
+print(f"compare_step_max_ps = {measure(log, 'compare_step_max_ps'):.3f}")
 print(f"model_error_lsb = {np.max(np.abs(difference))}")
 print(f"model_error_near_mid_scale_lsb = {np.max(np.abs(difference[near]))}")
 print(f"model_error_far_from_mid_scale_lsb = {np.max(np.abs(difference[~near]))}")

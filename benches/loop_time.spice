@@ -13,9 +13,12 @@ vsentinel sentinel 0 pwl(0 1.7 1n 1.7 2n 0)
 xmsentinel 0 sentinel 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ smallest device, its lines only prove the check
 
 * Trapezoidal steps at reltol 1e-3 run 2.5 times faster than gear at 1e-4, and
-* moved the held top-plate difference by less than 0.02 LSB at tt. The step is
-* capped at 20 ps in tran, because the latch regenerates in about 40 ps at
-* ff_cold. KLU took loop_time at tt from 12.2 to 11.1 minutes with equal codes.
+* moved the held top-plate difference by less than 0.02 LSB at tt. The run
+* goes through benches/capped_deck.py, which caps each step at half the
+* latch's regeneration time constant while clkc is high. The 20 ps in tran
+* holds elsewhere, because the kit's device-voltage check prints at every
+* Newton iteration, and steps up to 100 ps gave 3374 pairs at ss_cold against
+* none, with printed values up to 3.9 V in a 1.08 V circuit.
 .option method=trap reltol=1e-3 klu
 
 * sources, +0.5, -0.5 and +2.5 LSB of 1.758 mV after a first period that charges the boost capacitors

@@ -5,9 +5,10 @@ Supply and reference power at 10 MS/s, logic as kit cells
 .include ../build/logic/sar_logic_cells.spice
 
 * Trapezoidal steps at reltol 1e-3 run 2.5 times faster than gear at 1e-4, and
-* moved the held top-plate difference by less than 0.02 LSB at tt. The step is
-* capped at 20 ps in tran, because the latch regenerates in about 40 ps at
-* ff_cold. KLU took loop_time at tt from 12.2 to 11.1 minutes with equal codes.
+* moved the held top-plate difference by less than 0.02 LSB at tt. The run
+* goes through benches/capped_deck.py, which caps each step at half the
+* latch's regeneration time constant while clkc is high, and the 100 ps in
+* tran holds elsewhere.
 .option method=trap reltol=1e-3 klu
 
 * sources
@@ -44,12 +45,18 @@ vsensedac vref vref_dac 0
 vsenserefdecap vref vref_decap 0
 
 * four periods after the first
-.save v(xsupply.raw) v(xsupply.mid) v(xreference.raw) v(xreference.mid)
+.save v(xadc.clkc) v(xsupply.raw) v(xsupply.mid) v(xreference.raw) v(xreference.mid)
 + i(vsenseclock) i(vsenseswitchp) i(vsenseswitchn) i(vsensecomparator) i(vsensetimer) i(vsenselogic)
 + i(vsensevdddecap) i(vsensedac) i(vsenserefdecap)
-.tran 0.1n 500n 0 20p uic
-.meas tran supply_ua avg par('(v(xsupply.raw)-v(xsupply.mid))/0.5*1e6') from=100n to=500n
-.meas tran reference_ua avg par('(v(xreference.raw)-v(xreference.mid))/10*1e6') from=100n to=500n
+.tran 0.1n 500n 0 100p uic
+* Average plain vectors and scale them in param measures. A par() expression
+* is a vector of its own, which the shared library does not save.
+.meas tran supply_raw_v avg v(xsupply.raw) from=100n to=500n
+.meas tran supply_pin_side_v avg v(xsupply.mid) from=100n to=500n
+.meas tran reference_raw_v avg v(xreference.raw) from=100n to=500n
+.meas tran reference_pin_side_v avg v(xreference.mid) from=100n to=500n
+.meas tran supply_ua param='(supply_raw_v-supply_pin_side_v)/0.5*1e6'
+.meas tran reference_ua param='(reference_raw_v-reference_pin_side_v)/10*1e6'
 .meas tran supply_uw param='supply_ua*vdd'
 .meas tran reference_uw param='reference_ua*vref'
 .meas tran total_uw param='supply_uw+reference_uw'
@@ -57,15 +64,24 @@ vsenserefdecap vref vref_decap 0
 * Each block's share is priced at the source level, as the total is, so the
 * shares add up to it. The decoupling shares are the charge that the decaps
 * hold at the end of the window beyond that at its start, and their leakage.
-.meas tran clock_buffer_ua avg par('i(vsenseclock)*1e6') from=100n to=500n
-.meas tran switchp_ua avg par('i(vsenseswitchp)*1e6') from=100n to=500n
-.meas tran switchn_ua avg par('i(vsenseswitchn)*1e6') from=100n to=500n
-.meas tran comparator_ua avg par('i(vsensecomparator)*1e6') from=100n to=500n
-.meas tran compare_timer_ua avg par('i(vsensetimer)*1e6') from=100n to=500n
-.meas tran sar_logic_ua avg par('i(vsenselogic)*1e6') from=100n to=500n
-.meas tran vdd_decap_ua avg par('i(vsensevdddecap)*1e6') from=100n to=500n
-.meas tran sar_dac_ua avg par('i(vsensedac)*1e6') from=100n to=500n
-.meas tran ref_decap_ua avg par('i(vsenserefdecap)*1e6') from=100n to=500n
+.meas tran clock_buffer_a avg i(vsenseclock) from=100n to=500n
+.meas tran switchp_a avg i(vsenseswitchp) from=100n to=500n
+.meas tran switchn_a avg i(vsenseswitchn) from=100n to=500n
+.meas tran comparator_a avg i(vsensecomparator) from=100n to=500n
+.meas tran compare_timer_a avg i(vsensetimer) from=100n to=500n
+.meas tran sar_logic_a avg i(vsenselogic) from=100n to=500n
+.meas tran vdd_decap_a avg i(vsensevdddecap) from=100n to=500n
+.meas tran sar_dac_a avg i(vsensedac) from=100n to=500n
+.meas tran ref_decap_a avg i(vsenserefdecap) from=100n to=500n
+.meas tran clock_buffer_ua param='clock_buffer_a*1e6'
+.meas tran switchp_ua param='switchp_a*1e6'
+.meas tran switchn_ua param='switchn_a*1e6'
+.meas tran comparator_ua param='comparator_a*1e6'
+.meas tran compare_timer_ua param='compare_timer_a*1e6'
+.meas tran sar_logic_ua param='sar_logic_a*1e6'
+.meas tran vdd_decap_ua param='vdd_decap_a*1e6'
+.meas tran sar_dac_ua param='sar_dac_a*1e6'
+.meas tran ref_decap_ua param='ref_decap_a*1e6'
 
 * shares in uW
 .meas tran clock_buffer_uw param='clock_buffer_ua*vdd'

@@ -4,9 +4,10 @@ Whole ADC spectrum, 64 samples at 31/64 of fs after one warm-up conversion
 .include ../rtl/sar_logic_cosim.spice
 
 * Trapezoidal steps at reltol 1e-3 run 2.5 times faster than gear at 1e-4, and
-* moved the held top-plate difference by less than 0.02 LSB at tt. The step is
-* capped at 20 ps in tran, because the latch regenerates in about 40 ps at
-* ff_cold. KLU took loop_time at tt from 12.2 to 11.1 minutes with equal codes.
+* moved the held top-plate difference by less than 0.02 LSB at tt. The run
+* goes through benches/capped_deck.py, which caps each step at half the
+* latch's regeneration time constant while clkc is high, and the 100 ps in
+* tran holds elsewhere.
 .option method=trap reltol=1e-3 klu
 
 * sources
@@ -36,7 +37,8 @@ cloadeoc eoc 0 10f
 
 .control
 save v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vdd) v(vref)
-tran 0.1n 6.53u 0 20p uic
++ v(xadc.clkc)
+tran 0.1n 6.53u 0 100p uic
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
