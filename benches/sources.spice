@@ -7,10 +7,10 @@ rsupply raw mid 0.5
 lsupply mid pin 1n
 .ends supply_source
 
-* supply with a sine ripple on its mean
-.subckt rippled_supply pin vss level=1.2 ripple=0 freq=1.7meg ramp=0
+* supply with a sine ripple on its mean, from the given start
+.subckt rippled_supply pin vss level=1.2 ripple=0 freq=1.7meg ramp=0 start=0
 vsupply raw vss dc {level} pwl(0 {ramp > 0 ? 0 : level} {max(ramp, 1p)} {level})
-vripple raw ripplefree sin(0 {ripple/2} {freq} 0 0 0)
+vripple raw ripplefree sin(0 {ripple/2} {freq} {start} 0 0)
 rsupply ripplefree mid 0.5
 lsupply mid pin 1n
 .ends rippled_supply

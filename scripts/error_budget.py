@@ -128,12 +128,15 @@ def collect(run):
                             f"{place(thd_folder)}) for comparison, not added")
 
     # Take the supply coupling from the ripple bench
-    ripple = [(folder, figure(read_figures(folder / "command.log"), "code_rms_lsb", folder / "command.log"))
+    # The codes hide an error below half an LSB, so the term is the rms change
+    # of the top-plate difference at the last compare that the ripple causes.
+    ripple = [(folder, figure(read_figures(folder / "command.log"), "supply_error_rms_lsb", folder / "command.log"))
               for folder in bench_folders(run, "supply_ripple")]
     ripple_folder, ripple_lsb = worst(ripple)
     terms.append(Term("Supply coupling", place(ripple_folder), abs(ripple_lsb),
-                      "supply_ripple bench, code_rms_lsb, 40 mVpp at 1.7 MHz on the supply"))
-    print(f"code_rms_lsb = {ripple_lsb:.4f} LSB at {place(ripple_folder)}")
+                      "supply_ripple bench, supply_error_rms_lsb, rms change of the top-plate difference at the "
+                      "last compare with 40 mVpp at 1.7 MHz on the supply, against the same input without ripple"))
+    print(f"supply_error_rms_lsb = {ripple_lsb:.4f} LSB at {place(ripple_folder)}")
 
     # Keep the offset shift apart as a static term
     offset_folder, offset_mv = worst([(folder, figure(figures, "offset_shift_mv", path))

@@ -48,7 +48,7 @@ def build_run(folder, model, thd, ripple):
     for corner, value in ripple.items():
         run = spec / "supply_ripple" / corner
         run.mkdir(parents=True)
-        (run / "command.log").write_text(f"reference_code = 715\ncode_rms_lsb = {value}\n")
+        (run / "command.log").write_text(f"reference_code = 715\ncode_rms_lsb = 0\nsupply_error_rms_lsb = {value}\n")
     for corner, value in DROOP.items():
         run = spec / "switch_droop" / corner
         run.mkdir(parents=True)
