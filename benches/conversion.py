@@ -171,7 +171,7 @@ record = codes[1:SAMPLES + 1]
 (folder / "record_codes.txt").write_text("".join(f"{code}\n" for code in record))
 
 # Convert the same input with the model at this corner
-path, parameters, _ = model_parameters.extract(bench)
+path, parameters, _ = model_parameters.extract(bench, driver_delay=cells_delay)
 command = [str(MODEL), f"+model_parameters={path}", f"+codes={folder / 'model_codes.txt'}", f"+conversions={SAMPLES}",
            f"+cycles={CYCLES}", f"+record={SAMPLES}", f"+amplitude={AMPLITUDE}", f"+phase_degrees={phase}",
            f"+input_step_ns={MODEL_INPUT_STEP_NS}", f"+model_seed={MODEL_SEED}", "+warmup=1"]

@@ -2,6 +2,7 @@ SAR logic smoke test, kit-cell view
 
 .include sources.spice
 .include ../circuits/sar_dac.spice
+.include ../circuits/compare_timer.spice
 .include ../build/logic/sar_logic_cells.spice
 .include logic_smoke_stimulus.spice
 

@@ -2,6 +2,7 @@ SAR logic smoke test, d_cosim view
 
 .include sources.spice
 .include ../circuits/sar_dac.spice
+.include ../circuits/compare_timer.spice
 .include ../rtl/sar_logic_cosim.spice
 .include logic_smoke_stimulus.spice
 

@@ -11,43 +11,50 @@ xreset rst_n 0 step_source level={vdd} delay=10n
 * complement 0100111111 (319), so every dout bit toggles at each load.
 * Conversion 3 decides only 101100 before clks rises, which must still
 * load 704 and pulse eoc.
+* Each decision is held for 2 ns. Behind the slow ready of compare_timer at
+* ss_hot, a 1 ns decision ended with ready still at 0.42 V, and the bit
+* clock never fired.
 vdecision_p raw_p 0 pwl(0 0
-+ 28n 0 28.1n {vdd} 29n {vdd} 29.1n 0
-+ 36n 0 36.1n {vdd} 37n {vdd} 37.1n 0
-+ 40n 0 40.1n {vdd} 41n {vdd} 41.1n 0
-+ 132n 0 132.1n {vdd} 133n {vdd} 133.1n 0
-+ 144n 0 144.1n {vdd} 145n {vdd} 145.1n 0
-+ 148n 0 148.1n {vdd} 149n {vdd} 149.1n 0
-+ 152n 0 152.1n {vdd} 153n {vdd} 153.1n 0
-+ 156n 0 156.1n {vdd} 157n {vdd} 157.1n 0
-+ 160n 0 160.1n {vdd} 161n {vdd} 161.1n 0
-+ 164n 0 164.1n {vdd} 165n {vdd} 165.1n 0
-+ 228n 0 228.1n {vdd} 229n {vdd} 229.1n 0
-+ 236n 0 236.1n {vdd} 237n {vdd} 237.1n 0
-+ 240n 0 240.1n {vdd} 241n {vdd} 241.1n 0
++ 28n 0 28.1n {vdd} 30n {vdd} 30.1n 0
++ 36n 0 36.1n {vdd} 38n {vdd} 38.1n 0
++ 40n 0 40.1n {vdd} 42n {vdd} 42.1n 0
++ 132n 0 132.1n {vdd} 134n {vdd} 134.1n 0
++ 144n 0 144.1n {vdd} 146n {vdd} 146.1n 0
++ 148n 0 148.1n {vdd} 150n {vdd} 150.1n 0
++ 152n 0 152.1n {vdd} 154n {vdd} 154.1n 0
++ 156n 0 156.1n {vdd} 158n {vdd} 158.1n 0
++ 160n 0 160.1n {vdd} 162n {vdd} 162.1n 0
++ 164n 0 164.1n {vdd} 166n {vdd} 166.1n 0
++ 228n 0 228.1n {vdd} 230n {vdd} 230.1n 0
++ 236n 0 236.1n {vdd} 238n {vdd} 238.1n 0
++ 240n 0 240.1n {vdd} 242n {vdd} 242.1n 0
 + )
 vdecision_n raw_n 0 pwl(0 0
-+ 32n 0 32.1n {vdd} 33n {vdd} 33.1n 0
-+ 44n 0 44.1n {vdd} 45n {vdd} 45.1n 0
-+ 48n 0 48.1n {vdd} 49n {vdd} 49.1n 0
-+ 52n 0 52.1n {vdd} 53n {vdd} 53.1n 0
-+ 56n 0 56.1n {vdd} 57n {vdd} 57.1n 0
-+ 60n 0 60.1n {vdd} 61n {vdd} 61.1n 0
-+ 64n 0 64.1n {vdd} 65n {vdd} 65.1n 0
-+ 128n 0 128.1n {vdd} 129n {vdd} 129.1n 0
-+ 136n 0 136.1n {vdd} 137n {vdd} 137.1n 0
-+ 140n 0 140.1n {vdd} 141n {vdd} 141.1n 0
-+ 232n 0 232.1n {vdd} 233n {vdd} 233.1n 0
-+ 244n 0 244.1n {vdd} 245n {vdd} 245.1n 0
-+ 248n 0 248.1n {vdd} 249n {vdd} 249.1n 0
++ 32n 0 32.1n {vdd} 34n {vdd} 34.1n 0
++ 44n 0 44.1n {vdd} 46n {vdd} 46.1n 0
++ 48n 0 48.1n {vdd} 50n {vdd} 50.1n 0
++ 52n 0 52.1n {vdd} 54n {vdd} 54.1n 0
++ 56n 0 56.1n {vdd} 58n {vdd} 58.1n 0
++ 60n 0 60.1n {vdd} 62n {vdd} 62.1n 0
++ 64n 0 64.1n {vdd} 66n {vdd} 66.1n 0
++ 128n 0 128.1n {vdd} 130n {vdd} 130.1n 0
++ 136n 0 136.1n {vdd} 138n {vdd} 138.1n 0
++ 140n 0 140.1n {vdd} 142n {vdd} 142.1n 0
++ 232n 0 232.1n {vdd} 234n {vdd} 234.1n 0
++ 244n 0 244.1n {vdd} 246n {vdd} 246.1n 0
++ 248n 0 248.1n {vdd} 250n {vdd} 250.1n 0
 + )
 rdecision_p raw_p drive_p 50
 rdecision_n raw_n drive_n 50
 
-* comparator output inverters and ready NOR, as kit cells
+* comparator output inverters, as kit cells
 xoutput_p outp drive_p vdd 0 sg13g2_buf_2
 xoutput_n outn drive_n vdd 0 sg13g2_buf_2
-xready ready outp outn vdd 0 sg13g2_nor2_2
+
+* ready detector and en load, as in the whole circuit
+* The weak NOR of compare_timer gives ready its slow falling edge, which
+* delays the bit clock of the logic.
+xtimer outp outn en ready clkc vdd 0 compare_timer
 
 * logic under test
 xlogic clks rst_n ready outp outn en
@@ -56,11 +63,10 @@ xlogic clks rst_n ready outp outn en
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + eoc vdd 0 sar_logic
 
-* next stages: DAC drivers, compare_timer gate, core inputs
+* next stages: DAC drivers and core inputs
 xdac topp topn swp8 swp7 swp6 swp5 swp4 swp3 swp2 swp1 swp0
 + swn8 swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0 vref 0 sar_dac
 xtop topp topn 0 dc_input cm=0.45 difference=0
-xload_en load_en en vdd 0 sg13g2_buf_1
 xload_eoc load_eoc eoc vdd 0 sg13g2_buf_1
 xload_d9 load_d9 dout9 vdd 0 sg13g2_buf_1
 xload_d8 load_d8 dout8 vdd 0 sg13g2_buf_1

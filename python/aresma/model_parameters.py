@@ -34,14 +34,18 @@ LEAK_FROM = 435.0
 LEAK_TO = 475.0
 
 # Switch run: hold edges 1 to 12 of the 61/128 tone
+# The run ends with the track window (ns into each period) after the last
+# hold edge, where the switch resistance is read.
 SWITCH_SAMPLES = 12
 PERIOD = 100.0
 TONE = 61 / 128 * 10e6
 TONE_AMPLITUDE = 0.9
 HELD_AFTER = 3.0
+TRACK_WINDOW = (90.0, 4.0)
 
-# Kit-cell logic run to the fifth forced decision of its stimulus
-LOGIC_STOP = 46e-9
+# Kit-cell logic run to the fourth forced decision of its stimulus
+# Bit 8, the first decision, has the longest delay at every corner.
+LOGIC_STOP = 42.5e-9
 
 # Comparator runs
 # The last compares of a conversion meet a common mode near 0 V (down to
@@ -107,10 +111,13 @@ xclock clk 0 clock_source level={vdd} period=100n high=25n delay=-20n
 xinput vinp vinn 0 dc_input cm=0.45 difference=0
 xdac topp topn {switches} vref 0 sar_dac
 {drivers}
-.option method=trap reltol=1e-3
+* The comparator clock is tied low, so no decision limits the step. The hold
+* rails need reltol 1e-4: at 1e-3 and a 0.1 ns cap the rail read 1.8 mV
+* higher at fast devices and 125 C, and the leak rate 2 % higher.
+.option method=trap reltol=1e-4
 .control
 save v(topp) v(topn) v(vref) v(swp{msb}) v(swn{msb})
-tran 0.05n {stop}n 0 20p uic
+tran 0.05n {stop}n 0 0.5n uic
 {measures}
 .endc
 .end
@@ -123,12 +130,12 @@ xclock clk 0 clock_source level={vdd} period=100n high=25n delay=-20n
 xinput vinp vinn 0 sine_input cm=0.45 amplitude={amplitude} freq={tone}
 xdac topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref 0 sar_dac
 .control
-save v(clk) v(clks) v(vinp) v(vinn) v(topp) v(topn) v(xinput.rawp) v(xswitchp.gate) v(xswitchn.gate)
+save v(clks) v(vinp) v(vinn) v(topp) v(topn) v(xinput.rawp) v(xswitchp.gate) v(xswitchn.gate)
 * Cap the step at 1 ns, as switch_thd does; gear resolves the edges itself.
 tran 0.1n {stop}n 0 1n uic
 set wr_singlescale
 set wr_vecnames
-wrdata switch.txt v(clk) v(clks) v(vinp) v(vinn) v(topp) v(topn) v(xinput.rawp) v(xswitchp.gate) v(xswitchn.gate)
+wrdata switch.txt v(clks) v(vinp) v(vinn) v(topp) v(topn) v(xinput.rawp) v(xswitchp.gate) v(xswitchn.gate)
 .endc
 .end
 """
@@ -136,6 +143,7 @@ wrdata switch.txt v(clk) v(clks) v(vinp) v(vinn) v(topp) v(topn) v(xinput.rawp) 
 COMPARATOR = """* comparator offset against common mode, decision and loop times
 {includes}
 .param cm=0.45 difference=0
+.csparam decision_level={{vdd/2}}
 xsupply vdd 0 supply_source level={vdd}
 xinput topp topn 0 dc_input cm={{cm}} difference={{difference}}
 xenable en 0 clock_source level={vdd} delay=1n high=2u period=4u
@@ -151,24 +159,139 @@ let window = {window}
 let steps = {steps}
 let resolution = 2*window/2^steps
 let margin = window - 2*resolution
+let middles = 0*unitvec(steps)
+let firsts = 0*unitvec(steps)
+let scores = 0*unitvec(steps)
+let low = 0
+let high = 0
+let step = 0
+let middle = 0
+let plus = 0
+let minus = 0
+let lead = 0
+let score = 0
+let known = 0
+let edge_low = 0
+let edge_high = 0
+let found = 0
 foreach level {levels}
   alterparam cm=$level
+  alterparam difference=0
+  reset
+  save v(vdd) v(clkc) v(outp) v(outn) v(xcomparator.latp) v(xcomparator.latn)
+  stop when v(outp) > $&decision_level
+  stop when v(outn) > $&decision_level
+
+  * first decisions, each run stopped at an output edge
   let low = -window
   let high = window
   let step = 0
   while step < steps
     let middle = (low + high)/2
-    alterparam difference=$&middle
-    reset
-    save v(vdd) v(clkc) v(outp) v(outn) v(xcomparator.latp) v(xcomparator.latn)
+    let plus = $level + middle/2
+    let minus = $level - middle/2
+    alter v.xinput.vplus dc = $&plus
+    alter v.xinput.vminus dc = $&minus
     tran 20p 8n 0 20p
-    let half = 0.5*mean(v(vdd))
-    meas tran first when v(clkc)=$&half rise=1
-    let balance = v(outp) - v(outn)
-    let latch = v(xcomparator.latp) - v(xcomparator.latn)
-    meas tran area integ balance from=$&first to=8n
-    meas tran final find latch at=8n
-    let score = area + 1e-10*final
+    let last = length(time) - 1
+    let lead = 0
+    if v(outp)[last] > decision_level
+      let lead = 1
+    end
+    if v(outn)[last] > decision_level
+      let lead = -1
+    end
+    if lead = 0
+      let half = 0.5*mean(v(vdd))
+      meas tran first when v(clkc)=$&half rise=1
+      let balance = v(outp) - v(outn)
+      let latch = v(xcomparator.latp) - v(xcomparator.latn)
+      meas tran area integ balance from=$&first to=8n
+      meas tran final find latch at=8n
+      let lead = area + 1e-10*final
+    end
+    let middles[step] = middle
+    let scores[step] = 0
+    if lead > 0
+      let firsts[step] = 1
+      let high = middle
+    else
+      let firsts[step] = -1
+      let low = middle
+    end
+    let step = step + 1
+  end
+
+  * full 8 ns at each bracket edge, as in the comparator_offset bench
+  let edge_low = -window
+  let edge_high = window
+  foreach side -1 1
+    let step = steps - 1
+    while step >= 0
+      if firsts[step] = $side
+        let middle = middles[step]
+        alterparam difference=$&middle
+        reset
+        save v(vdd) v(clkc) v(outp) v(outn) v(xcomparator.latp) v(xcomparator.latn)
+        tran 20p 8n 0 20p
+        let half = 0.5*mean(v(vdd))
+        meas tran first when v(clkc)=$&half rise=1
+        let balance = v(outp) - v(outn)
+        let latch = v(xcomparator.latp) - v(xcomparator.latn)
+        meas tran area integ balance from=$&first to=8n
+        meas tran final find latch at=8n
+        let score = area + 1e-10*final
+        let scores[step] = score
+        let opposite = vecmax(v(outp))
+        if $side > 0
+          let opposite = vecmax(v(outn))
+        end
+        if score*($side) > 0 & opposite < decision_level
+          if $side < 0
+            let edge_low = middle
+          else
+            let edge_high = middle
+          end
+          break
+        end
+      end
+      let step = step - 1
+    end
+  end
+
+  * bisection on the full score
+  let low = -window
+  let high = window
+  let step = 0
+  while step < steps
+    let middle = (low + high)/2
+    let score = 0
+    if middle <= edge_low
+      let score = -1
+    end
+    if middle >= edge_high
+      let score = 1
+    end
+    let known = 0
+    while known < steps
+      if scores[known] <> 0 & middles[known] = middle
+        let score = scores[known]
+      end
+      let known = known + 1
+    end
+    if score = 0
+      alterparam difference=$&middle
+      reset
+      save v(vdd) v(clkc) v(outp) v(outn) v(xcomparator.latp) v(xcomparator.latn)
+      tran 20p 8n 0 20p
+      let half = 0.5*mean(v(vdd))
+      meas tran first when v(clkc)=$&half rise=1
+      let balance = v(outp) - v(outn)
+      let latch = v(xcomparator.latp) - v(xcomparator.latn)
+      meas tran area integ balance from=$&first to=8n
+      meas tran final find latch at=8n
+      let score = area + 1e-10*final
+    end
     if score > 0
       let high = middle
     else
@@ -356,7 +479,7 @@ def _delay(edges, fall, name):
 
 def switch(bench, top_plate_pf):
     """Aperture, clock-buffer delay and held value of the switch over the input range."""
-    stop = (SWITCH_SAMPLES + 1) * PERIOD + 5.0 + HELD_AFTER + 1.0
+    stop = (SWITCH_SAMPLES + 1) * PERIOD + TRACK_WINDOW[1]
     bench.simulate("switch", SWITCH.format(includes=bench.includes,
                                            front_end=FRONT_END.format(vdd=bench.vdd, vref=bench.vref),
                                            vdd=bench.vdd, amplitude=TONE_AMPLITUDE, tone=TONE, stop=stop))
@@ -382,7 +505,8 @@ def switch(bench, top_plate_pf):
     source = columns["v(xinput.rawp)"]
     current = (source - columns["v(vinp)"]) / 50.0
     phase = np.mod(time, PERIOD * 1e-9)
-    strong = (np.abs(current) > 2e-5) & ((phase > 90e-9) | (phase < 4e-9)) & (time > PERIOD * 1e-9)
+    window = (phase > TRACK_WINDOW[0] * 1e-9) | (phase < TRACK_WINDOW[1] * 1e-9)
+    strong = (np.abs(current) > 2e-5) & window & (time > PERIOD * 1e-9)
     if strong.sum() < 10:
         sys.exit("the switch run holds too few track points to read the switch resistance")
     resistance = float(np.median((columns["v(vinp)"][strong] - columns["v(topp)"][strong]) / current[strong]))
@@ -443,7 +567,7 @@ def comparator(bench):
 
 
 def comparator_noise(bench):
-    """Input-referred noise, a .noise estimate of the preamplifier at its integration bias."""
+    """Input-referred noise, a .noise estimate of the preamplifier and the latch input pair at their bias."""
     text = (ROOT / "benches/comparator_noise.spice").read_text()
     text = text.replace(".include sources.spice", bench.includes).replace(".include ../circuits/comparator.spice", "")
     log = bench.simulate("comparator_noise", text)
@@ -451,20 +575,30 @@ def comparator_noise(bench):
     return {"noise_rms_v": noise * 1e-3}, {}
 
 
-def logic_delay(bench):
-    """Falling ready to the driver input through the kit cells of sar_logic."""
-    delay = bench.driver_delay("cells", ROOT / "build/logic/sar_logic_cells.spice", stop=LOGIC_STOP)
-    return {"logic_delay_ns": delay * 1e9}, {}
+def logic_delay(bench, driver_delay=None):
+    """Falling ready to the driver input through the kit cells of sar_logic, run here unless the caller gives it in s."""
+    if driver_delay is None:
+        driver_delay = bench.driver_delay("cells", ROOT / "build/logic/sar_logic_cells.spice", stop=LOGIC_STOP)
+    elif not 0 < driver_delay < 5e-9:
+        sys.exit(f"the given logic delay of {driver_delay} s is not a driver delay")
+    return {"logic_delay_ns": driver_delay * 1e9}, {}
 
 
-def extract(bench):
-    """Run every block bench of the model and write its parameter file."""
+def extract(bench, driver_delay=None):
+    """Run every block bench of the model and write its parameter file.
+
+    driver_delay, in s, is the caller's own Bench.driver_delay of the kit cells at this corner and sample, which
+    then takes the place of the logic run.
+    """
     parameters = {}
     figures = {}
-    for step in (array, comparator, comparator_noise, logic_delay):
+    for step in (array, comparator, comparator_noise):
         found, printed = step(bench)
         parameters.update(found)
         figures.update(printed)
+    found, printed = logic_delay(bench, driver_delay)
+    parameters.update(found)
+    figures.update(printed)
     found, printed = switch(bench, figures["top_plate_pf"])
     parameters.update(found)
     figures.update(printed)

@@ -7,6 +7,7 @@ import subprocess
 import sys
 
 from .benchkit import ERROR, ROOT, measure
+from .model_parameters import LOGIC_STOP
 
 # comparator_polarity prints the latch's regeneration time constant from a
 # near-zero input at both ends of the common mode, and each whole-circuit run
@@ -61,9 +62,9 @@ def simulate(bench, name, text, cap, node="xadc.clkc"):
 
 def cosim_with_kit_delay(bench):
     """Write the d_cosim view with its core delay lengthened to the kit cells' ready to driver delay at this corner."""
-    cells_delay = bench.driver_delay("cells", ROOT / "build/logic/sar_logic_cells.spice")
+    cells_delay = bench.driver_delay("cells", ROOT / "build/logic/sar_logic_cells.spice", stop=LOGIC_STOP)
     cosim_text = bench.cosim_netlist()
-    cosim_delay = bench.driver_delay("cosim", bench.folder / "sar_logic_cosim.spice")
+    cosim_delay = bench.driver_delay("cosim", bench.folder / "sar_logic_cosim.spice", stop=LOGIC_STOP)
     added = max(cells_delay - cosim_delay, 0.0)
     core_delay = re.search(r"d_cosim\s.*\bdelay=(\d+)p", cosim_text)
     if not core_delay:
