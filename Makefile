@@ -42,7 +42,9 @@ doc/sar_dac_layout.png: build/layout/sar_dac.gds scripts/plot_layout.py
 
 # Main job: the whole circuit converting a sine at the typical corner
 spectrum: build
-	set -o pipefail; signoff sim $(CONFIG) spectrum --corner tt | tee build/spectrum_tt.log
+	@echo "spectrum at tt: 64 conversions of the whole circuit, about 20 minutes on one core"
+	set -o pipefail; $(PYTHON) scripts/show_progress.py build/signoff/aresma.sim.spectrum -- \
+	  signoff sim $(CONFIG) spectrum --corner tt | tee build/spectrum_tt.log
 	$(PYTHON) scripts/plot_spectrum.py build/signoff/aresma.sim.spectrum/spec/spectrum/tt/record_codes.txt build/plots/spectrum_tt.png 31 "Extracted sar_dac, tt"
 
 # Device area estimates of the schematic blocks (doc/area.md)
@@ -78,9 +80,11 @@ JOBS ?= 4
 crossings: build
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
-	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) -j $(JOBS) 2>&1 | tee build/crossings/$$bench.log; \
+	  $(PYTHON) scripts/show_progress.py build/signoff/aresma_crossings.sim.$$bench -- \
+	    signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) -j $(JOBS) 2>&1 | tee build/crossings/$$bench.log; \
 	done
-	signoff sim $(CROSSINGS) conversion --corner ff_hot_low 2>&1 | tee build/crossings/conversion.log
+	$(PYTHON) scripts/show_progress.py build/signoff/aresma_crossings.sim.conversion -- \
+	  signoff sim $(CROSSINGS) conversion --corner ff_hot_low 2>&1 | tee build/crossings/conversion.log
 
 # Tests and sign-off
 test: unit signoff
@@ -90,7 +94,7 @@ unit:
 
 signoff: build
 	signoff run signoff/sar_dac.toml
-	signoff run $(CONFIG)
+	$(PYTHON) scripts/show_progress.py build/signoff/aresma -- signoff run $(CONFIG)
 
 clean:
 	rm -rf build
