@@ -130,17 +130,20 @@ codes, residues, log = convert("rippled", [difference] * (REFERENCE_CONVERSIONS 
                               ripple_start)
 quiet = codes[:REFERENCE_CONVERSIONS]
 rippled = codes[REFERENCE_CONVERSIONS:]
-
-# Supply error on the top plates at the last compare, against the quiet conversions
-# The codes stay put while the error is below half an LSB, so the budget takes
-# the residue's change, which scales with the error.
-same = rippled == int(np.bincount(quiet).argmax())
-if same.sum() < RIPPLE_CONVERSIONS // 2:
-    sys.exit(f"only {same.sum()} rippled conversions keep the quiet code, too few to compare residues")
-shift = residues[REFERENCE_CONVERSIONS:][same] - np.mean(residues[:REFERENCE_CONVERSIONS])
 reference = int(np.bincount(quiet).argmax())
 quiet_rms = float(np.sqrt(np.mean((quiet - reference) ** 2)))
 deviation = rippled - reference
+
+# Supply error on the top plates at the last compare, against the quiet conversions
+# The codes stay put while the error is below half an LSB, so the budget takes
+# the residue's change, which scales with the error. Conversions that change
+# code hold another DAC state, and with fewer than half left the figure is nan.
+same = rippled == reference
+shift = residues[REFERENCE_CONVERSIONS:][same] - np.mean(residues[:REFERENCE_CONVERSIONS])
+if same.sum() < RIPPLE_CONVERSIONS // 2:
+    print(f"only {same.sum()} rippled conversions keep the quiet code, too few to compare residues", file=sys.stderr)
+    shift = np.array([np.nan])
+
 print(f"transition_mv = {transition * 1e3:.4f}")
 print(f"reference_code = {reference}")
 print(f"code_rms_lsb_no_ripple = {quiet_rms:.4f}")
@@ -150,5 +153,5 @@ print(f"vdd_min_v = {measure(log, 'vdd_min'):.4f}")
 print(f"vdd_max_v = {measure(log, 'vdd_max'):.4f}")
 print(f"quiet_residue_spread_lsb = {np.ptp(residues[:REFERENCE_CONVERSIONS]) / LSB:.4f}")
 print(f"supply_error_rms_lsb = {float(np.sqrt(np.mean(shift ** 2))) / LSB:.4f}")
-print(f"supply_error_peak_lsb = {float(np.abs(shift).max()) / LSB:.4f}")
+print(f"supply_error_peak_lsb = {float(np.max(np.abs(shift))) / LSB:.4f}")
 print(f"compare_step_max_ps = {measure(log, 'compare_step_max_ps'):.3f}")
