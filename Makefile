@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 all: build spectrum
 
-build: netlists logic model
+build: netlists logic logic-routed model
 
 # The models configuration simulates the extracted sar_dac, so every build draws it
 build: layout

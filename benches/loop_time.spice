@@ -1,7 +1,7 @@
-Conversion loop timing, logic as kit cells
+Conversion loop timing, logic as routed kit cells
 .include sources.spice
 .include ../circuits/sar_adc.spice
-.include ../build/logic/sar_logic_cells.spice
+.include ../build/logic/sar_logic_routed.spice
 
 * Turn on the kit's device-voltage check
 * SWSOA must be set after the model library, whose own .param SWSOA=0 wins

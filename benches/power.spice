@@ -1,8 +1,8 @@
-Supply and reference power at 10 MS/s, logic as kit cells
+Supply and reference power at 10 MS/s, logic as routed kit cells
 .include sources.spice
 .include ../circuits/sar_adc.spice
 .include sar_adc_supplies.spice
-.include ../build/logic/sar_logic_cells.spice
+.include ../build/logic/sar_logic_routed.spice
 
 * Trapezoidal steps at reltol 1e-3 run 2.5 times faster than gear at 1e-4, and
 * moved the held top-plate difference by less than 0.02 LSB at tt. The run

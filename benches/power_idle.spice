@@ -1,8 +1,8 @@
-Idle current with the clock stopped, logic as kit cells
+Idle current with the clock stopped, logic as routed kit cells
 .include sources.spice
 .include ../circuits/sar_adc.spice
 .include sar_adc_supplies.spice
-.include ../build/logic/sar_logic_cells.spice
+.include ../build/logic/sar_logic_routed.spice
 
 * Trapezoidal steps with KLU as in the other whole-circuit benches. The step
 * is capped at 20 ps, because the conversion ahead of the low state must

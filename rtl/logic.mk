@@ -4,7 +4,7 @@ LOGIC_RTL := rtl/sar_bit_clock.sv rtl/sar_logic.sv
 LOGIC_BUILD := build/logic
 LOGIC_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: logic logic-reset logic-flow
+.PHONY: logic logic-routed logic-reset logic-flow
 
 logic: $(LOGIC_BUILD)/sar_logic_cosim.so $(LOGIC_BUILD)/sar_logic_cells.spice
 
@@ -28,6 +28,16 @@ $(LOGIC_BUILD)/sar_logic_cells.v $(LOGIC_BUILD)/sar_logic_cells_bits.v &: rtl/sa
 
 $(LOGIC_BUILD)/sar_logic_cells.spice: $(LOGIC_BUILD)/sar_logic_cells_bits.v rtl/sar_logic_spice.tcl
 	tclsh rtl/sar_logic_spice.tcl $< $(LOGIC_KIT)/spice/sg13g2_stdcell.spice $@
+
+# Routed kit-cell netlist, which loop_time and power simulate
+LOGIC_FLOW_FILES := rtl/sar_logic_flow.tcl rtl/sar_logic_spice.tcl $(wildcard rtl/flow/*) \
+  circuits/generators/sar_dac_sizes.tcl
+
+logic-routed: $(LOGIC_BUILD)/sar_logic_routed.spice
+
+$(LOGIC_BUILD)/sar_logic_routed.spice: $(LOGIC_RTL) $(LOGIC_FLOW_FILES)
+	@echo "placing and routing the kit-cell view"
+	tclsh rtl/sar_logic_flow.tcl $@
 
 # Reset test in Icarus, on the RTL and on the kit-cell netlist
 logic-reset: $(LOGIC_BUILD)/sar_logic_cells.v
@@ -56,7 +66,7 @@ build/model/model_sim: $(MODEL_RTL) $(LOGIC_RTL)
 	@echo "building the model"
 	rm -rf build/model/obj
 	mkdir -p build/model
-	verilator --binary --timing -O2 -Wall -Wno-fatal -Wno-BLKSEQ -Wno-TIMESCALEMOD -Wno-ZERODLY -Wno-SYNCASYNCNET --top-module model_tb -o model_sim --Mdir build/model/obj \
+	verilator --binary --timing -O2 -MAKEFLAGS OPT_FAST=-O2 -MAKEFLAGS OPT_GLOBAL=-O2 -Wall -Wno-fatal -Wno-BLKSEQ -Wno-TIMESCALEMOD -Wno-ZERODLY -Wno-SYNCASYNCNET --top-module model_tb -o model_sim --Mdir build/model/obj \
 	  $(LOGIC_RTL) $(MODEL_RTL) > build/model/verilator.log 2>&1 || { tail -n 30 build/model/verilator.log; exit 1; }
 	mv build/model/obj/model_sim $@
 

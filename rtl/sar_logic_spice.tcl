@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
 # SAR logic netlist to SPICE
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: sar_logic_spice.tcl NETLIST.v CELLS.spice OUTPUT.spice"
+if {[llength $argv] ni {3 4}} {
+    puts stderr "usage: sar_logic_spice.tcl NETLIST.v CELLS.spice OUTPUT.spice ?ROUTED.spef?"
     exit 2
 }
-lassign $argv netlist_path cells_path output_path
+lassign $argv netlist_path cells_path output_path spef_path
 
 set port_order {
     clks rst_n ready outp outn en
@@ -15,8 +15,14 @@ set port_order {
     eoc vdd vss
 }
 
-# Estimated wire load per pin on a net, about 5 um of Metal2
+# Output pins of the kit cells, which may stay open (the flow's clock tree
+# load cells)
+set output_pins {X Y Z Q Q_N L_HI L_LO}
+
+# Estimated wire load per pin on a net, about 5 um of Metal2, where no
+# routed parasitics are given
 set wire_per_pin 0.5
+source [file join [file dirname [info script]] flow driver_loads.tcl]
 
 proc net_name {name} {
     set name [string trim $name]
@@ -33,6 +39,37 @@ proc read_text {path} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# Read the total capacitance of every routed net in fF
+proc read_spef {path} {
+    set text [read_text $path]
+    if {![regexp -line {^\*C_UNIT\s+(\S+)\s+(\S+)} $text -> scale unit] ||
+        ![string is double -strict $scale]} {
+        error "no capacitance unit in $path"
+    }
+    switch -- [string toupper $unit] {
+        PF { set to_ff [expr {$scale * 1000.0}] }
+        FF { set to_ff [expr {$scale * 1.0}] }
+        default { error "unknown capacitance unit $unit in $path" }
+    }
+    set names [dict create]
+    set loads [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(\*[0-9]+)\s+(\S+)\s*$} $line -> key name]} {
+            dict set names $key $name
+        } elseif {[regexp {^\*D_NET\s+(\S+)\s+(\S+)\s*$} $line -> key total]} {
+            if {![string is double -strict $total] || $total < 0} {
+                error "bad capacitance $total of net $key in $path"
+            }
+            set name [expr {[dict exists $names $key] ? [dict get $names $key] : $key}]
+            dict set loads [net_name [string map {\\ {}} $name]] [expr {$total * $to_ff}]
+        }
+    }
+    if {[dict size $loads] == 0} {
+        error "no nets in $path"
+    }
+    return $loads
 }
 
 # Read the pin order of every kit cell
@@ -90,8 +127,13 @@ if {[llength [lsort -unique $gated]] != 10 || $bit_registers != 19} {
 }
 
 # Write the subcircuit
-set lines [list "* sar_logic, kit cells mapped by Yosys from rtl/sar_logic.sv" \
-               ".subckt sar_logic [join $port_order]"]
+if {$spef_path eq ""} {
+    set title "* sar_logic, kit cells mapped by Yosys from rtl/sar_logic.sv"
+} else {
+    set title "* sar_logic, kit cells placed and routed by the OpenROAD flow, extracted wire loads"
+}
+set lines [list $title ".subckt sar_logic [join $port_order]"]
+set instance_names {}
 set pin_count [dict create]
 foreach instance $instances {
     lassign $instance cell name pins
@@ -105,6 +147,10 @@ foreach instance $instances {
             VDD { lappend nodes vdd }
             VSS { lappend nodes vss }
             default {
+                if {![dict exists $pins $pin] && $pin in $output_pins} {
+                    lappend nodes open_${name}_$pin
+                    continue
+                }
                 if {![dict exists $pins $pin]} {
                     puts stderr "error: pin $pin of $name ($cell) is open"
                     exit 1
@@ -115,6 +161,11 @@ foreach instance $instances {
             }
         }
     }
+    if {"x$name" in $instance_names} {
+        puts stderr "error: two instances are named x$name"
+        exit 1
+    }
+    lappend instance_names "x$name"
     lappend lines "x$name [join $nodes] $cell"
 }
 
@@ -127,10 +178,42 @@ foreach port [lrange $port_order 0 end-2] {
 }
 
 # Add estimated wire loads
-lappend lines "* estimated wire loads, $wire_per_pin fF per pin"
-foreach net [lsort [dict keys $pin_count]] {
-    set load [expr {$wire_per_pin * [dict get $pin_count $net]}]
-    lappend lines "cwire_$net $net vss ${load}f"
+if {$spef_path eq ""} {
+    lappend lines "* estimated wire loads, $wire_per_pin fF per pin"
+    foreach net [lsort [dict keys $pin_count]] {
+        set load [expr {$wire_per_pin * [dict get $pin_count $net]}]
+        lappend lines "cwire_$net $net vss ${load}f"
+    }
+}
+
+# Add the extracted wire loads and the routes to the sar_dac drivers
+# Each net's coupling capacitance is lumped to vss with its own.
+if {$spef_path ne ""} {
+    puts "reading $spef_path"
+    if {[catch {read_spef $spef_path} wire_loads]} {
+        puts stderr "error: $wire_loads"
+        exit 1
+    }
+    foreach net [dict keys $wire_loads] {
+        if {![dict exists $pin_count $net]} {
+            puts stderr "error: routed net $net reaches no cell of the netlist"
+            exit 1
+        }
+    }
+    lappend lines "* extracted wire loads of the routed block"
+    foreach net [lsort [dict keys $pin_count]] {
+        if {![dict exists $wire_loads $net]} {
+            puts stderr "error: no extracted capacitance of net $net"
+            exit 1
+        }
+        lappend lines [format "cwire_%s %s vss %.4gf" $net $net [dict get $wire_loads $net]]
+    }
+    lappend lines "* routes to the sar_dac drivers, estimate"
+    foreach bit {8 7 6 5 4 3 2 1 0} {
+        foreach side {p n} {
+            lappend lines [format "croute_sw%s%d sw%s%d vss %.4gf" $side $bit $side $bit [driver_route_ff]]
+        }
+    }
 }
 lappend lines ".ends sar_logic"
 

@@ -8,6 +8,9 @@ export VERILOG_FILES = $(LOGIC_ROOT)/rtl/sar_bit_clock.sv $(LOGIC_ROOT)/rtl/sar_
 export SDC_FILE = $(LOGIC_ROOT)/rtl/flow/sar_logic.sdc
 export SYNTH_KEEP_MODULES = sar_bit_clock
 
+# Decision counter behind a buffer on ready
+export POST_SYNTH_TCL = $(LOGIC_ROOT)/rtl/flow/ready_buffer.tcl
+
 # Repair both corners of the kit's Liberty
 export CORNERS = slow fast
 export SETUP_SLACK_MARGIN = 0.02

@@ -7,8 +7,8 @@ create_clock -name clks -period 100 -waveform {0 20} [get_ports clks]
 
 # Comparator loop
 # ready falls after each decision and rises once the comparator has reset.
-# The period is below the fastest loop's, and the low time is the shortest
-# that loop_time measured (0.58 ns at ff_cold).
+# The period is below the fastest loop's, and the low time is below the
+# shortest that loop_time measured (0.61 ns at ff_cold).
 set ready_period 3.0
 set ready_low 0.58
 create_clock -name ready -period $ready_period \
@@ -40,18 +40,21 @@ set_false_path -from [get_ports rst_n]
 # Loop edges measured by loop_time, at ss_hot for the slow corner and at
 # ff_cold for the fast one. The flow's own sessions time both corners at
 # once, so they take the slow ready edge with the fast comparator reset.
+# The ready edges are rounded up from the 0.82 and 0.37 ns that loop_time
+# read on the routed netlist, because ready's load moves by a few fF from
+# one placement to the next.
 set corner [expr {[info exists ::env(LOGIC_CORNER)] ? $::env(LOGIC_CORNER) : "both"}]
 switch $corner {
   slow {
-    set ready_transition 0.81
+    set ready_transition 0.85
     set reset_min 0.92
   }
   fast {
-    set ready_transition 0.37
+    set ready_transition 0.40
     set reset_min 0.31
   }
   default {
-    set ready_transition 0.81
+    set ready_transition 0.85
     set reset_min 0.31
   }
 }
@@ -77,20 +80,32 @@ set_output_delay -clock ready -clock_fall [expr {$ready_period - $driver_budget}
 # it is given by its falling edge in loop_time (20 to 80 percent). outp and outn come from the comparator's own output
 # inverters, which are given by their edge. A fanout buffer on them would eat
 # the lead of data over the bit clock, which is only two NOR delays.
-# The swp and swn loads are estimated from the sar_dac driver gate widths.
 # dout and eoc go to the digital core, and their order is checked on the
 # transistor view, not here.
 set_input_transition $ready_transition [get_ports ready]
 set_input_transition 0.08 [get_ports {outp outn}]
 set_driving_cell -lib_cell sg13g2_buf_8 -pin X [get_ports clks]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports rst_n]
-set_load 0.036 [get_ports {swp[8] swn[8]}]
-set_load 0.018 [get_ports {swp[7] swn[7]}]
-set_load 0.009 [get_ports {swp[6] swn[6]}]
-set_load 0.005 [get_ports {swp[5] swn[5]}]
-set_load 0.004 [get_ports {swp[4] swn[4] swp[3] swn[3] swp[2] swn[2] swp[1] swn[1] swp[0] swn[0]}]
 set_load 0.004 [get_ports en]
 set_load 0.010 [get_ports {dout[*] eoc}]
+
+# DAC driver lines
+# Each line carries the gates of its sar_dac driver pair and the route
+# estimate. The gate capacitance per um is sg13g2_inv_1's input pin (0.74 and
+# 1.12 um of gate) in the loaded Liberty, the largest where two corners are
+# loaded, as in the flow's own sessions.
+source [file join $::env(LOGIC_ROOT) rtl flow driver_loads.tcl]
+set gate_per_um 0.0
+foreach pin [get_lib_pins */sg13g2_inv_1/A] {
+  set gate_per_um [expr {max($gate_per_um, [get_property $pin capacitance] / 1.86)}]
+}
+if {$gate_per_um <= 0.0} {
+  error "no sg13g2_inv_1 input capacitance in the loaded Liberty"
+}
+foreach bit {8 7 6 5 4 3 2 1 0} width [driver_gate_widths] {
+  set_load [expr {$width * $gate_per_um + [driver_route_ff] / 1000.0}] \
+    [get_ports [list "swp\[$bit\]" "swn\[$bit\]"]]
+}
 
 # Derate every delay by 5%
 set_timing_derate -early 0.95
