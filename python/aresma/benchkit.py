@@ -18,11 +18,12 @@ LOGIC_DECK = """* sar_logic loop delays, {view} view
 {includes}
 .include "{logic}"
 .include "{root}/benches/logic_smoke_stimulus.spice"
-* The decisions are forced, so the step is left to the tolerance between edges.
 .option method=trap reltol=1e-3 klu
 .control
 save v(ready) {switches}
-tran 50p {stop} 0 0.5n
+* Keep the default 50 ps maximum step. With 0.5 ns the kit-cell run stopped
+* with timestep too small at ss_cold in one mismatch sample.
+tran 50p {stop}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt v(ready) {switches}
