@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through four independent reviews before design work, each reading only the requirements and the plan. The reviews worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported only faults that they could show. A second review of the plan added four cases (R2-1 to R2-4). The first whole circuit was then reviewed from its netlists, benches and waveforms (DR-16 to DR-24), and the revised plan once more (DR-25 to DR-29). This table keeps each finding, its fix and the run that covers it. A result names its run and whether it comes from the schematic, the model or an extracted layout. "Not run yet" means exactly that. "CI run" is the clean-clone run of `bash .ci/run` on commit 913e665, the last one made.
+The plan went through four independent reviews before design work, each reading only the requirements and the plan. The reviews worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported only faults that they could show. A second review of the plan added four cases (R2-1 to R2-4). The first whole circuit was then reviewed from its netlists, benches and waveforms (DR-16 to DR-24), and the revised plan once more (DR-25 to DR-29). This table keeps each finding, its fix and the run that covers it. A result names its run and whether it comes from the schematic, the model or an extracted layout. "Not run yet" means exactly that. "CI run" is the clean-clone run of `bash .ci/run` on commit 913e665, and later rows name their own run.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,38 @@ The plan went through four independent reviews before design work, each reading 
      - minor
      - The model bench prints the end-point offset and gain errors in LSB and mV, and comparator_offset prints the offset at 0.45 V per sample.
      - Model, no mismatch: gain error -19.9 LSB (tt) and -21.8 LSB (ff_cold), full scale from the end points 1.765 and 1.762 Vpp. comparator_offset with 20 samples: offset at 0.45 V of sigma 4.20, 3.93 and 4.49 mV, worst 4.99, 4.49 and 5.46 LSB at tt, ss_hot and ff_cold (schematic). ss_cold has not run.
+   * - DR-32
+     - The flow's constraints loaded the swp and swn lines with 36 fF down to 4 fF, not the drivers' gate capacitance, and loop_time and power simulated the synthesis netlist rather than the netlist that the flow signs off.
+     - minor
+     - Each swp and swn line is loaded with its sar_dac driver pair's gate width times the Liberty input capacitance per um of sg13g2_inv_1 (1.483 fF/um slow, 1.667 fF/um fast), plus a 175 um route at 0.173 fF/um (30.3 fF), 33 to 94 fF in all. The build places and routes the logic and writes the kit-cell netlist from the flow's final netlist with its extracted wire, and loop_time and power simulate it. logic_flow prints the lines in which its own netlist differs from the built one, held at 0 by the project row logic_routed_netlist. On that netlist ten decisions took 70.18 ns at ss_hot, because ready carried 109 fF, so the counter registers now take ready through one buf_1.
+     - CI run of commit 1d5fb0a: logic_flow reads 0 route violations, 0.072 ns setup and 0.154 ns hold slack and 0 netlist differences. loop_time on the routed netlist reads ten decisions in 50.09, 66.91, 41.01 and 60.99 ns at tt, ss_hot, ff_cold and ss_cold, the codes 512, 511 and 514 at every corner, a data lead of at least 0.314 ns and an eoc lead of at least 0.413 ns (ff_cold), and power reads 274.2 uW at tt (schematic blocks, extracted sar_dac, routed kit cells). The model's logic delay and the d_cosim correction still run the synthesis netlist (signoff/pending, logic_delay_netlist).
+   * - DR-33
+     - The model's logic delay and the conversion bench's d_cosim correction drove ready from a kit nor2_2, about ten times stronger than compare_timer's NOR, so the model's loop was 0.72 ns at ss_hot where the whole circuit takes 0.78 to 0.98 ns, and spectrum and supply_ripple applied no correction.
+     - minor
+     - The logic stimulus takes ready from compare_timer with its en load, and holds each forced decision for 2 ns, because a 1 ns decision ended before the weak NOR's ready had fallen at ss_hot. spectrum and supply_ripple lengthen the d_cosim delay to the kit cells' as the conversion bench does.
+     - Logic runs of the model bench read 0.602, 0.977, 0.384 and 1.089 ns at tt, ss_hot, ff_cold and ss_cold, against 0.457, 0.720, 0.297 and 0.733 ns before, and the whole circuit's bit-8 delay of 0.600, 0.979, 0.381 and 1.081 ns (synthesis netlist, scratch copies of loop_time). In the CI run of commit 1d5fb0a the model bench reads logic_delay_ns of 0.610, 0.993, 0.385 and 1.101 ns (sample 1 at tt, ss_hot, ff_cold and ss_cold), and spectrum lengthens the d_cosim core delay to 355 ps at tt, with the same 64 codes and 62.83 dB SNDR as the uncorrected run before.
+   * - DR-34
+     - comparator_noise read the preamplifier's drain nodes only, without the latch input pair's noise.
+     - minor
+     - A latch-stage copy, held at the latch levels of the trip, adds the eight latch input devices' noise, referred to the input through the preamplifier gain at the trip, measured with the input reversed so that the copy's offset cancels. It is still a .noise estimate.
+     - `signoff sim signoff/aresma.toml comparator_noise --corner tt,ss_hot,ff_cold,ss_cold`: 0.297, 0.339, 0.267 and 0.226 mV rms against 0.261, 0.296, 0.234 and 0.190 mV without the latch, the preamplifier gain at the trip 1.75 to 3.17 (schematic). In the CI run of commit 1d5fb0a the model's comparator noise term reads 0.172, 0.193, 0.155 and 0.137 LSB rms at tt, ss_hot, ff_cold and ss_cold (sample 1, .noise estimate).
+   * - DR-35
+     - supply_ripple parks its input 0.5 LSB below a transition, so any supply error below half an LSB reads 0, and the error budget took that 0 as its supply term.
+     - minor
+     - supply_ripple compares the top-plate difference at the tenth compare of each rippled conversion with the mean of the quiet conversions at the same input, and prints its rms (supply_error_rms_lsb), which the error budget takes.
+     - CI run of commit 1d5fb0a: supply_error_rms_lsb reads 0.0038, 0.0032, 0.0044 and 0.0082 LSB at tt, ss_hot, ff_cold and ss_cold, and the code deviation 0 LSB with and without ripple at every corner. scripts/error_budget.py takes the largest.
+   * - DR-40
+     - The clean-clone CI of the release took 86 minutes on 8 cores and about 600 CPU minutes, which a 2-core machine cannot finish in 120 minutes.
+     - major
+     - Every whole-circuit run measures the latch's regeneration time constant at its corner and caps only the steps taken while clkc is high at half of it, through ngspice's shared library (python/aresma/stepping.py); elsewhere ngspice's error control sets the step up to 100 ps (20 ps in loop_time, whose device-voltage count grows with longer steps). supply_ripple runs its search as a staircase in one run and its quiet and rippled conversions in one more. comparator_offset stops each search run at its first decision and runs the full score only at the bracket. The model bench's settling, switch and logic runs are cut to what each parameter needs, and the conversion bench runs the kit-cell logic once.
+     - See DR-47.
+   * - DR-41
+     - `make`, the README's main command, ran the 64-sample spectrum and printed nothing for about 40 minutes.
+     - minor
+     - The whole-circuit runs print the simulated time every 0.2 us, and `make`, `make test` and `make crossings` print the newest of those lines every 30 s (scripts/show_progress.py). The README gives each long target's expected time.
+     - The CI run of commit 1d5fb0a printed a progress line at least every few minutes from its first whole-circuit run on, for example "[ 48.0 min] spectrum tt: 0.20 us simulated". `make` alone was not rerun on a clean clone: its spectrum run took 1221 s of CPU at tt in a single-bench run (`signoff sim signoff/aresma.toml spectrum --corner tt`).
+   * - DR-47
+     - The hold-rail landing's clean-clone CI took 116 minutes and 643 CPU minutes, more than five hours on 2 cores.
+     - critical
+     - As DR-40.
+     - The clean-clone CI run of commit 1d5fb0a on this 8-core machine took 76.6 minutes and 400 CPU minutes (`/usr/bin/time -v bash .ci/run`), against 116 minutes and 643 CPU minutes for the hold-rail landing. The README gives its minutes per bench and the before and after pair of each change. The target of 300 CPU minutes, and of 100 minutes on 2 cores, is not met, and signoff/pending keeps ci_cpu_time. That run ended SIGNOFF FAIL only because the model bench stopped at ss_cold sample 5 (fixed in commit 34e4a04 and checked with `signoff sim signoff/aresma.toml model --corner ss_cold --samples 6`).

@@ -20,62 +20,100 @@ ARESMA is a 10-bit, 10 MS/s differential SAR ADC macro for IHP SG13G2, built fro
 
 ## Results
 
-Every figure below is from the CI run of commit 8abc51b (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/sar_dac.toml and signoff/aresma.toml), except the model rows dnl, inl and sndr, which that run could not judge (see below). sar_dac is drawn and every bench that holds it simulates the extracted array (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. The model rows come from the real-number model, whose parameters the model bench measures on those netlists at each corner and mismatch sample. The worst corner is given, and doc/datasheet.md has each corner.
+Every figure below is from the clean-clone CI run of commit 1d5fb0a (`bash .ci/run` with an empty HOME, which runs `signoff run` on signoff/sar_dac.toml and signoff/aresma.toml), on the schematic blocks with the extracted sar_dac and, in loop_time and power, the routed kit-cell netlist of sar_logic. The model rows come from the real-number model, whose parameters the model bench measures on those netlists at each corner and mismatch sample. The worst corner is given. In that run the model bench stopped at ss_cold, mismatch sample 5, in its kit-cell logic run (see doc/failures.md), so the dnl, inl and sndr rows were not judged there. The fix (commit 34e4a04) was checked by `signoff sim signoff/aresma.toml model --corner ss_cold --samples 6`, not by a whole CI run, and that run's figures are given below the table.
 
 | Row | Limit | Result (worst corner) | Status |
 |---|---|---|---|
-| conversion_time, ten decisions, extracted sar_dac | at most 70 ns | 65.2 ns (ss_hot) | met |
+| conversion_time, ten decisions, extracted sar_dac, routed logic | at most 70 ns | 66.91 ns (ss_hot) | met |
 | offset_shift, 20 samples a corner | at most 1.0 mV | 0.73 mV (ff_cold) | met |
-| switch_thd, 1.8 Vpp at 61/128 of fs | at most -66 dBc | -73.1 dBc (ss_cold) | met |
+| switch_thd, 1.8 Vpp at 61/128 of fs | at most -66 dBc | -73.06 dBc (ss_cold) | met |
 | supply_rejection, 40 mVpp at 1.7 MHz | at most 0.5 LSB | 0 LSB at every corner | met |
-| power at 10 MS/s | at most 300 uW | 248 uW (tt) | met |
-| sndr_transistors, 64 samples at 31/64 of fs | at least 55 dB | 62.8 dB (tt) | met |
-| conversion_sinad, 32 samples at 15/32 of fs | at least 55 dB | 60.5 dB (ss_cold) | met |
-| dnl, inl, sndr, model, 6 samples a corner | 0.6 LSB, 1 LSB, 55 dB | see below | not judged in that run, met in the rerun below |
+| power at 10 MS/s, routed logic | at most 300 uW | 274.2 uW (tt) | met |
+| sndr_transistors, 64 samples at 31/64 of fs | at least 55 dB | 62.83 dB (tt) | met |
+| conversion_sinad, 32 samples at 15/32 of fs | at least 55 dB | 60.47 dB (ss_cold) | met |
+| dnl, inl, sndr, model, 6 samples a corner | 0.6 LSB, 1 LSB, 55 dB | 0.488 LSB, 0.465 LSB (ff_cold sample 6), 59.56 dB (ss_hot sample 5) over 23 samples | met on 23, ss_cold sample 5 not judged in that run |
 | model_agreement, 32 samples | at most 2 LSB | 1 LSB at every corner | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | met |
-| logic_route, logic_setup, logic_hold | 0, at least 0 ns, at least 0 ns | 0 violations, 0.098 ns setup, 0.153 ns hold | met |
-| top_plate_parasitic (sar_dac configuration) | at most 3 % | passed in signoff/sar_dac.toml, extracted | met |
-| loop_codes, loop_data_lead, loop_eoc_lead (project rows) | 0, at least 0.3 ns, at least 0.2 ns | 0, 0.304 ns, 0.304 ns (ff_cold) | met |
-| loop_top_plate, conversion_top_plate (project rows) | at least -34 mV | -6.4 and -7.2 mV (ff_cold) | met |
-| conversion_mid_scale (project row) | 0 code error | 2 at ss_hot, 0 elsewhere | missed, pending |
+| logic_route, logic_setup, logic_hold | 0, at least 0 ns, at least 0 ns | 0 violations, 0.072 ns setup, 0.154 ns hold | met |
+| logic_routed_netlist (project row) | 0 differences | 0 | met |
+| top_plate_parasitic (sar_dac configuration) | at most 3 % | 1.34 % (ff_cold), extracted | met |
+| loop_codes, loop_data_lead, loop_eoc_lead (project rows) | 0, at least 0.3 ns, at least 0.2 ns | 0, 0.314 ns, 0.413 ns (ff_cold) | met |
+| loop_top_plate, conversion_top_plate (project rows) | at least -34 mV | -5.08 and -7.27 mV (ff_cold) | met |
+| conversion_mid_scale (project row) | 0 code error | 2 at ss_hot and ss_cold, 0 at tt and ff_cold | missed, pending |
 | comparator_ready_reset, comparator_outputs_exclusive (project rows) | at least 0.97 V, at most 0.3 V | 1.08 V, 31 mV | met |
 | switch_droop (project row, 125 C, 1.08 and 1.32 V) | at most 0.1 LSB | 0.083 LSB (ff_cold device corner, 1.08 V) | met |
-| dnl_fast_hot, inl_fast_hot (project rows, fast devices at 125 C) | at most 0.6 LSB, 1 LSB | 0.158 LSB, 0.251 LSB (1.08 V) | met, model |
-| conversion_mid_scale_fast_hot (project row) | 0 code error | 0 | met |
+| dnl_fast_hot, inl_fast_hot (project rows, fast devices at 125 C) | at most 0.6 LSB, 1 LSB | 0.150 LSB (1.32 V), 0.251 LSB (1.08 V) | met, model |
+| conversion_mid_scale_fast_hot (project row) | 0 code error | 0 (62.87 dB SINAD) | met |
 | rail_start_periods, rail_start_periods_fast_hot (project rows) | at most 10 periods | 4 at every corner and at fast devices and 125 C | met |
 | top_plate_balance (project row) | at most 0.8 fF | 0 fF at every corner | met |
 | device_voltage_switch, device_voltage_switch_fast_hot (project rows) | 0 pairs off the safe list | 12 (ff_cold), 8 (fast devices at 125 C), 0 at tt, ss_hot, ss_cold | missed, pending |
-| device_voltage_loop (project row) | 0 pairs off the safe list | 621 (ff_cold), mostly lines of Newton iterations | missed, pending |
+| device_voltage_loop (project row) | 0 pairs off the safe list | 867 (ff_cold), 36 (tt), 0 at ss_hot and ss_cold, mostly lines of Newton iterations | missed, pending |
 | power_netlist (project row) | 0 differences | 0 | met |
-| dnl_typical (project row), model at tt without mismatch | at most 0.6 LSB | 0.127 LSB | met, model |
+| dnl_typical (project row), model at tt without mismatch | at most 0.6 LSB | 0.117 LSB | met, model |
 
-The dnl, inl and sndr rows were not judged in that run. At ss_cold sample 4 and ff_cold sample 4 the model bench stopped, and several other samples at ff_cold and ss_cold read DNL of 2 to 15 LSB, while tt and ss_hot read at most 0.39 LSB and 59.9 dB. The weights of those samples were wrong by up to 6 LSB, because the weights bench is an AC analysis without a clock, where the new hold rails have no operating point of their own, and at -40 C some mismatch samples found one that left a held switch partly on. The weights bench now holds both rails at the pump's level. After that change `signoff sim signoff/aresma.toml model --corner ff_cold,ss_cold,tt,ss_hot --samples 6` read a largest DNL of 0.49 LSB (ff_cold sample 6), a largest INL of 0.47 LSB (ff_cold sample 6), a lowest SNDR of 59.8 dB (tt sample 6) and a lowest SFDR of 71.9 dBc (ss_cold sample 5) over the 24 samples, every row met. That is a run of the model bench alone on the final netlists, not a whole sign-off.
+After the fix, `signoff sim signoff/aresma.toml model --corner ss_cold --samples 6` read ss_cold sample 5 at DNL 0.306 LSB, INL 0.374 LSB, SNDR 60.88 dB and SFDR 72.84 dBc, and the other five samples as in the CI run, so all 24 samples meet dnl, inl and sndr (model). That run is a single-bench run, not a whole sign-off.
+
+The routed logic (design review DR-32) costs power and loop time. Against the synthesis netlist, power at tt rose from 248.3 to 274.2 uW, ten decisions at ss_hot from 65.2 to 66.9 ns and the setup slack fell from 0.098 to 0.072 ns, and the counter registers now take ready through a buffer (doc/failures.md).
 
 Four planted faults are caught by the faults checks: the comparator with one output inversion fails comparator_ready_reset, a sar_dac layout with a unit on the wrong bit fails LVS, a unit plan moved in both the netlist generator and the layout fails dnl_typical, and the converting flag left out of reset fails logic_reset. All four were caught in that CI run.
 
-`signoff` is the project's sign-off tool, and you need it installed. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. In the CI run of commit 8abc51b, signoff/sar_dac.toml ended SIGNOFF PASS and signoff/aresma.toml SIGNOFF FAIL, because the model rows could not be judged and conversion_mid_scale and the device-voltage rows were not yet listed. The weights bench is mended and the missed rows are in signoff/pending, so the run should end SIGNOFF OPEN, and this release is not signed off.
+`signoff` is the project's sign-off tool, and you need it installed. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. In the CI run of commit 1d5fb0a, signoff/sar_dac.toml ended SIGNOFF PASS and signoff/aresma.toml SIGNOFF FAIL, only because the model bench stopped at ss_cold sample 5 and left the dnl, inl and sndr rows without a value there. Every other failing row is on signoff/pending. With the fix of commit 34e4a04 the run should end SIGNOFF OPEN, and this release is not signed off.
 
 ![Spectrum at tt](doc/spectrum_tt.png)
 
 ## CI time
 
-The CI run of commit 8abc51b took about 106 minutes on 8 cores: 5851 s for the rows of signoff/aresma.toml, 344 s for its faults and a few minutes for the build, the unit tests and signoff/sar_dac.toml. That is within CI's 120 minutes, but far above the budget of 60 minutes on 8 cores and 300 CPU minutes. The sign-off's CPU time was not measured per bench in that run. With the 8 cores busy for most of it, it is estimated at about 700 CPU minutes, and signoff/pending lists it as ci_cpu_time. The hold rail added the rows at fast devices and 125 C (two model runs and one conversion run of about 30 minutes), the hold_rail, switch_droop and switch_stress runs, and about a minute to every model run, whose settling run now waits four periods for the rails.
+The clean-clone run of `bash .ci/run` on commit 1d5fb0a (empty HOME, CI=true, this 8-core machine) took 76.6 minutes and 400 CPU minutes (user plus system time of the whole run, `/usr/bin/time -v`). Its first 20 minutes shared the machine with a stopped earlier run that had not yet let go of its cores, so its wall time is longer than an idle machine gives. The release before these changes took 86 to 116 minutes and about 643 CPU minutes. The budget is 60 minutes on 8 cores and 300 CPU minutes as a first step, and 100 minutes on 2 cores (about 180 CPU minutes) in the end. That is about a third less CPU than the release and 16 minutes less wall time, but it misses both the 60 minutes on 8 cores and the 300 CPU minutes. On 2 cores the same work would take at least 200 minutes, so this landing does not yet fit a 2-core machine, and signoff/pending lists ci_cpu_time.
 
-| Bench | Runs in CI | Time-out |
-|---|---|---|
-| spectrum (tt) | 1 | 120 min |
-| supply_ripple | 4 | 150 min |
-| conversion, with the model on the same input | 5 | 90 min |
-| power (tt) | 1 | 45 min |
-| loop_time, with the kit's device-voltage check | 4 | 45 min |
-| switch_thd | 4 | 40 min |
-| model | 27, and one more in the faults check | 30 min |
-| comparator_offset | 80 | 30 min |
-| hold_rail | 5 | 20 min |
-| switch_droop | 4 | 20 min |
-| switch_stress | 5 | 10 min |
-| logic_flow, logic_bench | 1 each | 10 and 30 min |
+The table gives each bench's runs in that CI run, from the first command line to the last file of each run folder (`python3 scripts/bench_times.py build/signoff/aresma`). With eight runs on eight cores a run's wall time is close to its CPU time, and the runs of the first 20 minutes read long for the reason above.
+
+| Part | Bench | Runs | Minutes per run (mean, longest) | Minutes in all |
+|---|---|---|---|---|
+| spec | model | 27 | 3.7, 4.7 | 101 |
+| spec | loop_time | 4 | 24.9, 25.5 | 100 |
+| spec | supply_ripple | 4 | 19.0, 20.3 | 76 |
+| spec | conversion | 5 | 14.1, 15.3 | 71 |
+| spec | switch_thd | 4 | 14.2, 14.6 | 57 |
+| spec | comparator_offset | 80 | 0.6, 0.9 | 51 |
+| spec | spectrum | 1 | 21.9, 21.9 | 22 |
+| spec | power | 1 | 7.8, 7.8 | 8 |
+| spec | hold_rail | 5 | 1.4, 1.4 | 7 |
+| spec | switch_stress | 5 | 0.9, 1.0 | 5 |
+| faults | model | 1 | 3.4, 3.4 | 3 |
+| spec | switch_droop | 4 | 0.6, 0.7 | 3 |
+| spec | logic_flow | 1 | 0.9, 0.9 | 1 |
+| spec | top_plate | 4 | 0.2, 0.2 | 1 |
+| spec | comparator_polarity | 4 | 0.2, 0.2 | 1 |
+| spec | logic_bench | 1 | 0.5, 0.5 | 0 |
+| faults | comparator_polarity | 4 | 0.1, 0.1 | 0 |
+| faults | cells | 1 | 0.0, 0.0 | 0 |
+| spec | logic_reset | 1 | 0.0, 0.0 | 0 |
+| faults | logic_reset | 1 | 0.0, 0.0 | 0 |
+| spec | power_netlist | 1 | 0.0, 0.0 | 0 |
+| all | | 159 | | 505 |
+
+Each bench's time-out is at least twice its longest run in this table: loop_time 60 minutes, spectrum 120, supply_ripple 150, conversion 90, power 45, switch_thd 40, model 30, hold_rail and switch_droop 20, switch_stress and logic_flow 10, and signoff's own default for the rest.
+
+### What was changed, measured bench by bench
+
+Each change was run on its bench at the corner that it affects most, before and after, with the figures compared. The CPU seconds are user time on the same loaded machine, so they move by about 10 %.
+
+| Change | Bench and corner | CPU before | CPU after | Figures |
+|---|---|---|---|---|
+| Steps capped at half the latch time constant only while clkc is high (ngspice's shared library), up to 100 ps elsewhere | conversion, ss_cold and ss_cold at 125 C | 3132 s | 2083 s | all 32 codes equal at both, SINAD 60.465 and 62.824 dB at both |
+| the same | spectrum, tt | 1972 s | 1221 s | all 64 codes equal, SNDR 62.827 dB at both |
+| the same | power, tt | 838 s | 400 s | 248.26 and 249.22 uW |
+| the same, with 100 ps steps outside the compares | loop_time, ss_cold | 677 s | 298 s | codes equal, but 3374 device-voltage pairs against 0, so loop_time keeps 20 ps outside the compares |
+| supply_ripple's search as one staircase run, quiet and rippled conversions in one run | supply_ripple, ss_cold | about 35 min a corner in the release CI | 1044 s | 0 LSB rms, 0 LSB without ripple |
+| comparator_offset stops at the first decision and runs the full score only at the bracket | comparator_offset, 20 samples at each corner | 31.5 CPU min for 80 runs | 19.3 CPU min | the same offsets on all 80 samples |
+| the same search in the model bench | model comparator step, ff_cold sample 5 | 90.3 s | 59.3 s | the same 24 parameters |
+| settling run at reltol 1e-4 with 0.5 ns steps, switch run to the last track window, logic run to its fourth decision | model, tt | 296.5 s | 232.3 s | DNL, INL, SNDR and SFDR equal at tt and ss_cold, DNL 0.1619 and 0.1597 LSB at fast devices and 125 C |
+| Verilator model compiled at -O2 | the model's histogram run, 262144 conversions | 6.93 s | 5.35 s | the same codes |
+| The conversion bench runs the kit-cell logic once | conversion | two kit-cell runs | one | the same delay |
+| hold_rail and switch_droop at trtol 20 with a 2 ns cap (not in this landing) | hold_rail, ss_cold; switch_droop, ff_cold at 125 C | 96 s; 32 s | 50 s; 19 s | levels within 0.7 mV, 4 periods; droop 0.0829 and 0.0843 LSB |
+| switch_thd with KLU, trap, trtol 20 or a 2 ns cap (not adopted) | switch_thd, ss_cold | 432 s | 339 to 437 s | THD up to 0.23 dB and held samples up to 141 uV away |
+
+The comparator's latch regenerates with a time constant of 27.0 ps at ff_cold, 46.3 ps at tt, 79.2 ps at ss_hot and 81.6 ps at ss_cold (comparator_polarity, schematic), so the compare cap is 13.5, 23.2, 39.6 and 40.8 ps. The former 20 ps cap over the whole run was above half the time constant at ff_cold (doc/failures.md). Two cost items stay. loop_time keeps its 20 ps steps outside the compares, because its device-voltage check counts the lines of Newton iterations, which longer steps multiply. switch_thd spends most of its steps after the clock pin's edges, where the bench's 1 nH clock path rings with the clock buffer's gate at a period near 17 ps, and no solver setting tried kept its figures.
 
 ## Ports
 

@@ -207,3 +207,31 @@ The first logic bench around the model showed three faults of the model itself. 
 ## CI run of the model rows took 151 minutes
 
 The clean-clone CI run of commit 913e665 took 9039 s. Its rows took 90 minutes, but the faults check reran the dnl row for the planted array fault, 24 model runs at two at a time, for 59 minutes. The fault is now aimed at dnl_typical, the same DNL of the model at tt without mismatch, which reruns one model run and fails at 4.03 LSB with the fault (against 0.13 LSB without it).
+
+## Compare step cap above half the latch time constant at ff_cold
+
+Every whole-circuit deck capped its step at 20 ps, half of the 40 ps time constant of the first single-stage comparator. comparator_polarity now times the latch split growing from 20 to 200 mV at a near-zero input, and the two-stage comparator regenerates with 27.0 ps at ff_cold, 46.3 ps at tt, 79.2 ps at ss_hot and 81.6 ps at ss_cold (`signoff sim signoff/aresma.toml comparator_polarity --corner tt,ss_hot,ff_cold,ss_cold`, schematic). A scratch run of the same deck at ff_cold with 5 ps steps read 30 ps between 1 and 300 mV of split. So the 20 ps cap was above half the time constant at ff_cold. Each whole-circuit run now measures the time constant at its own corner with the comparator_polarity deck, and benches/capped_deck.py, conversion and supply_ripple drive ngspice's shared library so that a step taken while clkc is high is cut to half of it (13.5 ps at ff_cold, 40.8 ps at ss_cold). Outside the compares ngspice's own error control sets the step, up to 100 ps. loop_time at ff_cold with the new cap converts 512, 511 and 514 as before, with 40.27 ns for ten decisions and the same 0.304 ns data lead (`signoff sim signoff/aresma.toml loop_time --corner ff_cold`).
+
+## More device-voltage lines with longer steps in loop_time
+
+loop_time through the shared library with steps of up to 100 ps outside the compares read the same codes at ss_cold (512, 511 and 514), but the kit's device-voltage check printed 15405 lines, 3374 device and terminal pairs off the safe list, against none with the 20 ps steps (`signoff sim signoff/aresma.toml loop_time --corner ss_cold`). The printed values reach 3.9 V in a 1.08 V circuit, and the check prints at every Newton iteration, and loop_time does not yet confirm its lines on the accepted waveform. loop_time therefore keeps its 20 ps step outside the compares, and only the compare cap from the latch applies on top of it.
+
+## Power measures failed in the shared library
+
+power's measures averaged par() expressions, which ngspice turns into vectors of their own. Run through the shared library with a save list, those vectors were not saved, and every share read "failed". The measures now average the plain node voltages and branch currents and scale them in param measures. power at tt then reads 249.2 uW against 248.3 uW with the former 20 ps steps everywhere (`signoff sim signoff/aresma.toml power --corner tt`).
+
+## Logic delay read 25 to 33 percent short
+
+The logic runs of the model bench and of the conversion bench drove ready from a kit nor2_2, about ten times stronger than compare_timer's NOR. Falling ready to the bit-8 driver input read 0.457 ns at tt and 0.720 ns at ss_hot, where the whole circuit takes 0.600 and 0.979 ns. The stimulus now takes ready from compare_timer with its en load, and the runs read 0.602, 0.977, 0.384 and 1.089 ns at tt, ss_hot, ff_cold and ss_cold, within 8 ps of the whole circuit's bit-8 delay. With the weak NOR, decisions forced for 1 ns ended before ready had fallen at ss_hot and ss_cold, so the bit clock never fired. The forced decisions are now held for 2 ns.
+
+## comparator_offset's score counts a second compare
+
+The offset search judges each step by the output balance integrated over 8 ns. At the fast corners the timer starts a second compare within that time, and within about 24 uV of the offset the second compare decided the other way in 8 of 480 search runs at ff_cold, and set the score in 3 of them. Stopping each run at its first decision would move offset_002_mv of ff_cold sample 5 from -0.903 to -0.854 mV. The faster search keeps today's score exactly: it bisects on first decisions, runs the full 8 ns at the final bracket and on every step between the checked edges, and gives the same offsets on all 80 samples of the four corners.
+
+## Ten decisions took 70.2 ns on the routed logic
+
+With the flow's loads taken from the drivers' gate capacitance (33 to 94 fF a line against 4 to 36 fF) and loop_time simulating the flow's own netlist with its extracted wire, ten decisions took 70.18 ns at ss_hot against the 70 ns row, because ready carried 109 fF: ten bit-clock NOR gates, the ten counter registers' clocks and 23 fF of wire (scratch configuration of loop_time on the routed netlist at ss_hot). nor2_1 bit-clock gates lowered ready to 51 fF but cut the data lead at ff_cold to 0.255 ns, below its 0.3 ns row, and nor2_1 gates without a buffer still read 69.21 ns. The counter registers now take ready through one buf_1, kept by the flow, which leaves about 74 fF on ready and one NOR between ready and each bit register. loop_time on that netlist reads 66.91 ns at ss_hot and 41.03 ns at ff_cold with the codes 512, 511 and 514 and a data lead of 0.721 and 0.314 ns. The routed logic also raises power at tt from 248.3 to 272.1 uW, because its extracted wire is 522 fF against the 151 fF estimate and its sw routes add 545 fF.
+
+## Kit-cell logic run stopped at ss_cold sample 5
+
+In the clean-clone CI run of commit 1d5fb0a the model bench at ss_cold, mismatch sample 5, stopped in its kit-cell logic run with timestep too small at 41.3 ns on the supply node, after a singular-matrix warning on a flip-flop's internal clock node. That run had been given a 0.5 ns maximum step to save time, which the other 23 samples and the four conversion runs survived. The same deck with ngspice's default 50 ps maximum step ran through (a direct ngspice run of the failed sample's deck), so the logic runs keep the default step.
