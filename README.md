@@ -140,6 +140,8 @@ You need the tools of this machine's image (ngspice 45 with OSDI and d_cosim, Ve
     make logic-bench         # self-checking logic testbench around the model, in Verilator
     make model-offset-shift  # the model at tt with the comparator's offset shift forced to 1.0 mV
 
+On this machine `make` takes about 25 minutes (the build, with the logic placed and routed, about 3 minutes, then the spectrum run about 20 minutes on one core), and `make test` about 77 minutes on 8 cores (the CI run above). `make crossings` was not timed in this landing. While a whole-circuit run goes, `make`, `make test` and `make crossings` print its simulated time every 30 s, such as `[ 48.0 min] spectrum tt: 0.20 us simulated`.
+
 `make` prints the spectrum bench's figures (SNDR, SFDR, ENOB, codes at the ends) and writes `build/plots/spectrum_tt.png`. `make test` ends with the verdict of each `signoff run`, whose last line is one of SIGNOFF PASS, SIGNOFF OPEN or SIGNOFF FAIL. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints, with its reason and its best figure. To run one bench at one corner while you work, use `signoff sim signoff/aresma.toml BENCH --corner tt`.
 
 ## Layout of the repository

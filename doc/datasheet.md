@@ -66,11 +66,11 @@ Figures in this section are from the CI run of commit 913e665 (`bash .ci/run` on
 | Settling wait after the driver edge, shortest (ns) | 3.33 | 3.82 | 3.11 | 3.04 | |
 | Comparator output ahead of falling ready (ns) | 0.44 | 0.70 | 0.30 | 0.63 | at least 0.3 |
 | Last dout change ahead of rising eoc (ns) | 0.46 | 0.73 | 0.30 | 0.72 | at least 0.2 |
-| Falling ready to driver input, kit cells (ns) | 0.46 | 0.72 | 0.30 | 0.74 | |
+| Falling ready to driver input, kit cells (ns) | 0.61 | 0.99 | 0.39 | 1.10 | |
 | Off-switch droop at 125 C over 75 ns (LSB) | | 0.040 | 1.65 | | at most 0.1 |
 | Power, supply plus reference (uW) | 228 | | | | at most 300 |
 
-The droop row runs the ss_hot and ff_cold device corners at 125 C. The power splits into 196 uW from vdd and 32 uW from vref.
+The ready-to-driver row now comes from the model bench's logic run with ready taken from compare_timer (sample 1 of each corner in the CI run of commit 1d5fb0a, synthesis netlist of sar_logic), and it was 0.46, 0.72, 0.30 and 0.74 ns with the kit NOR of the earlier stimulus. The droop row runs the ss_hot and ff_cold device corners at 125 C. The power splits into 196 uW from vdd and 32 uW from vref.
 
 ### Model figures
 
@@ -98,13 +98,13 @@ Both curves come from mismatch sample 1 at tt of the CI run and are drawn by scr
 | Figure, block benches | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
 | Comparator decision at 0.5 LSB (ns) | 1.09 | 1.87 | 0.65 | 2.51 |
-| Comparator noise, .noise estimate (mV rms) | 0.26 | 0.30 | 0.23 | 0.19 |
+| Comparator noise, .noise estimate (mV rms) | 0.30 | 0.34 | 0.27 | 0.23 |
 | Offset shift sigma, 20 samples (mV) | 0.306 | 0.282 | 0.351 | 0.263 |
 | Comparator input capacitance (fF) | 13.4 to 15.4 over the corners | | | |
 | Off current of the held switch at 125 C, plate at +14 mV (nA) | | 3.6 | 114 | |
 | Top-plate parasitic Cp/Ct, extracted (%) | 1.21 | 1.10 | 1.33 | |
 
-The comparator figures come from `signoff sim signoff/aresma.toml comparator_polarity`, `comparator_noise`, `comparator_offset --samples 20` and `comparator_headroom` at each corner. The noise is a .noise estimate of the preamplifier at its integration bias, because ngspice has no periodic noise analysis. The off current comes from `signoff sim signoff/aresma.toml switch_leakage --corner ss_hot,ff_cold --at temp=125`, and the held switch adds 21 fF to each top plate. This Cp/Ct is the array's alone, from `signoff run signoff/sar_dac.toml`. The full scale also counts the switches, the comparator and the routes, and is given under Full scale, offset and gain.
+The comparator figures come from `signoff sim signoff/aresma.toml comparator_polarity`, `comparator_noise`, `comparator_offset --samples 20` and `comparator_headroom` at each corner. The noise is a .noise estimate of the preamplifier at its integration bias plus the latch input pair referred through the preamplifier's gain at the trip, because ngspice has no periodic noise analysis (`signoff sim signoff/aresma.toml comparator_noise`, this landing). The off current comes from `signoff sim signoff/aresma.toml switch_leakage --corner ss_hot,ff_cold --at temp=125`, and the held switch adds 21 fF to each top plate. This Cp/Ct is the array's alone, from `signoff run signoff/sar_dac.toml`. The full scale also counts the switches, the comparator and the routes, and is given under Full scale, offset and gain.
 
 ## Real-number model
 
