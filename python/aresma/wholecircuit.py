@@ -14,9 +14,8 @@ from .model_parameters import LOGIC_STOP
 # measures it again at its own corner with the same deck.
 POLARITY = ROOT / "benches/comparator_polarity.spice"
 
-# Steps outside the compares stay under ngspice's own error control, capped
-# at 100 ps as before the compare cap, and the compare clock counts as high
-# from a tenth of the supply.
+# Steps outside the compares are left to ngspice's own error control up to
+# 100 ps, and the compare clock counts as high from a tenth of the supply.
 TRANSIENT_CAP = 100e-12
 COMPARE_FRACTION = 0.1
 
@@ -57,7 +56,6 @@ def simulate(bench, name, text, cap, node="xadc.clkc"):
     if done.returncode != 0 or ERROR.search(log):
         sys.exit(f"ngspice failed in run {name}; see {bench.folder / (name + '.log')}")
     return log
-
 
 
 def cosim_with_kit_delay(bench):
