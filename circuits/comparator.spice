@@ -6,7 +6,7 @@ xmclkp clkb clkc vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.6
 xmclkn clkb clkc vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ reset edge, half the pull-up
 
 * tail switch
-xmtail tail clkb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ switch only, 1.2 um for speed at ss_hot, wider raises the pair overdrive at 0.02 V
+xmtail tail clkb vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u $ switch only, 1.4 um pays back the larger latch input load at ss_hot
 
 * input pair, own n-well on the tail
 xmip1 xp inp tail tail sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ nine units a side average the length mismatch
@@ -33,14 +33,18 @@ xmrxp xp clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 xmrxn xn clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches xmrxp
 
 * latch inputs
-xmgp1 dp xp vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ short enough to trip below the pair saturation limit at 0.02 V
-xmgp2 dp xp vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ four units a side average the length mismatch
-xmgp3 dp xp vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 8 um2 a side for the threshold mismatch
-xmgp4 dp xp vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ latch input unit
-xmgn1 dn xn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches xmgp1
-xmgn2 dn xn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches xmgp2
-xmgn3 dn xn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches xmgp3
-xmgn4 dn xn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches xmgp4
+xmgp1 dp xp vss vss sg13_lv_nmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ wide and short, so dp falls while the pair is still saturated at 0.02 V
+xmgp2 dp xp vss vss sg13_lv_nmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ six units a side average the length mismatch
+xmgp3 dp xp vss vss sg13_lv_nmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 9.6 um2 a side for the threshold mismatch
+xmgp4 dp xp vss vss sg13_lv_nmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ latch input unit
+xmgp5 dp xp vss vss sg13_lv_nmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ latch input unit
+xmgp6 dp xp vss vss sg13_lv_nmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ latch input unit
+xmgn1 dn xn vss vss sg13_lv_nmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches xmgp1
+xmgn2 dn xn vss vss sg13_lv_nmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches xmgp2
+xmgn3 dn xn vss vss sg13_lv_nmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches xmgp3
+xmgn4 dn xn vss vss sg13_lv_nmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches xmgp4
+xmgn5 dn xn vss vss sg13_lv_nmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches xmgp5
+xmgn6 dn xn vss vss sg13_lv_nmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches xmgp6
 
 * cross-coupled latch
 xmnp1 latp latn dp vss sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ short for fast regeneration, the winner recovers sooner

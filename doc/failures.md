@@ -235,3 +235,28 @@ With the flow's loads taken from the drivers' gate capacitance (33 to 94 fF a li
 ## Kit-cell logic run stopped at ss_cold sample 5
 
 In the clean-clone CI run of commit 1d5fb0a the model bench at ss_cold, mismatch sample 5, stopped in its kit-cell logic run with timestep too small at 41.3 ns on the supply node, after a singular-matrix warning on a flip-flop's internal clock node. That run had been given a 0.5 ns maximum step to save time, which the other 23 samples and the four conversion runs survived. The same deck with ngspice's default 50 ps maximum step ran through (a direct ngspice run of the failed sample's deck), so the logic runs keep the default step.
+
+## Offset shift above 1.0 mV at fast devices and 125 C
+
+comparator_offset read a worst offset shift of 1.074 mV at fast devices, 1.08 V and 125 C and 1.270 mV at 1.32 V (sample 15, sigma 0.321 and 0.401 mV over 20 samples), against 1.0 mV (`signoff sim signoff/aresma.toml comparator_offset --corner ff_cold --at temp=125 --at vdd=1.08,1.32 --samples 20`). The locked corners put fast devices only at -40 C, where the worst sample read 0.73 mV. The model bench there, with the dnl row's six samples, read DNL up to 0.662 LSB at 1.08 V and 0.840 LSB at 1.32 V (sample 5), 5 of 12 above 0.6 LSB.
+
+Scratch copies of the 20 runs at 1.32 V, with the mismatch of all but one device group switched off (mm_ok=0), gave an rms shift of 0.363 mV from the latch inputs, 0.266 mV from the latch NMOS, 0.252 mV from the latch PMOS and 0.129 mV from the input pair, and at most 0.061 mV from each other group. The latch therefore carries most of the shift through the preamplifier's gain. A nominal run at the same condition with a 1 mV input shows the cause in the x-node waveforms. At 0.02 V common mode the pair leaves saturation as the x nodes rise, and the differential x voltage per input volt grows only from 1.26 to 1.36 between x levels of 0.3 and 0.4 V, while at 0.45 V common mode it grows from 1.49 to 2.43. The latch inputs had pulled dp only down to 0.90 V at x = 0.4 V, so the latch decided on the stalled gain. Fast devices at 125 C have the lowest thresholds, which lowers the pair's saturation limit the most.
+
+Wider and shorter latch inputs pull dp down at a lower x level. With six units a side of 4 by 0.4 um in place of four of 4 by 0.5 um (9.6 against 8 um2 a side), dp reaches 0.53 V at x = 0.4 V in the same run. The larger x-node load slowed the decision at ss_hot, so the tail went from 1.2 to 1.4 um. Each cut below was run on scratch copies with comparator_offset at both conditions (20 samples each) and comparator_polarity at ss_hot.
+
+| Latch inputs a side, tail | Shift sigma at 1.08 and 1.32 V (mV) | Worst of 40 (mV) | Decision at ss_hot (ns) |
+|---|---|---|---|
+| 4 of 4/0.5 um, 1.2 um (before) | 0.321, 0.401 | 1.270 | 1.868 |
+| before, pair n-well on vdd | 0.230, 0.239 | 0.830 | 1.989 |
+| 4 of 4/0.3 um, 1.2 um | 0.410, 0.501 | 1.563 | 1.662 |
+| 5 of 4/0.5 um, 1.2 um | 0.236, 0.255 | 0.879 | 1.990 |
+| 5 of 4/0.4 um, 1.2 um | 0.242, 0.275 | 0.977 | 1.878 |
+| 6 of 4/0.5 um, 1.2 um | 0.147, 0.157 | 0.586 | 2.111 |
+| 6 of 4/0.4 um, 1.2 um | 0.140, 0.155 | 0.586 | 1.996 |
+| 6 of 4/0.35 um, 1.2 um | 0.142, 0.157 | 0.684 | 1.943 |
+| 8 of 4/0.3 um, 1.2 um | 0.156, 0.176 | 0.732 | 2.129 |
+| 6 of 4/0.4 um, 1.4 um (adopted) | 0.164, 0.194 | 0.781 | 1.885 |
+
+Area alone did not decide it: five units of 4 by 0.5 um hold more gate area than six of 4 by 0.4 um and shift about 1.7 times as much. The adopted cut gives up a little of the best offset for a decision within 17 ps of the former one at ss_hot.
+
+On the committed netlist, comparator_offset reads a worst shift of 0.684 and 0.781 mV at fast devices and 125 C (1.08 and 1.32 V, sigma 0.164 and 0.191 mV) and 0.342, 0.488, 0.391 and 0.586 mV at tt, ss_hot, ff_cold and ss_cold (sigma 0.102 to 0.129 mV, `signoff sim signoff/aresma.toml comparator_offset --samples 20`). The model bench at fast devices and 125 C reads DNL up to 0.392 LSB and INL up to 0.306 LSB over the same six samples at both supplies. loop_time at ss_hot reads ten decisions in 67.61 ns against 66.91 ns before, and power at tt 284.6 against 274.2 uW, because the wider tail draws more current (single-bench runs of this change).
