@@ -242,3 +242,8 @@ The plan went through four independent reviews before design work, each reading 
      - critical
      - As DR-40.
      - The clean-clone CI run of commit 1d5fb0a on this 8-core machine took 76.6 minutes and 400 CPU minutes (`/usr/bin/time -v bash .ci/run`), against 116 minutes and 643 CPU minutes for the hold-rail landing. The README gives its minutes per bench and the before and after pair of each change. The target of 300 CPU minutes, and of 100 minutes on 2 cores, is not met, and signoff/pending keeps ci_cpu_time. That run ended SIGNOFF FAIL only because the model bench stopped at ss_cold sample 5 (fixed in commit 34e4a04 and checked with `signoff sim signoff/aresma.toml model --corner ss_cold --samples 6`).
+   * - DR-50
+     - Offset shift 1.27 mV and model DNL 0.84 LSB at fast devices and 125 C.
+     - critical
+     - Six 4/0.4 um latch inputs a side, 1.4 um tail.
+     - offset_shift_fast_hot 0.78 mV, dnl_fast_hot_mismatch 0.39 LSB, inl_fast_hot_mismatch 0.31 LSB (CI run of commit b3abc06).

@@ -1,6 +1,6 @@
 # ARESMA
 
-ARESMA is a 10-bit, 10 MS/s differential SAR ADC macro for IHP SG13G2, built from sg13_lv devices for a 1.08 to 1.32 V supply over -40 to 125 C. It takes a 0.9 V reference and converts a 1.8 Vpp differential input around a 0.45 V common mode. The input is sampled on the top plates of two binary cap_cmim arrays by bootstrapped NMOS switches, whose gates are held on a pumped rail near -0.2 vdd during conversion, so that the held switch does not leak at fast devices and 125 C. After each decision one capacitor of the pair drops from the reference to ground (monotonic switching), so the comparator common mode falls from 0.45 V toward ground. The comparator therefore has two dynamic stages: a PMOS input pair that integrates on its drain nodes, and a StrongARM latch with NMOS inputs behind it. An asynchronous loop times each bit. The comparator outputs feed a NOR ready detector, and a delay cell holds off the next compare until the array has settled. The SAR control is synthesisable SystemVerilog on sg13g2_stdcell.
+ARESMA is a 10-bit, 10 MS/s differential SAR ADC macro for IHP SG13G2, built from sg13_lv devices for a 1.08 to 1.32 V supply over -40 to 125 C. It takes a 0.9 V reference and converts a differential input of nominally 1.8 Vpp around a 0.45 V common mode. The input is sampled on the top plates of two binary cap_cmim arrays by bootstrapped NMOS switches, whose gates are held on a pumped rail near -0.2 vdd during conversion, so that the held switch does not leak at fast devices and 125 C. After each decision one capacitor of the pair drops from the reference to ground (monotonic switching), so the comparator common mode falls from 0.45 V toward ground. The comparator therefore has two dynamic stages: a PMOS input pair that integrates on its drain nodes, and a StrongARM latch with NMOS inputs behind it. An asynchronous loop times each bit. The comparator outputs feed a NOR ready detector, and a delay cell holds off the next compare until the array has settled. The SAR control is synthesisable SystemVerilog on sg13g2_stdcell.
 
 ```
  vinp --[bootstrap_switch]--+-- topp ----------------------+
@@ -119,10 +119,10 @@ The comparator's latch regenerates with a time constant of 27.0 ps at ff_cold, 4
 
 | Port | Direction | Description |
 |---|---|---|
-| vinp, vinn | analog in | Input, 0.45 V common mode, 1.8 Vpp differential full scale |
+| vinp, vinn | analog in | Input, 0.45 V common mode, 1.8 Vpp differential nominal full scale (2 vref). The codes saturate beyond 1.760 to 1.767 Vpp (datasheet, Full scale, offset and gain) |
 | vref | supply | 0.9 V reference, from a source of at most 10 ohm and 1 nH |
 | clk | in | Sample clock, 10 MHz. High tracks (20 to 30 ns), the falling edge samples, low converts (at least 70 ns) |
-| rst_n | in | Asynchronous reset, active low, of every register of sar_logic |
+| rst_n | in | Asynchronous reset, active low, of every register of sar_logic. Pulse it low after power-up, once vdd is in range, or the macro may never convert (datasheet, Timing) |
 | dout9..dout0 | out | Output code, offset binary, valid from the rising edge of eoc for one period |
 | eoc | out | End of conversion, one pulse every period |
 | vdd, vss | supply | 1.08 to 1.32 V and ground |

@@ -1,6 +1,6 @@
 # ARESMA datasheet
 
-ARESMA converts a differential input of 1.8 Vpp full scale around 0.45 V into a 10-bit offset-binary code at 10 MS/s. It is built from sg13_lv devices of IHP SG13G2 and runs from 1.08 to 1.32 V over -40 to 125 C with a 0.9 V reference. The capacitor array (sar_dac) is drawn, and every figure of a bench that holds it comes from the extracted array (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. DNL, INL and the long-record SNDR come from the real-number model, whose parameters are measured on those netlists at each corner and mismatch sample.
+ARESMA converts a differential input of 1.8 Vpp nominal full scale (2 vref) around 0.45 V into a 10-bit offset-binary code at 10 MS/s. The codes reach 0 and 1023 at 1.760 to 1.767 Vpp, depending on the corner, and saturate beyond (see Full scale, offset and gain). It is built from sg13_lv devices of IHP SG13G2 and runs from 1.08 to 1.32 V over -40 to 125 C with a 0.9 V reference. The capacitor array (sar_dac) is drawn, and every figure of a bench that holds it comes from the extracted array (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. DNL, INL and the long-record SNDR come from the real-number model, whose parameters are measured on those netlists at each corner and mismatch sample.
 
 ## Hold rail and start-up
 
@@ -23,7 +23,7 @@ The rail figures come from `signoff sim signoff/aresma.toml hold_rail --corner t
 | Supply vdd | 1.08 to 1.32 V, behind at most 0.5 ohm and 1 nH |
 | Reference vref | 0.9 V, behind at most 10 ohm and 1 nH |
 | Temperature | -40 to 125 C |
-| Input | 0.45 V common mode, 1.8 Vpp differential full scale, behind 50 ohm a side |
+| Input | 0.45 V common mode, 1.8 Vpp differential nominal full scale (2 vref), codes saturated beyond 1.760 to 1.767 Vpp (see Full scale, offset and gain), behind 50 ohm a side |
 | Clock | 10 MHz, high 20 to 30 ns (track), low at least 70 ns (convert), 0.5 ns edges |
 | Corners simulated | tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ff_cold (1.32 V, -40 C), ss_cold (1.08 V, -40 C), with the kit's matching resistor, capacitor and bipolar corners |
 
@@ -34,7 +34,7 @@ The rail figures come from `signoff sim signoff/aresma.toml hold_rail --corner t
 | vinp, vinn | analog in | Input |
 | vref | supply | 0.9 V reference |
 | clk | in | Sample clock. The falling edge samples |
-| rst_n | in | Asynchronous reset, active low |
+| rst_n | in | Asynchronous reset, active low. Pulse it low after power-up, once vdd is in range (see Timing) |
 | dout9..dout0 | out | Code, offset binary (vinp above vinn reads 512 or more), valid from the rising eoc for one period |
 | eoc | out | End of conversion, rises at least 0.30 ns after the last dout change and falls at the next falling clk |
 | vdd, vss | supply | Supply and ground |
@@ -42,6 +42,8 @@ The rail figures come from `signoff sim signoff/aresma.toml hold_rail --corner t
 ## Timing
 
 The conversion starts at the falling clk. Each decision takes the comparator time, the ready detector and the timer's rising delay, which covers the logic path and the array settling. The tenth decision loads the output register. If clk rises first, the register takes the bits decided so far, with the rest read as 0, and eoc still pulses. A conversion runs only after a falling clk has sampled, so if rst_n is released while clk is low, no code and no eoc come until the next full sample period.
+
+You must pulse rst_n low after power-up, once vdd is in range. The four phase registers of sar_logic (sample_phase, load_phase, flag_phase and clear_phase) power up in an unknown state, and without a reset the macro can stay in a state in which the conversion window never opens. It then never converts and never pulses eoc. An RTL run of sar_logic in Icarus with rst_n held high, started from each of the 16 states of those registers and clocked for 20 periods, gave no conversion at all in 8 of them, after at most one eoc (a scratch testbench around the logic bench's comparator stimulus, outside CI).
 
 ![One conversion of the loop_time bench at tt](loop_timing_tt.png)
 
@@ -59,9 +61,8 @@ Figures in this section are from the CI run of commit 913e665 (`bash .ci/run` on
 | Conversion time, ten decisions (ns) | 49.0 | 65.2 | 40.3 | 59.4 | at most 70 |
 | Switch THD at 61/128 of fs (dBc) | -82.2 | -76.8 | -86.5 | -73.7 | at most -66 |
 | Switch Ron near full scale (ohm) | 35 | 56 | 27 | 50 | |
-| Largest abs(Vgs) in the switch (V) | 1.28 | 1.15 | 1.39 | 1.16 | design target 1.32 |
 | Supply ripple, rms code deviation (LSB) | 0 | 0 | 0 | 0 | at most 0.5 |
-| Offset shift, worst of 20 samples (mV) | 0.63 | 0.59 | 0.73 | 0.54 | at most 1.0 |
+| Offset shift, worst of 20 samples (mV) | 0.34 | 0.49 | 0.39 | 0.59 | at most 1.0 |
 | Lowest top plate in a conversion (mV) | -2.8 | -1.3 | -6.0 | -0.8 | at least -34 |
 | Settling wait after the driver edge, shortest (ns) | 3.33 | 3.82 | 3.11 | 3.04 | |
 | Comparator output ahead of falling ready (ns) | 0.44 | 0.70 | 0.30 | 0.63 | at least 0.3 |
@@ -70,7 +71,7 @@ Figures in this section are from the CI run of commit 913e665 (`bash .ci/run` on
 | Off-switch droop at 125 C over 75 ns (LSB) | | 0.040 | 1.65 | | at most 0.1 |
 | Power, supply plus reference (uW) | 228 | | | | at most 300 |
 
-The ready-to-driver row now comes from the model bench's logic run with ready taken from compare_timer (sample 1 of each corner in the CI run of commit 1d5fb0a, synthesis netlist of sar_logic), and it was 0.46, 0.72, 0.30 and 0.74 ns with the kit NOR of the earlier stimulus. The droop row runs the ss_hot and ff_cold device corners at 125 C. The power splits into 196 uW from vdd and 32 uW from vref.
+The offset shift row comes from `signoff sim signoff/aresma.toml comparator_offset --samples 20` on commit a546ce9, which also runs the ff_cold device corner at 125 C: there the worst of 20 samples shifts by 0.68 mV at 1.08 V and 0.78 mV at 1.32 V (row offset_shift_fast_hot). The ready-to-driver row now comes from the model bench's logic run with ready taken from compare_timer (sample 1 of each corner in the CI run of commit 1d5fb0a, synthesis netlist of sar_logic), and it was 0.46, 0.72, 0.30 and 0.74 ns with the kit NOR of the earlier stimulus. The droop row runs the ss_hot and ff_cold device corners at 125 C. The power splits into 196 uW from vdd and 32 uW from vref.
 
 ### Model figures
 
@@ -97,14 +98,14 @@ Both curves come from mismatch sample 1 at tt of the CI run and are drawn by scr
 
 | Figure, block benches | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| Comparator decision at 0.5 LSB (ns) | 1.09 | 1.87 | 0.65 | 2.51 |
-| Comparator noise, .noise estimate (mV rms) | 0.30 | 0.34 | 0.27 | 0.23 |
-| Offset shift sigma, 20 samples (mV) | 0.306 | 0.282 | 0.351 | 0.263 |
+| Comparator decision at 0.5 LSB (ns) | 1.09 | 1.89 | 0.65 | 2.74 |
+| Comparator noise, .noise estimate (mV rms) | 0.28 | 0.31 | 0.26 | 0.21 |
+| Offset shift sigma, 20 samples (mV) | 0.108 | 0.121 | 0.102 | 0.129 |
 | Comparator input capacitance (fF) | 13.4 to 15.4 over the corners | | | |
 | Off current of the held switch at 125 C, plate at +14 mV (nA) | | 3.6 | 114 | |
 | Top-plate parasitic Cp/Ct, extracted (%) | 1.21 | 1.10 | 1.33 | |
 
-The comparator figures come from `signoff sim signoff/aresma.toml comparator_polarity`, `comparator_noise`, `comparator_offset --samples 20` and `comparator_headroom` at each corner. The noise is a .noise estimate of the preamplifier at its integration bias plus the latch input pair referred through the preamplifier's gain at the trip, because ngspice has no periodic noise analysis (`signoff sim signoff/aresma.toml comparator_noise`, this landing). The off current comes from `signoff sim signoff/aresma.toml switch_leakage --corner ss_hot,ff_cold --at temp=125`, and the held switch adds 21 fF to each top plate. This Cp/Ct is the array's alone, from `signoff run signoff/sar_dac.toml`. The full scale also counts the switches, the comparator and the routes, and is given under Full scale, offset and gain.
+The comparator figures come from `signoff sim signoff/aresma.toml comparator_polarity`, `comparator_noise`, `comparator_offset --samples 20` and `comparator_headroom` at each corner, on commit a546ce9. At fast devices and 125 C the offset shift sigma is 0.164 mV at 1.08 V and 0.191 mV at 1.32 V. The noise is a .noise estimate of the preamplifier at its integration bias plus the latch input pair referred through the preamplifier's gain at the trip, because ngspice has no periodic noise analysis. The off current comes from `signoff sim signoff/aresma.toml switch_leakage --corner ss_hot,ff_cold --at temp=125`, and the held switch adds 21 fF to each top plate. This Cp/Ct is the array's alone, from `signoff run signoff/sar_dac.toml`. The full scale also counts the switches, the comparator and the routes, and is given under Full scale, offset and gain.
 
 ## Real-number model
 
@@ -217,13 +218,13 @@ The model bench also measures the end points of the model's transfer from its hi
 
 These figures come from `signoff sim` of the model bench at tt (2 samples and no mismatch) and ff_cold (6 samples and no mismatch) on commit cb81362. The gain error is nearly the same in every sample, because it comes from Cp/Ct and the held gain of the switch (0.998), not from mismatch. The offset error is set by the comparator's own offset, read at the low common mode of the last decisions, and differs from the offset at 0.45 V only by the offset shift. It varies from part to part, so its spread is taken from comparator_offset over 20 mismatch samples at each corner (offset_045_mv and offset_045_lsb).
 
-| Comparator offset at 0.45 V, 20 samples | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| Sigma (mV) | 4.20 (2.39 LSB) | 3.93 (2.23 LSB) | 4.49 (2.55 LSB) |
-| Extremes (mV) | -8.62 and +8.76 | -7.89 and +7.59 | -9.20 and +9.59 |
-| Worst sample (LSB) | 4.99 | 4.49 | 5.46 |
+| Comparator offset at 0.45 V, 20 samples | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| Sigma (mV) | 4.06 (2.31 LSB) | 3.76 (2.14 LSB) | 4.37 (2.49 LSB) | 3.63 (2.07 LSB) |
+| Extremes (mV) | -7.89 and +8.96 | -7.10 and +7.79 | -8.37 and +9.74 | -6.76 and +7.30 |
+| Worst sample (LSB) | 5.10 | 4.43 | 5.54 | 4.15 |
 
-These come from `signoff sim signoff/aresma.toml comparator_offset --corner CORNER --samples 20` on the schematic comparator. ss_cold was not run for this table.
+These come from `signoff sim signoff/aresma.toml comparator_offset --samples 20` on the schematic comparator of commit a546ce9.
 
 ## Side balance
 
