@@ -21,7 +21,7 @@ The plan went through four independent reviews before design work, each reading 
      - At ss_cold and 0.45 V common mode a tail current source has no headroom, so the pair current and the offset change with common mode.
      - critical
      - One clocked PMOS tail switch, no current source, the pair in its own n-well on its source, sized at ss_cold.
-     - comparator_headroom at every corner prints a tail Vsd of 69 to 310 mV at 0.45 V and 403 to 667 mV at 0.02 V common mode and an input capacitance of 13.4 to 15.4 fF. comparator_offset with 20 samples meets offset_shift at every corner, worst 0.73 mV at ff_cold, 0.64 mV at tt, 0.59 mV at ss_hot and 0.54 mV at ss_cold (schematic, `signoff sim signoff/aresma.toml comparator_offset --corner CORNER --samples 20`, and the CI run).
+     - comparator_headroom at every corner prints a tail Vsd of 65 to 299 mV at 0.45 V and 394 to 652 mV at 0.02 V common mode and an input capacitance of 13.4 to 15.4 fF (`signoff sim signoff/aresma.toml comparator_headroom --corner tt,ss_hot,ff_cold,ss_cold` on commit a546ce9). comparator_offset with 20 samples meets offset_shift at every corner, worst 0.34 mV at tt, 0.49 mV at ss_hot, 0.39 mV at ff_cold and 0.59 mV at ss_cold (schematic, CI run of commit b3abc06).
    * - DR-3
      - The transistors hold about 0.9 ns after the clk edge at ss_hot, so a model that samples at the edge disagrees by many LSB on a fast sine.
      - critical
@@ -111,7 +111,7 @@ The plan went through four independent reviews before design work, each reading 
      - In the single-stage PMOS StrongARM the pair is in triode at 0.02 V once the latch PMOS conduct, so the latch mismatch reaches the input: worst shift 10.5 mV against 1.0 mV.
      - critical
      - Two dynamic stages: the PMOS pair integrates on its drain nodes, which drive the NMOS inputs of a StrongARM latch.
-     - comparator_offset with 20 samples at every corner meets offset_shift, worst 0.73 mV at ff_cold; comparator_polarity and loop_time as in DR-1 and DR-26 (schematic comparator, CI run).
+     - comparator_offset with 20 samples at every corner meets offset_shift, worst 0.59 mV at ss_cold with the latch inputs of DR-50 (CI run of commit b3abc06); comparator_polarity and loop_time as in DR-1 and DR-26 (schematic comparator).
    * - DR-17
      - Whole-circuit decks ran trapezoidal steps up to 100 ps, so at ff_cold 6 of 30 decisions reversed inside a step and codes 518 and 507 came out.
      - critical
@@ -156,7 +156,7 @@ The plan went through four independent reviews before design work, each reading 
      - The revised plan left the pair term at 0.4 to 0.5 mV and about 0.48 mV sigma at ff_cold.
      - critical
      - Every latch term was attributed by perturbing one device group at a time. The unattributed part was the kit's absolute 2 nm length mismatch on the short latch devices.
-     - comparator_offset, 20 samples at each corner: sigma 0.306 mV (tt), 0.282 mV (ss_hot), 0.351 mV (ff_cold) and 0.263 mV (ss_cold), every sample within 1.0 mV. The 0.3 mV sigma target is missed at ff_cold and tt, and stays listed in signoff/pending.
+     - comparator_offset, 20 samples at each corner, with the latch inputs of DR-50: sigma 0.108 mV (tt), 0.121 mV (ss_hot), 0.102 mV (ff_cold) and 0.129 mV (ss_cold), worst 0.59 mV, within the 0.3 mV sigma target (schematic, CI run of commit b3abc06).
    * - DR-26
      - The second stage and a larger latch input could push ten decisions at ss_hot to about 72 ns.
      - critical

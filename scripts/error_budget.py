@@ -158,10 +158,11 @@ def droop_term(run):
               for folder in bench_folders(run, "switch_droop")]
     folder, value = worst(droops)
     print(f"droop_lsb = {value:.4g} LSB at {place(folder)}")
-    return Term("Off-switch droop at 125 C", place(folder).replace("_temp_125", " at 125 C"), abs(value),
-                "switch_droop bench, droop_lsb, plate at 0.02 V and input at 0.9 V over 75 ns. Fast devices at "
-                "125 C lie outside the specification's corners, and the input and plate levels are the worst "
-                "case, so it is left out of the sum")
+    where = place(folder).replace("_temp_125", " at 125 C").replace("_vdd_", ", vdd ")
+    return Term("Off-switch droop at 125 C", where, abs(value),
+                "switch_droop bench, droop_lsb, plate at 0.02 V and input at 0.9 V over 75 ns. These input "
+                "and plate levels are the worst case for a whole conversion, while the leakage term above is "
+                "the drift in the model's own conversions, so it is left out of the sum")
 
 
 def verdict_line(run):
@@ -207,8 +208,8 @@ def render(run_name, verdict, terms, offset, model_sndr, droop):
         "",
         "The offset shift between input common modes is static. It moves the transitions decided at a low "
         "common mode against those decided at a high one, which shows in the DNL near mid-scale, so it is "
-        "listed here and left out of the sum. The off-switch droop at 125 C is listed here too, because its "
-        "worst case lies outside the corners of the sum.",
+        "listed here and left out of the sum. The off-switch droop at 125 C is listed here too, because it "
+        "holds the worst input and plate levels for a whole conversion.",
         "",
         "| Static term | Worst corner | LSB | Source |",
         "|---|---|---|---|",

@@ -20,83 +20,85 @@ ARESMA is a 10-bit, 10 MS/s differential SAR ADC macro for IHP SG13G2, built fro
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 1d5fb0a (`bash .ci/run` with an empty HOME, which runs `signoff run` on signoff/sar_dac.toml and signoff/aresma.toml), on the schematic blocks with the extracted sar_dac and, in loop_time and power, the routed kit-cell netlist of sar_logic. The model rows come from the real-number model, whose parameters the model bench measures on those netlists at each corner and mismatch sample. The worst corner is given. In that run the model bench stopped at ss_cold, mismatch sample 5, in its kit-cell logic run (see doc/failures.md), so the dnl, inl and sndr rows were not judged there. The fix (commit 34e4a04) was checked by `signoff sim signoff/aresma.toml model --corner ss_cold --samples 6`, not by a whole CI run, and that run's figures are given below the table.
+Every figure below is from the clean-clone CI run of commit b3abc06 (`bash .ci/run` with an empty HOME, which runs `signoff run` on signoff/sar_dac.toml and signoff/aresma.toml), on the schematic blocks with the extracted sar_dac and, in loop_time and power, the routed kit-cell netlist of sar_logic. The model rows come from the real-number model, whose parameters the model bench measures on those netlists at each corner and mismatch sample. The worst corner is given.
 
 | Row | Limit | Result (worst corner) | Status |
 |---|---|---|---|
-| conversion_time, ten decisions, extracted sar_dac, routed logic | at most 70 ns | 66.91 ns (ss_hot) | met |
-| offset_shift, 20 samples a corner | at most 1.0 mV | 0.73 mV (ff_cold) | met |
-| switch_thd, 1.8 Vpp at 61/128 of fs | at most -66 dBc | -73.06 dBc (ss_cold) | met |
+| conversion_time, ten decisions, extracted sar_dac, routed logic | at most 70 ns | 67.61 ns (ss_hot) | met |
+| offset_shift, 20 samples a corner | at most 1.0 mV | 0.59 mV (ss_cold) | met |
+| offset_shift_fast_hot (project row), 20 samples, fast devices at 125 C, 1.08 and 1.32 V | at most 1.0 mV | 0.78 mV (1.32 V) | met |
+| switch_thd, 1.8 Vpp at 61/128 of fs | at most -66 dBc | -73.10 dBc (ss_cold) | met |
 | supply_rejection, 40 mVpp at 1.7 MHz | at most 0.5 LSB | 0 LSB at every corner | met |
-| power at 10 MS/s, routed logic | at most 300 uW | 274.2 uW (tt) | met |
+| power at 10 MS/s, routed logic | at most 300 uW | 284.6 uW (tt) | met |
 | sndr_transistors, 64 samples at 31/64 of fs | at least 55 dB | 62.83 dB (tt) | met |
 | conversion_sinad, 32 samples at 15/32 of fs | at least 55 dB | 60.47 dB (ss_cold) | met |
-| dnl, inl, sndr, model, 6 samples a corner | 0.6 LSB, 1 LSB, 55 dB | 0.488 LSB, 0.465 LSB (ff_cold sample 6), 59.56 dB (ss_hot sample 5) over 23 samples | met on 23, ss_cold sample 5 not judged in that run |
+| dnl, inl, sndr, model, 6 samples a corner | 0.6 LSB, 1 LSB, 55 dB | 0.343 LSB (ss_cold sample 6), 0.412 LSB (ss_cold sample 5), 59.53 dB (ss_hot sample 5) | met, model |
+| dnl_fast_hot_mismatch, inl_fast_hot_mismatch (project rows), the same 6 samples at fast devices and 125 C, 1.08 and 1.32 V | at most 0.6 LSB, 1 LSB | 0.392 LSB (1.32 V sample 4), 0.306 LSB (1.08 V sample 3) | met, model |
 | model_agreement, 32 samples | at most 2 LSB | 1 LSB at every corner | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | met |
 | logic_route, logic_setup, logic_hold | 0, at least 0 ns, at least 0 ns | 0 violations, 0.072 ns setup, 0.154 ns hold | met |
 | logic_routed_netlist (project row) | 0 differences | 0 | met |
 | top_plate_parasitic (sar_dac configuration) | at most 3 % | 1.34 % (ff_cold), extracted | met |
-| loop_codes, loop_data_lead, loop_eoc_lead (project rows) | 0, at least 0.3 ns, at least 0.2 ns | 0, 0.314 ns, 0.413 ns (ff_cold) | met |
-| loop_top_plate, conversion_top_plate (project rows) | at least -34 mV | -5.08 and -7.27 mV (ff_cold) | met |
+| loop_codes, loop_data_lead, loop_eoc_lead (project rows) | 0, at least 0.3 ns, at least 0.2 ns | 0, 0.314 ns, 0.416 ns (ff_cold) | met |
+| loop_top_plate, conversion_top_plate (project rows) | at least -34 mV | -5.14 and -6.89 mV (ff_cold) | met |
 | conversion_mid_scale (project row) | 0 code error | 2 at ss_hot and ss_cold, 0 at tt and ff_cold | missed, pending |
 | comparator_ready_reset, comparator_outputs_exclusive (project rows) | at least 0.97 V, at most 0.3 V | 1.08 V, 31 mV | met |
 | switch_droop (project row, 125 C, 1.08 and 1.32 V) | at most 0.1 LSB | 0.083 LSB (ff_cold device corner, 1.08 V) | met |
-| dnl_fast_hot, inl_fast_hot (project rows, fast devices at 125 C) | at most 0.6 LSB, 1 LSB | 0.150 LSB (1.32 V), 0.251 LSB (1.08 V) | met, model |
+| dnl_fast_hot, inl_fast_hot (project rows, fast devices at 125 C, no mismatch) | at most 0.6 LSB, 1 LSB | 0.154 LSB, 0.253 LSB (1.08 V) | met, model |
 | conversion_mid_scale_fast_hot (project row) | 0 code error | 0 (62.87 dB SINAD) | met |
 | rail_start_periods, rail_start_periods_fast_hot (project rows) | at most 10 periods | 4 at every corner and at fast devices and 125 C | met |
 | top_plate_balance (project row) | at most 0.8 fF | 0 fF at every corner | met |
 | device_voltage_switch, device_voltage_switch_fast_hot (project rows) | 0 pairs off the safe list | 12 (ff_cold), 8 (fast devices at 125 C), 0 at tt, ss_hot, ss_cold | missed, pending |
-| device_voltage_loop (project row) | 0 pairs off the safe list | 867 (ff_cold), 36 (tt), 0 at ss_hot and ss_cold, mostly lines of Newton iterations | missed, pending |
+| device_voltage_loop (project row) | 0 pairs off the safe list | 988 (ff_cold), 33 (tt), 0 at ss_hot and ss_cold, mostly lines of Newton iterations | missed, pending |
 | power_netlist (project row) | 0 differences | 0 | met |
-| dnl_typical (project row), model at tt without mismatch | at most 0.6 LSB | 0.117 LSB | met, model |
+| dnl_typical (project row), model at tt without mismatch | at most 0.6 LSB | 0.108 LSB | met, model |
 
-After the fix, `signoff sim signoff/aresma.toml model --corner ss_cold --samples 6` read ss_cold sample 5 at DNL 0.306 LSB, INL 0.374 LSB, SNDR 60.88 dB and SFDR 72.84 dBc, and the other five samples as in the CI run, so all 24 samples meet dnl, inl and sndr (model). That run is a single-bench run, not a whole sign-off.
-
-The routed logic (design review DR-32) costs power and loop time. Against the synthesis netlist, power at tt rose from 248.3 to 274.2 uW, ten decisions at ss_hot from 65.2 to 66.9 ns and the setup slack fell from 0.098 to 0.072 ns, and the counter registers now take ready through a buffer (doc/failures.md).
+The comparator's latch inputs were widened in this release to hold the offset shift at fast devices and 125 C (doc/failures.md). On the former comparator the three fast-hot rows read 1.270 mV, 0.840 LSB and 0.754 LSB in single-bench runs, and the new one costs 0.7 ns of conversion time at ss_hot and 10 uW at tt.
 
 Four planted faults are caught by the faults checks: the comparator with one output inversion fails comparator_ready_reset, a sar_dac layout with a unit on the wrong bit fails LVS, a unit plan moved in both the netlist generator and the layout fails dnl_typical, and the converting flag left out of reset fails logic_reset. All four were caught in that CI run.
 
-`signoff` is the project's sign-off tool, and you need it installed. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. In the CI run of commit 1d5fb0a, signoff/sar_dac.toml ended SIGNOFF PASS and signoff/aresma.toml SIGNOFF FAIL, only because the model bench stopped at ss_cold sample 5 and left the dnl, inl and sndr rows without a value there. Every other failing row is on signoff/pending. With the fix of commit 34e4a04 the run should end SIGNOFF OPEN, and this release is not signed off.
+`signoff` is the project's sign-off tool, and you need it installed. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. In the CI run of commit b3abc06, signoff/sar_dac.toml ended SIGNOFF PASS and signoff/aresma.toml SIGNOFF OPEN, with 36 of 40 spec items passed and the four failing rows (conversion_mid_scale, device_voltage_switch, device_voltage_switch_fast_hot and device_voltage_loop) on signoff/pending. This release is not signed off.
 
 ![Spectrum at tt](doc/spectrum_tt.png)
 
 ## CI time
 
-The clean-clone run of `bash .ci/run` on commit 1d5fb0a (empty HOME, CI=true, this 8-core machine) took 76.6 minutes and 400 CPU minutes (user plus system time of the whole run, `/usr/bin/time -v`). Its first 20 minutes shared the machine with a stopped earlier run that had not yet let go of its cores, so its wall time is longer than an idle machine gives. The release before these changes took 86 to 116 minutes and about 643 CPU minutes. The budget is 60 minutes on 8 cores and 300 CPU minutes as a first step, and 100 minutes on 2 cores (about 180 CPU minutes) in the end. That is about a third less CPU than the release and 16 minutes less wall time, but it misses both the 60 minutes on 8 cores and the 300 CPU minutes. On 2 cores the same work would take at least 200 minutes, so this landing does not yet fit a 2-core machine, and signoff/pending lists ci_cpu_time.
+The clean-clone run of `bash .ci/run` on commit b3abc06 (empty HOME, CI=true, this 8-core machine, nothing else running) took 87.4 minutes and 571 CPU minutes (user plus system time of the whole run, `/usr/bin/time -v`). The run of commit 1d5fb0a took 76.6 minutes and 400 CPU minutes, with its first 20 minutes shared with a stopped earlier run. The budget is 60 minutes on 8 cores and 300 CPU minutes as a first step, and 100 minutes on 2 cores (about 180 CPU minutes) in the end, so neither is met, and a 2-core machine would need about 290 minutes. signoff/pending lists ci_cpu_time.
 
-The table gives each bench's runs in that CI run, from the first command line to the last file of each run folder (`python3 scripts/bench_times.py build/signoff/aresma`). With eight runs on eight cores a run's wall time is close to its CPU time, and the runs of the first 20 minutes read long for the reason above.
+The three project rows added in this release cost 40 comparator_offset runs (12 CPU minutes) and 12 model runs (58 CPU minutes). The other runs also read 10 to 30 % longer per run than in the run of commit 1d5fb0a (model 4.8 against 3.7 minutes, conversion 16.7 against 14.1), although their benches are unchanged apart from the comparator's four extra latch devices, and loop_time read 40 % shorter. Neither difference was traced, and the load on the machine differed between the two runs.
+
+The table gives each bench's runs in that CI run, from the first command line to the last file of each run folder (`python3 scripts/bench_times.py build/signoff/aresma`). With eight runs on eight cores a run's wall time is close to its CPU time.
 
 | Part | Bench | Runs | Minutes per run (mean, longest) | Minutes in all |
 |---|---|---|---|---|
-| spec | model | 27 | 3.7, 4.7 | 101 |
-| spec | loop_time | 4 | 24.9, 25.5 | 100 |
-| spec | supply_ripple | 4 | 19.0, 20.3 | 76 |
-| spec | conversion | 5 | 14.1, 15.3 | 71 |
-| spec | switch_thd | 4 | 14.2, 14.6 | 57 |
-| spec | comparator_offset | 80 | 0.6, 0.9 | 51 |
-| spec | spectrum | 1 | 21.9, 21.9 | 22 |
-| spec | power | 1 | 7.8, 7.8 | 8 |
-| spec | hold_rail | 5 | 1.4, 1.4 | 7 |
-| spec | switch_stress | 5 | 0.9, 1.0 | 5 |
-| faults | model | 1 | 3.4, 3.4 | 3 |
-| spec | switch_droop | 4 | 0.6, 0.7 | 3 |
+| spec | model | 39 | 4.8, 5.8 | 186 |
+| spec | supply_ripple | 4 | 24.7, 26.3 | 99 |
+| spec | conversion | 5 | 16.7, 17.5 | 84 |
+| spec | loop_time | 4 | 15.1, 15.7 | 60 |
+| spec | switch_thd | 4 | 11.0, 11.3 | 44 |
+| spec | comparator_offset | 120 | 0.3, 0.4 | 37 |
+| spec | spectrum | 1 | 26.9, 26.9 | 27 |
+| spec | power | 1 | 9.6, 9.6 | 10 |
+| spec | hold_rail | 5 | 1.4, 1.5 | 7 |
+| spec | switch_stress | 5 | 1.1, 1.3 | 6 |
+| faults | model | 1 | 4.3, 4.3 | 4 |
+| spec | switch_droop | 4 | 1.0, 1.2 | 4 |
 | spec | logic_flow | 1 | 0.9, 0.9 | 1 |
+| spec | comparator_polarity | 4 | 0.2, 0.3 | 1 |
 | spec | top_plate | 4 | 0.2, 0.2 | 1 |
-| spec | comparator_polarity | 4 | 0.2, 0.2 | 1 |
-| spec | logic_bench | 1 | 0.5, 0.5 | 0 |
+| spec | logic_bench | 1 | 0.5, 0.5 | 1 |
 | faults | comparator_polarity | 4 | 0.1, 0.1 | 0 |
 | faults | cells | 1 | 0.0, 0.0 | 0 |
 | spec | logic_reset | 1 | 0.0, 0.0 | 0 |
 | faults | logic_reset | 1 | 0.0, 0.0 | 0 |
 | spec | power_netlist | 1 | 0.0, 0.0 | 0 |
-| all | | 159 | | 505 |
+| all | | 211 | | 571 |
 
 Each bench's time-out is at least twice its longest run in this table: loop_time 60 minutes, spectrum 120, supply_ripple 150, conversion 90, power 45, switch_thd 40, model 30, hold_rail and switch_droop 20, switch_stress and logic_flow 10, and signoff's own default for the rest.
 
 ### What was changed, measured bench by bench
 
-Each change was run on its bench at the corner that it affects most, before and after, with the figures compared. The CPU seconds are user time on the same loaded machine, so they move by about 10 %.
+These pairs were measured for the landing of commit 1d5fb0a. Each change was run on its bench at the corner that it affects most, before and after, with the figures compared. The CPU seconds are user time on the same loaded machine, so they move by about 10 %.
 
 | Change | Bench and corner | CPU before | CPU after | Figures |
 |---|---|---|---|---|
@@ -113,7 +115,7 @@ Each change was run on its bench at the corner that it affects most, before and 
 | hold_rail and switch_droop at trtol 20 with a 2 ns cap (not in this landing) | hold_rail, ss_cold; switch_droop, ff_cold at 125 C | 96 s; 32 s | 50 s; 19 s | levels within 0.7 mV, 4 periods; droop 0.0829 and 0.0843 LSB |
 | switch_thd with KLU, trap, trtol 20 or a 2 ns cap (not adopted) | switch_thd, ss_cold | 432 s | 339 to 437 s | THD up to 0.23 dB and held samples up to 141 uV away |
 
-The comparator's latch regenerates with a time constant of 27.0 ps at ff_cold, 46.3 ps at tt, 79.2 ps at ss_hot and 81.6 ps at ss_cold (comparator_polarity, schematic), so the compare cap is 13.5, 23.2, 39.6 and 40.8 ps. The former 20 ps cap over the whole run was above half the time constant at ff_cold (doc/failures.md). Two cost items stay. loop_time keeps its 20 ps steps outside the compares, because its device-voltage check counts the lines of Newton iterations, which longer steps multiply. switch_thd spends most of its steps after the clock pin's edges, where the bench's 1 nH clock path rings with the clock buffer's gate at a period near 17 ps, and no solver setting tried kept its figures.
+The comparator's latch regenerates with a time constant of 25.9 ps at ff_cold, 43.8 ps at tt, 75.6 ps at ss_hot and 80.0 ps at ss_cold (measured by loop_time at its corner in the CI run of commit b3abc06, schematic), so the compare cap is 12.9, 21.9, 37.8 and 40.0 ps. The former 20 ps cap over the whole run was above half the time constant at ff_cold (doc/failures.md). Two cost items stay. loop_time keeps its 20 ps steps outside the compares, because its device-voltage check counts the lines of Newton iterations, which longer steps multiply. switch_thd spends most of its steps after the clock pin's edges, where the bench's 1 nH clock path rings with the clock buffer's gate at a period near 17 ps, and no solver setting tried kept its figures.
 
 ## Ports
 
@@ -140,7 +142,7 @@ You need the tools of this machine's image (ngspice 45 with OSDI and d_cosim, Ve
     make logic-bench         # self-checking logic testbench around the model, in Verilator
     make model-offset-shift  # the model at tt with the comparator's offset shift forced to 1.0 mV
 
-On this machine `make` takes about 25 minutes (the build, with the logic placed and routed, about 3 minutes, then the spectrum run about 20 minutes on one core), and `make test` about 77 minutes on 8 cores (the CI run above). `make crossings` was not timed in this landing. While a whole-circuit run goes, `make`, `make test` and `make crossings` print its simulated time every 30 s, such as `[ 48.0 min] spectrum tt: 0.20 us simulated`.
+On this machine `make` takes about 25 minutes (the build, with the logic placed and routed, about 3 minutes, then the spectrum run about 20 minutes on one core), and `make test` about 87 minutes on 8 cores (the CI run above). `make crossings` was not timed in this landing. While a whole-circuit run goes, `make`, `make test` and `make crossings` print its simulated time every 30 s, such as `[ 48.0 min] spectrum tt: 0.20 us simulated`.
 
 `make` prints the spectrum bench's figures (SNDR, SFDR, ENOB, codes at the ends) and writes `build/plots/spectrum_tt.png`. `make test` ends with the verdict of each `signoff run`, whose last line is one of SIGNOFF PASS, SIGNOFF OPEN or SIGNOFF FAIL. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints, with its reason and its best figure. To run one bench at one corner while you work, use `signoff sim signoff/aresma.toml BENCH --corner tt`.
 

@@ -7,11 +7,11 @@ The device area of each schematic block is summed from its netlist in circuits/.
 | Block | Instances | Device area (um2) | Contains (um2) |
 |---|---|---|---|
 | clock_buffer | 1 | 19.0 | 8 MOS (gate 3.9, drain and source 15.1) |
-| bootstrap_switch | 2 | 620.6 | 21 MOS (gate 8.2, drain and source 28.5), 5 cap_cmim (583.9) |
-| comparator | 1 | 98.1 | 58 MOS (gate 28.7, drain and source 69.4) |
+| bootstrap_switch | 2 | 4,480.5 | 62 MOS (gate 13.0, drain and source 49.9), 12 cap_cmim (4,417.5) |
+| comparator | 1 | 112.3 | 62 MOS (gate 31.9, drain and source 80.4) |
 | compare_timer | 1 | 57.9 | 21 MOS (gate 16.5, drain and source 23.0), 1 rppd (body 18.0, contact heads 0.4) |
 | ref_decap | 1 | 4,320.0 | 9 MOS (gate 3,600.0, drain and source 720.0) |
 | vdd_decap | 1 | 14,461.2 | 15 MOS (gate 12,000.0, drain and source 2,400.0), 1 rppd (body 22.5, contact heads 38.7) |
 | sar_dac | 1 | 25,813.3 | drawn layout, cell area from build/signoff/sar_dac/report.json |
 | sar_logic | 1 | 2,507.5 | kit cells after Yosys synthesis, before placement, from build/logic/sar_logic_cells.stat |
-| Total | | 48,518.2 | schematic estimates times their instances, with the drawn sar_dac and the cell area of sar_logic |
+| Total | | 56,252.2 | schematic estimates times their instances, with the drawn sar_dac and the cell area of sar_logic |

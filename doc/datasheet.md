@@ -47,54 +47,56 @@ You must pulse rst_n low after power-up, once vdd is in range. The four phase re
 
 ![One conversion of the loop_time bench at tt](loop_timing_tt.png)
 
-The figure shows the first conversion after the warm-up period of the loop_time bench at tt, with the input 0.5 LSB above mid-scale (code 512). It comes from the CI run of commit 913e665, with the analog blocks as schematics, sar_logic as kit cells and the extracted sar_dac, and is drawn by scripts/plot_loop_timing.py from the bench's loop.txt (`make plots`). Each dashed line is a falling ready, which marks a decision. After each of the first nine decisions one more switch line is asserted, and the top plate of that side drops by the weight of its capacitor. The decisions are about 5.1 ns apart, the tenth is taken 48.7 ns after the falling clk, and eoc rises about 2 ns later.
+The figure shows the first conversion after the warm-up period of the loop_time bench at tt, with the input 0.5 LSB above mid-scale (code 512). It comes from the CI run of commit b3abc06, with the analog blocks as schematics, sar_logic as kit cells and the extracted sar_dac, and is drawn by scripts/plot_loop_timing.py from the bench's loop.txt (`make plots`). Each dashed line is a falling ready, which marks a decision. After each of the first nine decisions one more switch line is asserted, and the top plate of that side drops by the weight of its capacitor. The decisions are 5.1 to 5.4 ns apart, the tenth is taken 50.1 ns after the falling clk, and eoc rises 2.7 ns later.
 
 ## Performance
 
-Figures in this section are from the CI run of commit 913e665 (`bash .ci/run` on a clean clone), before the hold rail, except those marked with a bench command, which were run with `signoff sim` on the same netlists in the same session. The README gives the rows of the CI run of commit 8abc51b, with the hold rail, and the sections on the hold rail, device voltages, power, full scale and side balance name their own runs.
+Figures in this section are from the clean-clone CI run of commit b3abc06 (`bash .ci/run`), with the analog blocks as schematics, the extracted sar_dac and, in the conversion time, the two leads and the power, the routed kit-cell netlist of sar_logic. The switch Ron row is older, from the CI run of commit 913e665 before the hold rail. The sections on the hold rail, device voltages, power, full scale and side balance name their own runs.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Limit |
 |---|---|---|---|---|---|
-| SINAD, 32 samples at 15/32 of fs (dB) | 61.5 | 62.4 | 61.0 | 62.4 | at least 55 |
-| SFDR, same record (dBc) | 62.8 | 65.8 | 65.7 | 65.8 | |
-| SNDR, 64 samples at 31/64 of fs (dB) | 59.4 | | | | at least 55 |
-| Conversion time, ten decisions (ns) | 49.0 | 65.2 | 40.3 | 59.4 | at most 70 |
-| Switch THD at 61/128 of fs (dBc) | -82.2 | -76.8 | -86.5 | -73.7 | at most -66 |
+| SINAD, 32 samples at 15/32 of fs (dB) | 61.6 | 62.7 | 62.6 | 60.5 | at least 55 |
+| SFDR, same record (dBc) | 62.8 | 67.3 | 65.5 | 65.5 | |
+| SNDR, 64 samples at 31/64 of fs (dB) | 62.8 | | | | at least 55 |
+| Conversion time, ten decisions (ns) | 50.6 | 67.6 | 41.4 | 62.0 | at most 70 |
+| Switch THD at 61/128 of fs (dBc) | -81.3 | -77.0 | -84.9 | -73.1 | at most -66 |
 | Switch Ron near full scale (ohm) | 35 | 56 | 27 | 50 | |
 | Supply ripple, rms code deviation (LSB) | 0 | 0 | 0 | 0 | at most 0.5 |
 | Offset shift, worst of 20 samples (mV) | 0.34 | 0.49 | 0.39 | 0.59 | at most 1.0 |
-| Lowest top plate in a conversion (mV) | -2.8 | -1.3 | -6.0 | -0.8 | at least -34 |
-| Settling wait after the driver edge, shortest (ns) | 3.33 | 3.82 | 3.11 | 3.04 | |
-| Comparator output ahead of falling ready (ns) | 0.44 | 0.70 | 0.30 | 0.63 | at least 0.3 |
-| Last dout change ahead of rising eoc (ns) | 0.46 | 0.73 | 0.30 | 0.72 | at least 0.2 |
-| Falling ready to driver input, kit cells (ns) | 0.61 | 0.99 | 0.39 | 1.10 | |
-| Off-switch droop at 125 C over 75 ns (LSB) | | 0.040 | 1.65 | | at most 0.1 |
-| Power, supply plus reference (uW) | 228 | | | | at most 300 |
+| Lowest top plate in a conversion (mV) | -4.1 | -1.2 | -6.9 | -1.2 | at least -34 |
+| Settling wait after the driver edge, shortest (ns) | 3.51 | 4.10 | 3.23 | 3.29 | |
+| Comparator output ahead of falling ready (ns) | 0.45 | 0.72 | 0.31 | 0.65 | at least 0.3 |
+| Last dout change ahead of rising eoc (ns) | 0.62 | 0.98 | 0.42 | 0.99 | at least 0.2 |
+| Falling ready to driver input, kit cells (ns) | 0.60 | 0.99 | 0.38 | 1.10 | |
+| Off-switch droop at 125 C and 1.08 V over 75 ns (LSB) | | 0.001 | 0.083 | | at most 0.1 |
+| Power, supply plus reference (uW) | 285 | | | | at most 300 |
 
-The offset shift row comes from `signoff sim signoff/aresma.toml comparator_offset --samples 20` on commit a546ce9, which also runs the ff_cold device corner at 125 C: there the worst of 20 samples shifts by 0.68 mV at 1.08 V and 0.78 mV at 1.32 V (row offset_shift_fast_hot). The ready-to-driver row now comes from the model bench's logic run with ready taken from compare_timer (sample 1 of each corner in the CI run of commit 1d5fb0a, synthesis netlist of sar_logic), and it was 0.46, 0.72, 0.30 and 0.74 ns with the kit NOR of the earlier stimulus. The droop row runs the ss_hot and ff_cold device corners at 125 C. The power splits into 196 uW from vdd and 32 uW from vref.
+At fast devices and 125 C (the ff_cold device corner moved to 125 C) the worst of 20 samples shifts its offset by 0.68 mV at 1.08 V and 0.78 mV at 1.32 V (row offset_shift_fast_hot), and the conversion bench at 1.32 V reads 62.9 dB SINAD with both mid-scale codes right. The droop row runs the ss_hot and ff_cold device corners at 125 C, and at 1.32 V they read 0.001 and 0.053 LSB. The ready-to-driver row comes from the model bench's logic run with ready taken from compare_timer, sample 1 of each corner, on the synthesis netlist of sar_logic. The power splits into 253 uW from vdd and 32 uW from vref.
 
 ### Model figures
 
-The model bench runs at every corner on six mismatch samples. The table gives the worst sample of each figure (the lowest SNDR and SFDR, the largest DNL and INL magnitude), from the CI run of commit 913e665. The record is 4096 points of a -0.5 dBFS sine at 61/128 of fs, and the histogram is 2^20 conversions of a sine 3.6 % beyond full scale, with the end codes excluded.
+The model bench runs at every corner on six mismatch samples. The table gives the worst sample of each figure (the lowest SNDR and SFDR, the largest DNL and INL magnitude), from the CI run of commit b3abc06. The record is 4096 points of a -0.5 dBFS sine at 61/128 of fs, and the histogram is 2^20 conversions of a sine 3.6 % beyond full scale, with the end codes excluded.
 
 | Figure, model, worst of 6 samples | tt | ss_hot | ff_cold | ss_cold | Limit |
 |---|---|---|---|---|---|
-| SNDR (dB) | 60.0 | 59.7 | 60.2 | 60.5 | at least 55 (stretch 58) |
-| SFDR (dBc) | 75.9 | 73.9 | 73.5 | 71.6 | stretch 66 |
-| DNL (LSB) | 0.41 | 0.36 | 0.50 | 0.28 | at most 0.6 |
-| INL (LSB) | 0.37 | 0.30 | 0.44 | 0.32 | at most 1.0 |
-| DNL at codes 511 and 512 (LSB) | -0.30 to 0.41 | -0.26 to 0.36 | -0.37 to 0.50 | -0.26 to 0.28 | |
-| DNL at codes 255, 256, 767, 768 (LSB) | -0.16 to 0.32 | -0.17 to 0.31 | -0.19 to 0.36 | -0.14 to 0.27 | |
+| SNDR (dB) | 59.8 | 59.5 | 59.6 | 60.0 | at least 55 (stretch 58) |
+| SFDR (dBc) | 73.4 | 74.3 | 75.1 | 70.8 | stretch 66 |
+| DNL (LSB) | 0.29 | 0.31 | 0.32 | 0.34 | at most 0.6 |
+| INL (LSB) | 0.27 | 0.25 | 0.28 | 0.41 | at most 1.0 |
+| DNL at codes 511 and 512 (LSB) | -0.13 to 0.27 | -0.10 to 0.24 | -0.14 to 0.28 | -0.09 to 0.17 | |
+| DNL at codes 255, 256, 767, 768 (LSB) | -0.06 to 0.29 | -0.04 to 0.31 | -0.08 to 0.32 | -0.05 to 0.34 | |
 | Largest model difference from the transistors, 32 samples (LSB) | 1 | 1 | 1 | 1 | at most 2 |
-| Model SINAD on those 32 samples (dB) | 61.4 | 61.1 | 61.3 | 61.7 | |
+| Model SINAD on those 32 samples (dB) | 61.0 | 59.9 | 59.7 | 61.0 | |
 
-With the offset shift forced to 1.0 mV, the model at tt without mismatch reads -0.62 LSB of DNL at code 511 and +0.60 LSB at code 512, against -0.04 and +0.03 LSB with its measured shift of 0.04 mV (`make model-offset-shift`, run once outside CI). An offset shift at the specification's 1.0 mV limit would therefore use the whole DNL limit at mid-scale by itself. The shifts that the model bench measures in its 24 samples reach 0.74 mV, and the DNL at codes 511 and 512 stays within 0.50 LSB.
+At fast devices and 125 C the same six samples at 1.08 and 1.32 V read at worst 58.6 dB SNDR, 73.6 dBc SFDR, 0.39 LSB DNL (-0.23 to 0.36 LSB at codes 511 and 512) and 0.31 LSB INL (rows dnl_fast_hot_mismatch and inl_fast_hot_mismatch).
+
+With the offset shift forced to 1.0 mV, the model at tt without mismatch reads -0.62 LSB of DNL at code 511 and +0.60 LSB at code 512, against -0.04 and +0.03 LSB with its measured shift of 0.04 mV (`make model-offset-shift`, run once outside CI). An offset shift at the specification's 1.0 mV limit would therefore use the whole DNL limit at mid-scale by itself. The shifts that the model bench measures in its 24 samples at the locked corners reach 0.43 mV between 0.45 V and the lowest common mode it reads (-10 mV), and 0.55 mV at fast devices and 125 C, and the DNL at codes 511 and 512 stays within 0.36 LSB.
 
 ![Model spectrum at tt](model_spectrum_tt.png)
 
 ![Model DNL and INL at tt](model_linearity_tt.png)
 
-Both curves come from mismatch sample 1 at tt of the CI run and are drawn by scripts/plot_model.py (`make plots`).
+Both curves come from mismatch sample 1 at tt of the CI run of commit b3abc06 and are drawn by scripts/plot_model.py (`make plots`).
 
 | Figure, block benches | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
@@ -155,9 +157,9 @@ The listed excesses are all in bootstrap_switch, on the boosted gate and control
 | xmguard, xmkeeper, xmholdcas, xmrelease | drain to bulk | 2.00 | 1.89 | 2.11 | 1.90 | 2.08 | Reverse-biased drain diode on the control or gate node, far below the 12 V junction breakdown of the SG13G2 Process Specification (section 2.1). The 2.0 V drain breakdown of that section is measured with gate and bulk at the source, and Vds and Vgd, which it depends on, are counted on their own |
 | xmhold (drain), xmholdcas (source) | diode to bulk on holdmid | | | | | 1.61 | The rising clksb edge lifts holdmid from 1.21 V to 1.61 V for about 0.1 ns at turn-off, a reverse-biased diode far below its breakdown |
 
-All figures are in volts. switch_stress reads none of the other pairs above 1.6 V at any of these conditions, so the largest gate-source voltage stays below the kit's limit and below the 1.65 V of the process specification.
+All figures are in volts. At tt, ss_hot and ss_cold, switch_stress reads none of the other pairs above 1.6 V in its own network (both switches, the array and the input). At ff_cold and at fast devices, 1.32 V and 125 C, the hold rail's level shifters in bootstrap_switch exceed 1.6 V on the accepted waveform at the clock edges. At ff_cold xmpumptransfer reaches 1.671 V from gate to drain and 1.670 V from gate to source, xmreleasehold 1.668 V from gate to source, and xmholddownb and xmtrackdownb 1.634 and 1.633 V from drain to source, which is also above the 1.65 V of the process specification. At fast devices, 1.32 V and 125 C xmpumptransfer reaches 1.635 V and xmreleasehold 1.628 V from gate to source. These are unmet, and signoff/pending lists them as device_voltage_switch and device_voltage_switch_fast_hot (switch_stress in the CI run of commit b3abc06, 12 and 8 unsafe pairs).
 
-loop_time does not meet its row. With slow devices (ss_hot, ss_cold) it prints no excess at all. At tt it prints 11 excesses, at ff_cold 523 and at ff_cold moved to 125 C 90, and 611 of those 624 are one to four lines long. They sit in the kit's flip-flops, the comparator's inverters and the switch's kick path, at clock edges. The kit's check prints at every Newton iteration, not only at accepted time points. Copies of the tt and ff_cold runs that also save the inner nodes of the printed devices reproduce the same lines, and where their accepted waveforms were examined they stay below the printed values. The flip-flop x_84_ of sar_logic prints a gate-drain voltage of 1.66 V at tt and 2.30 V at ff_cold, and its accepted waveform never exceeds 1.27 V and 1.40 V. The flip-flops x_61_ and x_73_ print 1.63 V at tt and reach 1.27 V. At ff_cold the comparator inverter xmbnp prints 1.84 V and reaches 1.41 V, the first inverter xmhnp prints 1.91 V and reaches 1.41 V, and the timer's clock-gate device xmgp3 prints 1.64 V and reaches 1.57 V. One excess at ff_cold is in the accepted waveform. In the flip-flop x_73_ (the last bit), net6 rises from 0 to 1.32 V about 0.8 ns after the clk rise while the cell's clkpos stays low, and the stack node net9 below the off NMOS xn5 falls to -0.33 V at the same moment, so xn5 holds 1.63 V from drain to source for about 1.1 ns. The path that pulls net9 below ground has not been isolated. The node is inside the kit's sg13g2_dfrbpq_1 cell, so no resize of a project block reaches it.
+loop_time does not meet its row. With slow devices (ss_hot, ss_cold) it prints no excess at all. On the routed logic netlist it counts 33 excesses at tt and 988 at ff_cold (CI run of commit b3abc06), and it does not yet confirm them against the accepted waveform. The paragraph below describes an earlier run on the synthesis netlist, which printed 11 excesses at tt, 523 at ff_cold and 90 at ff_cold moved to 125 C, 611 of those 624 one to four lines long. They sat in the kit's flip-flops, the comparator's inverters and the switch's kick path, at clock edges. The kit's check prints at every Newton iteration, not only at accepted time points. Copies of the tt and ff_cold runs that also save the inner nodes of the printed devices reproduce the same lines, and where their accepted waveforms were examined they stay below the printed values. The flip-flop x_84_ of sar_logic prints a gate-drain voltage of 1.66 V at tt and 2.30 V at ff_cold, and its accepted waveform never exceeds 1.27 V and 1.40 V. The flip-flops x_61_ and x_73_ print 1.63 V at tt and reach 1.27 V. At ff_cold the comparator inverter xmbnp prints 1.84 V and reaches 1.41 V, the first inverter xmhnp prints 1.91 V and reaches 1.41 V, and the timer's clock-gate device xmgp3 prints 1.64 V and reaches 1.57 V. One excess at ff_cold is in the accepted waveform. In the flip-flop x_73_ (the last bit), net6 rises from 0 to 1.32 V about 0.8 ns after the clk rise while the cell's clkpos stays low, and the stack node net9 below the off NMOS xn5 falls to -0.33 V at the same moment, so xn5 holds 1.63 V from drain to source for about 1.1 ns. The path that pulls net9 below ground has not been isolated. The node is inside the kit's sg13g2_dfrbpq_1 cell, so no resize of a project block reaches it.
 
 ## Power
 
@@ -247,15 +249,15 @@ A trial with 1 fF added to the p route alone, in a scratch copy at tt without mi
 |---|---|---|
 | sar_dac | 25,813 um2 | drawn layout, `signoff run signoff/sar_dac.toml` |
 | sar_logic | 2,508 um2 of kit cells | Yosys synthesis, before placement |
-| bootstrap_switch, two | 621 um2 each of devices | estimate from the schematic |
-| comparator | 98 um2 of devices | estimate from the schematic |
+| bootstrap_switch, two | 4,481 um2 each of devices | estimate from the schematic |
+| comparator | 112 um2 of devices | estimate from the schematic |
 | compare_timer | 58 um2 of devices | estimate from the schematic |
 | clock_buffer | 19 um2 of devices | estimate from the schematic |
 | ref_decap | 4,320 um2 of devices | estimate from the schematic |
 | vdd_decap | 14,461 um2 of devices | estimate from the schematic |
-| Total | 48,518 um2 | drawn, synthesised and estimated areas added |
+| Total | 56,252 um2 | drawn, synthesised and estimated areas added |
 
-The estimates add up the device areas of each schematic block: MOS gates with the drain and source areas of their lines, cap_cmim plates, and rppd bodies with their contact heads. They leave out wiring, spacing, wells and substrate ties, so a drawn block will be larger, and the total is a lower bound for the macro. [area.md](area.md) gives what each figure contains. It is written by scripts/device_area.py (`make area`) from circuits/, the kit's standard-cell LEF, and the sar_dac and sar_logic figures of the CI run of commit 913e665.
+The estimates add up the device areas of each schematic block: MOS gates with the drain and source areas of their lines, cap_cmim plates, and rppd bodies with their contact heads. They leave out wiring, spacing, wells and substrate ties, so a drawn block will be larger, and the total is a lower bound for the macro. [area.md](area.md) gives what each figure contains. It is written by scripts/device_area.py (`make area`) from circuits/, the kit's standard-cell LEF, and the sar_dac and sar_logic figures of the CI run of commit b3abc06. Most of each switch's area is the cap_cmim of its boost capacitor and hold rail.
 
 ![sar_dac layout](sar_dac_layout.png)
 
@@ -266,15 +268,15 @@ The picture is made by scripts/plot_layout.py from the GDS that layout/sar_dac.t
 | Term, worst corner and sample | LSB rms |
 |---|---|
 | Quantization | 0.289 |
-| Comparator noise, .noise estimate (ss_hot) | 0.169 |
-| Capacitor weights and mismatch, extracted (ff_cold) | 0.098 |
-| Switch distortion (ss_cold) | 0.077 |
-| Off-switch leakage over a conversion (ss_hot) | 0.044 |
-| kT/C of the extracted array (ss_hot) | 0.032 |
-| Settling at the decision (ss_cold) | 0.019 |
-| Supply coupling, 40 mVpp at 1.7 MHz | 0.000 |
-| Root sum of squares | 0.362 |
-| Implied SNDR for a full-scale sine | 60.0 dB |
-| Lowest model SNDR (ss_hot, sample 4) | 59.7 dB |
+| Comparator noise, .noise estimate (fast devices, 125 C, 1.32 V) | 0.243 |
+| Off-switch leakage over a conversion (fast devices, 125 C, 1.08 V) | 0.100 |
+| Capacitor weights and mismatch, extracted (ff_cold) | 0.096 |
+| Switch distortion (ss_cold) | 0.078 |
+| Settling at the decision (ss_cold) | 0.053 |
+| kT/C of the extracted array (fast devices, 125 C, 1.08 V) | 0.035 |
+| Supply coupling, 40 mVpp at 1.7 MHz (ss_cold) | 0.008 |
+| Root sum of squares | 0.415 |
+| Implied SNDR for a full-scale sine | 58.8 dB |
+| Lowest model SNDR (fast devices, 125 C, 1.32 V, sample 1) | 58.6 dB |
 
-Each term is its largest value over the corners and mismatch samples of the CI run of commit 913e665, so the sum bounds the corners rather than describing one of them. The model's SNDR sits 0.3 dB below the implied figure, which is for a full-scale sine, while the model's record is a -0.5 dBFS sine. The settling and leakage terms are peak values counted as rms, which makes the sum pessimistic. The comparator noise, an estimate because ngspice has no periodic noise analysis, is the largest term after quantization. Two terms are kept out of the sum. The offset shift with common mode (at most 0.74 mV, 0.42 LSB, ff_cold) is static and moves the mid-scale transitions, which the DNL rows hold. The off-switch droop at fast devices and 125 C (1.65 LSB over 75 ns with the plate at 0.02 V and the input at 0.9 V) lies outside the specification's corners and stays open in signoff/pending. The full table with each source is in [error_budget.md](error_budget.md), which scripts/error_budget.py writes from the run folder of `signoff run signoff/aresma.toml` (`make budget`).
+Each term is its largest value over the corners and mismatch samples of the CI run of commit b3abc06, the fast-device rows at 125 C included, so the sum bounds the corners rather than describing one of them. The model's SNDR sits 0.2 dB below the implied figure, which is for a full-scale sine, while the model's record is a -0.5 dBFS sine. The settling and leakage terms are peak values counted as rms, which makes the sum pessimistic. The comparator noise, an estimate because ngspice has no periodic noise analysis, is the largest term after quantization. Two terms are kept out of the sum. The offset shift with common mode is static and moves the mid-scale transitions, which the DNL rows hold. comparator_offset reads at most 0.59 mV at the locked corners and 0.78 mV (0.44 LSB) at fast devices, 1.32 V and 125 C, and the model bench reads at most 0.47 mV between 0.45 and 0.02 V in its own samples. With the hold rail, the off-switch droop over 75 ns with the plate at 0.02 V and the input at 0.9 V reads 0.083 LSB at fast devices, 1.08 V and 125 C, within its 0.1 LSB row (switch_droop). The full table with each source is in [error_budget.md](error_budget.md), which scripts/error_budget.py writes from the run folder of `signoff run signoff/aresma.toml` (`make budget`).
