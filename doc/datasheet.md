@@ -159,7 +159,7 @@ The listed excesses are all in bootstrap_switch, on the boosted gate and control
 
 All figures are in volts. At tt, ss_hot and ss_cold, switch_stress reads none of the other pairs above 1.6 V in its own network (both switches, the array and the input). At ff_cold and at fast devices, 1.32 V and 125 C, the hold rail's level shifters in bootstrap_switch exceed 1.6 V on the accepted waveform at the clock edges. At ff_cold xmpumptransfer reaches 1.671 V from gate to drain and 1.670 V from gate to source, xmreleasehold 1.668 V from gate to source, and xmholddownb and xmtrackdownb 1.634 and 1.633 V from drain to source, which is also above the 1.65 V of the process specification. At fast devices, 1.32 V and 125 C xmpumptransfer reaches 1.635 V and xmreleasehold 1.628 V from gate to source. These are unmet, and signoff/pending lists them as device_voltage_switch and device_voltage_switch_fast_hot (switch_stress in the CI run of commit b3abc06, 12 and 8 unsafe pairs).
 
-loop_time does not meet its row. With slow devices (ss_hot, ss_cold) it prints no excess at all. On the routed logic netlist it counts 33 excesses at tt and 988 at ff_cold (CI run of commit b3abc06), and it does not yet confirm them against the accepted waveform. The paragraph below describes an earlier run on the synthesis netlist, which printed 11 excesses at tt, 523 at ff_cold and 90 at ff_cold moved to 125 C, 611 of those 624 one to four lines long. They sat in the kit's flip-flops, the comparator's inverters and the switch's kick path, at clock edges. The kit's check prints at every Newton iteration, not only at accepted time points. Copies of the tt and ff_cold runs that also save the inner nodes of the printed devices reproduce the same lines, and where their accepted waveforms were examined they stay below the printed values. The flip-flop x_84_ of sar_logic prints a gate-drain voltage of 1.66 V at tt and 2.30 V at ff_cold, and its accepted waveform never exceeds 1.27 V and 1.40 V. The flip-flops x_61_ and x_73_ print 1.63 V at tt and reach 1.27 V. At ff_cold the comparator inverter xmbnp prints 1.84 V and reaches 1.41 V, the first inverter xmhnp prints 1.91 V and reaches 1.41 V, and the timer's clock-gate device xmgp3 prints 1.64 V and reaches 1.57 V. One excess at ff_cold is in the accepted waveform. In the flip-flop x_73_ (the last bit), net6 rises from 0 to 1.32 V about 0.8 ns after the clk rise while the cell's clkpos stays low, and the stack node net9 below the off NMOS xn5 falls to -0.33 V at the same moment, so xn5 holds 1.63 V from drain to source for about 1.1 ns. The path that pulls net9 below ground has not been isolated. The node is inside the kit's sg13g2_dfrbpq_1 cell, so no resize of a project block reaches it.
+loop_time does not meet its row. With slow devices (ss_hot, ss_cold) it prints no excess at all. On the routed logic netlist it counts 33 excesses at tt and 988 at ff_cold (CI run of commit b3abc06), and it does not yet confirm them against the accepted waveform. The rest of this paragraph describes an earlier run on the synthesis netlist, which printed 11 excesses at tt, 523 at ff_cold and 90 at ff_cold moved to 125 C, 611 of those 624 one to four lines long. They sat in the kit's flip-flops, the comparator's inverters and the switch's kick path, at clock edges. The kit's check prints at every Newton iteration, not only at accepted time points. Copies of the tt and ff_cold runs that also save the inner nodes of the printed devices reproduce the same lines, and where their accepted waveforms were examined they stay below the printed values. The flip-flop x_84_ of sar_logic prints a gate-drain voltage of 1.66 V at tt and 2.30 V at ff_cold, and its accepted waveform never exceeds 1.27 V and 1.40 V. The flip-flops x_61_ and x_73_ print 1.63 V at tt and reach 1.27 V. At ff_cold the comparator inverter xmbnp prints 1.84 V and reaches 1.41 V, the first inverter xmhnp prints 1.91 V and reaches 1.41 V, and the timer's clock-gate device xmgp3 prints 1.64 V and reaches 1.57 V. One excess at ff_cold is in the accepted waveform. In the flip-flop x_73_ (the last bit), net6 rises from 0 to 1.32 V about 0.8 ns after the clk rise while the cell's clkpos stays low, and the stack node net9 below the off NMOS xn5 falls to -0.33 V at the same moment, so xn5 holds 1.63 V from drain to source for about 1.1 ns. The path that pulls net9 below ground has not been isolated. The node is inside the kit's sg13g2_dfrbpq_1 cell, so no resize of a project block reaches it.
 
 ## Power
 
