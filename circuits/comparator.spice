@@ -33,7 +33,7 @@ xmrxp xp clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 xmrxn xn clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches xmrxp
 
 * latch inputs
-xmgp1 dp xp vss vss sg13_lv_nmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ wide and short, so dp falls while the pair is still saturated at 0.02 V
+xmgp1 dp xp vss vss sg13_lv_nmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ wide and short, so dp falls at a lower x level, where the pair still gains at 0.02 V
 xmgp2 dp xp vss vss sg13_lv_nmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ six units a side average the length mismatch
 xmgp3 dp xp vss vss sg13_lv_nmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 9.6 um2 a side for the threshold mismatch
 xmgp4 dp xp vss vss sg13_lv_nmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ latch input unit

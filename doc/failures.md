@@ -240,7 +240,7 @@ In the clean-clone CI run of commit 1d5fb0a the model bench at ss_cold, mismatch
 
 comparator_offset read a worst offset shift of 1.074 mV at fast devices, 1.08 V and 125 C and 1.270 mV at 1.32 V (sample 15, sigma 0.321 and 0.401 mV over 20 samples), against 1.0 mV (`signoff sim signoff/aresma.toml comparator_offset --corner ff_cold --at temp=125 --at vdd=1.08,1.32 --samples 20`). The locked corners put fast devices only at -40 C, where the worst sample read 0.73 mV. The model bench there, with the dnl row's six samples, read DNL up to 0.662 LSB at 1.08 V and 0.840 LSB at 1.32 V (sample 5), 5 of 12 above 0.6 LSB.
 
-Scratch copies of the 20 runs at 1.32 V, with the mismatch of all but one device group switched off (mm_ok=0), gave an rms shift of 0.363 mV from the latch inputs, 0.266 mV from the latch NMOS, 0.252 mV from the latch PMOS and 0.129 mV from the input pair, and at most 0.061 mV from each other group. The latch therefore carries most of the shift through the preamplifier's gain. A nominal run at the same condition with a 1 mV input shows the cause in the x-node waveforms. At 0.02 V common mode the pair leaves saturation as the x nodes rise, and the differential x voltage per input volt grows only from 1.26 to 1.36 between x levels of 0.3 and 0.4 V, while at 0.45 V common mode it grows from 1.49 to 2.43. The latch inputs had pulled dp only down to 0.90 V at x = 0.4 V, so the latch decided on the stalled gain. Fast devices at 125 C have the lowest thresholds, which lowers the pair's saturation limit the most.
+Scratch copies of the 20 runs at 1.32 V, with the mismatch of all but one device group switched off (mm_ok=0), gave an rms shift of 0.363 mV from the latch inputs, 0.266 mV from the latch NMOS, 0.252 mV from the latch PMOS and 0.129 mV from the input pair, and at most 0.061 mV from each other group. With mm_ok=0 each group draws other values than in the full run, so these figures compare groups, not samples. The latch therefore carries most of the shift through the preamplifier's gain. A nominal run at the same condition with a 1 mV input shows the cause in the x-node waveforms. At 0.02 V common mode the differential x voltage per input volt grows only from 1.26 to 1.36 between x levels of 0.3 and 0.4 V, where the pair's drains come within about its threshold of its gates, while at 0.45 V common mode it grows from 1.49 to 2.43. The latch inputs had pulled dp only down to 0.90 V at x = 0.4 V, so the latch decided on the stalled gain. The runs show the stall and the shift growing with temperature at fast devices. The thresholds at each corner were not read out, so the reason that fast devices at 125 C stall the most is not shown.
 
 Wider and shorter latch inputs pull dp down at a lower x level. With six units a side of 4 by 0.4 um in place of four of 4 by 0.5 um (9.6 against 8 um2 a side), dp reaches 0.53 V at x = 0.4 V in the same run. The larger x-node load slowed the decision at ss_hot, so the tail went from 1.2 to 1.4 um. Each cut below was run on scratch copies with comparator_offset at both conditions (20 samples each) and comparator_polarity at ss_hot.
 
