@@ -246,4 +246,4 @@ The plan went through four independent reviews before design work, each reading 
      - Offset shift 1.27 mV and model DNL 0.84 LSB at fast devices and 125 C.
      - critical
      - Six 4/0.4 um latch inputs a side, 1.4 um tail.
-     - offset_shift_fast_hot 0.78 mV, dnl_fast_hot_mismatch 0.39 LSB, inl_fast_hot_mismatch 0.31 LSB (CI run of commit b3abc06).
+     - offset_shift_fast_hot 0.78 mV, dnl_fast_hot_mismatch 0.39 LSB, inl_fast_hot_mismatch 0.31 LSB (CI run of commit b3abc06; schematic comparator, model).
