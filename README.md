@@ -63,7 +63,7 @@ Four planted faults are caught by the faults checks: the comparator with one out
 
 ## CI time
 
-The clean-clone run of `bash .ci/run` on commit b3abc06 (empty HOME, CI=true, this 8-core machine, nothing else running) took 87.4 minutes and 571 CPU minutes (user plus system time of the whole run, `/usr/bin/time -v`). The run of commit 1d5fb0a took 76.6 minutes and 400 CPU minutes, with its first 20 minutes shared with a stopped earlier run. The budget is 60 minutes on 8 cores and 300 CPU minutes as a first step, and 100 minutes on 2 cores (about 180 CPU minutes) in the end, so neither is met, and a 2-core machine would need about 290 minutes. signoff/pending lists ci_cpu_time.
+The clean-clone run of `bash .ci/run` on commit b3abc06 (empty HOME, CI=true, this 8-core machine, nothing else running) took 87.4 minutes and 571 CPU minutes (user plus system time of the whole run, `/usr/bin/time -v`). A second clean-clone run, of commit 1570184 (documents changed only), gave the same figures in every row and took 86.8 minutes and 555 CPU minutes. The run of commit 1d5fb0a took 76.6 minutes and 400 CPU minutes, with its first 20 minutes shared with a stopped earlier run. The budget is 60 minutes on 8 cores and 300 CPU minutes as a first step, and 100 minutes on 2 cores (about 180 CPU minutes) in the end, so neither is met, and a 2-core machine would need about 290 minutes. signoff/pending lists ci_cpu_time.
 
 The three project rows added in this release cost 40 comparator_offset runs (12 CPU minutes) and 12 model runs (58 CPU minutes). The other runs also read 10 to 30 % longer per run than in the run of commit 1d5fb0a (model 4.8 against 3.7 minutes, conversion 16.7 against 14.1), although their benches are unchanged apart from the comparator's four extra latch devices, and loop_time read 40 % shorter. Neither difference was traced, and the load on the machine differed between the two runs.
 
